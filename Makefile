@@ -1,0 +1,40 @@
+# Hadtick build: make setup netlist layout test signoff (KIT=sky130)
+KIT ?= sky130
+PYTHON ?= python3
+CELLS_sky130 := resarray_timing
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*_$(KIT).toml))
+
+.PHONY: all setup netlist layout test signoff sizing kitlib clean
+
+all: netlist layout
+
+setup:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+include mk/netlist.mk
+
+layout:
+	$(PYTHON) -m hadtick.prim.resarray --kit $(KIT) --out build/gds/$(KIT)
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: netlist layout
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config; status=$$?; \
+	  echo "signoff run $$config: exit $$status, $$(( $$(date +%s) - start )) s"; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
+
+sizing:
+	$(PYTHON) -m hadtick.sizing.rtc --kit $(KIT)
+	$(PYTHON) -m hadtick.sizing.resmix --kit $(KIT)
+
+# The drift bench on the kit's libs.tech/ngspice library, which applies the stated coefficients
+kitlib: netlist layout
+	signoff extract signoff/prims_$(KIT).toml resarray_timing
+	$(PYTHON) -m hadtick.kitlib --kit $(KIT) --config signoff/prims_$(KIT).toml --bench resarray_tc --cell resarray_timing
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+* resarray_tc: R and h of the timing resistor array against their 27 C values
+* Both strings sit at about the voltages the oscillator gives them, with the body at ground.
+
+Xdut rp rn tp tn vss resarray_timing
+Vrp rp 0 0.35
+Vrn rn 0 0
+Vtp tp 0 0.31
+Vtn tn 0 0.05
+Vss vss 0 0
+
+.control
+set num_threads=1
+op
+let r_run = 0.35 / -i(Vrp)
+let t_run = 0.26 / -i(Vtp)
+option temp=27
+op
+let r_ref = 0.35 / -i(Vrp)
+let t_ref = 0.26 / -i(Vtp)
+let r_drift = 100 * (r_run / r_ref - 1)
+let h_drift = 100 * ((t_run / r_run) / (t_ref / r_ref) - 1)
+echo "r_ohm = $&r_run"
+echo "t_ohm = $&t_run"
+echo "r_drift_pct = $&r_drift"
+echo "h_drift_pct = $&h_drift"
+.endc
+.end

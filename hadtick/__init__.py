@@ -1,0 +1,1 @@
+"""Hadtick, an RC frequency reference and its layout primitives."""

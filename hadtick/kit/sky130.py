@@ -1,0 +1,96 @@
+"""SKY130 (sky130A) layers, drawing rules and device names."""
+
+import os
+from pathlib import Path
+
+name = "sky130"
+vnom = 1.8
+
+pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+tech = pdk_root / "sky130A"
+magicrc = tech / "libs.tech/magic/sky130A.magicrc"
+xschemrc = tech / "libs.tech/xschem/xschemrc"
+library_combined = tech / "libs.tech/combined/sky130.lib.spice"
+library_ngspice = tech / "libs.tech/ngspice/sky130.lib.spice"
+
+# GDS layer, datatype
+layers = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "psdm": (94, 20),
+    "nsdm": (93, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "rpm": (86, 20),
+    "urpm": (79, 20),
+    "npc": (95, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+
+# Drawing rules in um, from the kit's design rule manual
+rules = {
+    "grid": 0.005,
+    "li1.width": 0.17,
+    "li1.space": 0.17,
+    "licon.size": 0.17,
+    "licon.space": 0.17,
+    "tap.licon.enclosure": 0.12,
+    "li1.licon.enclosure": 0.08,
+    "psdm.tap.enclosure": 0.125,
+    "mcon.size": 0.17,
+    "mcon.space": 0.19,
+    "met1.mcon.enclosure": 0.06,
+    "met1.width": 0.14,
+    "met1.space": 0.14,
+    "via.size": 0.15,
+    "via.space": 0.17,
+    "met1.via.enclosure": 0.085,
+    "met2.via.enclosure": 0.085,
+    "met2.width": 0.14,
+    "met2.space": 0.14,
+    "via2.size": 0.2,
+    "via2.space": 0.2,
+    "met2.via2.enclosure": 0.085,
+    "met3.via2.enclosure": 0.065,
+    "met3.width": 0.3,
+    "met3.space": 0.3,
+}
+
+# Poly resistors: the generator's procedure name and the smallest drawn body length
+resistors = {
+    "res_xhigh_po": {"widths": (0.35, 0.69, 1.41, 2.85, 5.73), "lmin": 0.5, "tc": "negative"},
+    "res_high_po": {"widths": (0.35, 0.69, 1.41, 2.85, 5.73), "lmin": 0.5, "tc": "positive"},
+}
+
+
+def resistor_device(kind, width):
+    """Model name of a fixed-width poly resistor, as Magic extracts it."""
+    if kind not in resistors:
+        raise ValueError(f"sky130 has no resistor {kind!r}")
+    if width not in resistors[kind]["widths"]:
+        raise ValueError(f"{kind} comes in widths {resistors[kind]['widths']} um, not {width}")
+    return f"sky130_fd_pr__{kind}_{width:.2f}".replace(".", "p")
+
+
+def snap(value):
+    """Round a coordinate in um onto the manufacturing grid."""
+    step = rules["grid"]
+    return round(round(value / step) * step, 3)

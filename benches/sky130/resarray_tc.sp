@@ -13,14 +13,16 @@ set num_threads=1
 op
 let r_run = 0.35 / -i(Vrp)
 let t_run = 0.26 / -i(Vtp)
+set r_run = $&r_run
+set t_run = $&t_run
 option temp=27
 op
 let r_ref = 0.35 / -i(Vrp)
 let t_ref = 0.26 / -i(Vtp)
-let r_drift = 100 * (r_run / r_ref - 1)
-let h_drift = 100 * ((t_run / r_run) / (t_ref / r_ref) - 1)
-echo "r_ohm = $&r_run"
-echo "t_ohm = $&t_run"
+let r_drift = 100 * ($r_run / r_ref - 1)
+let h_drift = 100 * (($t_run / $r_run) / (t_ref / r_ref) - 1)
+echo "r_ohm = $r_run"
+echo "t_ohm = $t_run"
 echo "r_drift_pct = $&r_drift"
 echo "h_drift_pct = $&h_drift"
 .endc

@@ -282,7 +282,7 @@ def build(kit, params, folder, name="resarray_timing"):
     right = spine_x + len(router.spine) * Router.column_pitch + margin
     ring = canvas.ptap_ring(-half_width - margin - 1.0, bottom_edge - margin, right + 1.0, top_edge + margin)
     for placed in rows:
-        for unit in (placed[0], placed[-1]):
+        for unit in (unit for unit in placed if unit.key[0] == "dummy"):
             toward = ring[0] - 0.2 if unit.x < 0 else ring[2] + 0.2
             for sign in (1, -1):
                 pad_y = unit.y + sign * (row_height / 2 - pad_inset - 0.5)

@@ -1,0 +1,23 @@
+# Schematic netlists, the LVS references
+KIT ?= sky130
+XSCHEM ?= xschem
+NETLIST_CELLS ?= resarray_timing
+
+.PHONY: netlist
+netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
+
+# Generated from the resistor mix
+xschem/$(KIT)/resarray_timing.sch xschem/$(KIT)/resarray_timing.sym &: hadtick/sizing/$(KIT)_resmix.toml hadtick/schematic.py
+	python3 -m hadtick.schematic --kit $(KIT) resarray_timing
+
+# xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.
+# It reports a missing symbol only as a comment in the netlist, so the netlist is checked before
+# it is kept.
+build/netlist/$(KIT)/%.spice: xschem/$(KIT)/%.sch xschem/$(KIT)/%.sym xschem/$(KIT)/xschemrc
+	mkdir -p "$(HOME)/.xschem" $(@D)
+	rm -f $@
+	$(XSCHEM) -q -x -n -s -r --rcfile $(abspath xschem/$(KIT)/xschemrc) \
+	  -o $(abspath $(@D)) -N $(@F) $(abspath $<) </dev/null || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@: xschem wrote no netlist" >&2; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$@: unresolved symbols" >&2; rm -f $@; exit 1; }

@@ -1,0 +1,88 @@
+import types
+from pathlib import Path
+
+import pytest
+
+from hadtick import kitlib
+from hadtick.kit import load
+
+ROW = {"name": "drift", "figure": "tc.drift_pct", "min": -1.0, "max": 1.0}
+
+
+def test_judge_just_inside_and_just_past():
+    lines, failures = kitlib.judge([ROW], "tc", {"tt 125 C": {"drift_pct": 0.999}, "ss 125 C": {"drift_pct": 1.001}})
+    assert failures == 1
+    assert lines[0].endswith("pass") and lines[1].endswith("FAIL")
+
+
+def test_judge_below_min_and_missing_figure():
+    lines, failures = kitlib.judge([ROW], "tc", {"tt -40 C": {"drift_pct": -1.001}, "ff -40 C": {"other": 0.0}})
+    assert failures == 2
+    assert "missing" in lines[1]
+
+
+def test_parse_reads_figures():
+    assert kitlib.parse("title\nr_ohm = 3.3e5\n  drift_pct = -0.5\nnoise line\n") == {"r_ohm": 3.3e5, "drift_pct": -0.5}
+
+
+@pytest.mark.parametrize("text", ["Error: RHS invalid\nr = 1\n", "drift_pct = nan(x)\n",
+                                  "Simulation interrupted due to error!\n"])
+def test_parse_refuses_garbled_output(text):
+    with pytest.raises(kitlib.KitlibError):
+        kitlib.parse(text)
+
+
+def test_models_swap_the_passive_corner():
+    kit = load("sky130")
+    lines = kitlib.models(kit, {"process": "ss", "res": "high", "cap": "high"})
+    assert any("res_high__cap_high" in line for line in lines)
+    assert not any("res_typical" in line for line in lines)
+
+
+def test_models_missing_library_or_section(tmp_path):
+    kit = types.SimpleNamespace(library_ngspice=tmp_path / "none.lib.spice")
+    with pytest.raises(kitlib.KitlibError):
+        kitlib.models(kit, {"process": "tt"})
+    kit.library_ngspice.write_text(".lib tt\n.endl tt\n")
+    with pytest.raises(kitlib.KitlibError):
+        kitlib.models(kit, {"process": "ss"})
+
+
+def test_simulate_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(kitlib.KitlibError):
+        kitlib.simulate("* t\n.end\n", tmp_path / "run")
+
+
+def write_config(folder, bench_deck):
+    (folder / "limits.toml").write_text(
+        'kind = "analog"\nkit = "sky130"\n'
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+        '[[spec]]\nname = "value"\nfigure = "one.value"\nmin = 0.9\nmax = 1.1\nat = {temp = [-40]}\n')
+    (folder / "config.toml").write_text(
+        f'include = "{folder / "limits.toml"}"\n[[bench]]\nname = "one"\ndeck = "{bench_deck}"\n')
+    return folder / "config.toml"
+
+
+def test_run_on_a_resistor(tmp_path):
+    deck = tmp_path / "one.sp"
+    deck.write_text("* one\nXdut a 0 unit\nV1 a 0 1\n.control\nop\nlet value = -1e3 * i(V1)\n"
+                    "echo \"value = $&value\"\n.endc\n.end\n")
+    netlist = tmp_path / "unit.spice"
+    netlist.write_text(".subckt unit a b\nR1 a b 1k\n.ends\n")
+    lines, failures = kitlib.run(load("sky130"), write_config(tmp_path, deck), "one", "unit", netlist, tmp_path / "runs")
+    assert failures == 0 and len(lines) == 1
+
+
+def test_run_refuses_missing_netlist_and_bench(tmp_path):
+    config = write_config(tmp_path, tmp_path / "one.sp")
+    (tmp_path / "one.sp").write_text("* one\n.end\n")
+    with pytest.raises(kitlib.KitlibError):
+        kitlib.run(load("sky130"), config, "one", "unit", tmp_path / "none.spice", tmp_path / "runs")
+    with pytest.raises(kitlib.KitlibError):
+        kitlib.run(load("sky130"), config, "two", "unit", tmp_path / "none.spice", tmp_path / "runs")
+
+
+def test_main_fails_on_unknown_kit(capsys):
+    assert kitlib.main(["--kit", "nokit", "--config", "x", "--bench", "b", "--cell", "c"]) == 1
+    assert "KITLIB FAIL" in capsys.readouterr().out

@@ -1,0 +1,53 @@
+# Hadtick
+
+Hadtick is an on-chip RC frequency reference with no crystal, for a sensor-interface die. It
+runs at 1 MHz and is meant to hold ±1.5 % from -40 to 125 C, move at most 1 %/V with supply,
+draw at most 25 uA and keep a 50 ±2 % duty cycle. It is a quadrature RC relaxation oscillator
+whose half period is h·R·C/k plus the comparator's delay, after the thesis "Design of a Fully
+Integrated CMOS Highly Temperature Stable Frequency Reference" (section 3.5 onward). The
+repository also holds the Python library of layout primitives the oscillator is built from, for
+SKY130 (sky130A, 1.8 V) and IHP SG13G2 (1.2 V).
+
+So far the SKY130 timing resistor array is built: two series strings, R and the threshold
+string h·R, each a mix of res_xhigh_po and res_high_po units in a common-centroid order with tied
+dummies. Everything else the specification names is listed in `signoff/pending`.
+
+## Tools
+
+The project needs Magic, Netgen, KLayout, xschem and ngspice, the sky130A kit under `$PDK_ROOT`,
+and `signoff`, the sign-off command of this machine. `signoff run signoff/NAME.toml` judges one
+design. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`.
+
+## Commands
+
+On a fresh machine, the main job (every SKY130 netlist and layout built from source, then
+signed off) is
+
+    make setup signoff KIT=sky130
+
+and the tests are
+
+    make setup test
+
+`make sizing` prints the resistor temperature coefficients of both kit libraries and the
+resistor mix. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library.
+`.ci/run` does all of this in order and prints the sign-off times and the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| hadtick/kit | layers, rules and device names of each kit |
+| hadtick/device | Tcl for Magic's device generators |
+| hadtick/layout | klayout.db placement, wiring and port labels |
+| hadtick/prim | the primitives (resistor array so far) |
+| hadtick/sizing | temperature coefficients and the resistor mix |
+| hadtick/check | layout checks that read the GDS |
+| xschem/sky130 | schematics and symbols |
+| benches/sky130 | ngspice testbenches |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| tests | pytest, with tests/cases, tests/fixtures and tests/faults |
+| doc | design review table and notes |
+
+Build products go to `build/` and are never committed.

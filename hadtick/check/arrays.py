@@ -1,0 +1,310 @@
+"""Matched arrays: clusters of units, their strings, centroid order and dummies."""
+
+import math
+from collections import Counter, defaultdict
+from dataclasses import dataclass
+
+
+@dataclass
+class Unit:
+    """One matched device, from the layout (with a place) or from the schematic."""
+
+    kind: str
+    width: float
+    length: float
+    terminals: tuple
+    centre: tuple = (0.0, 0.0)
+    outline: tuple = (0.0, 0.0, 0.0, 0.0)
+    name: str = ""
+
+    @property
+    def dummy(self):
+        return self.terminals[0] == self.terminals[1]
+
+    @property
+    def size(self):
+        return (self.kind, round(self.width, 3), round(self.length, 3))
+
+    def describe(self):
+        return describe(self.size)
+
+
+@dataclass
+class String:
+    """Active units joined in series between two end nets (None for a closed loop)."""
+
+    units: list
+    ends: tuple
+
+    def sizes(self):
+        return Counter(unit.size for unit in self.units)
+
+
+def gap(first, second):
+    """Edge-to-edge distance of two outlines (left, bottom, right, top)."""
+    dx = max(0.0, max(first[0], second[0]) - min(first[2], second[2]))
+    dy = max(0.0, max(first[1], second[1]) - min(first[3], second[3]))
+    return math.hypot(dx, dy)
+
+
+def cluster(units, spacing):
+    """Groups of units that lie within spacing of each other, edge to edge."""
+    parent = list(range(len(units)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    order = sorted(range(len(units)), key=lambda index: units[index].outline[0])
+    for position, index in enumerate(order):
+        outline = units[index].outline
+        for other in order[position + 1:]:
+            if units[other].outline[0] - outline[2] > spacing:
+                break
+            if gap(outline, units[other].outline) < spacing:
+                parent[root(other)] = root(index)
+
+    groups = defaultdict(list)
+    for index in range(len(units)):
+        groups[root(index)].append(units[index])
+    return sorted(groups.values(), key=lambda group: min((unit.centre[1], unit.centre[0]) for unit in group))
+
+
+def strings(units, ports):
+    """Split the active units into series strings.
+
+    A string runs through nets that join exactly two units, and it ends at a port net or
+    where the nets branch.
+    """
+    active = [unit for unit in units if not unit.dummy]
+    attached = defaultdict(list)
+    for index, unit in enumerate(active):
+        for net in unit.terminals:
+            attached[net].append(index)
+    stops = {net for net, members in attached.items() if len(members) != 2 or net in ports}
+
+    def walk(net, index, seen):
+        path = []
+        while net not in stops:
+            following = [other for other in attached[net] if other != index]
+            if not following or following[0] in seen:
+                return path, None
+            index = following[0]
+            seen.add(index)
+            path.append(index)
+            first, second = active[index].terminals
+            net = second if first == net else first
+        return path, net
+
+    found = []
+    seen = set()
+    for index, unit in enumerate(active):
+        if index in seen:
+            continue
+        seen.add(index)
+        backward, start = walk(unit.terminals[0], index, seen)
+        forward, end = walk(unit.terminals[1], index, seen)
+        members = backward[::-1] + [index] + forward
+        ends = (start, end) if start is not None and end is not None else None
+        found.append(String([active[member] for member in members], ends))
+    return found
+
+
+def out_of_order(units, string_of, tolerance):
+    """Active units whose point reflection about the array centre misses a unit of their group."""
+    active = [unit for unit in units if not unit.dummy]
+    if not active:
+        return []
+    centre_x = sum(unit.centre[0] for unit in active) / len(active)
+    centre_y = sum(unit.centre[1] for unit in active) / len(active)
+
+    groups = defaultdict(list)
+    for unit in active:
+        groups[unit.size + (string_of[id(unit)],)].append(unit)
+
+    faults = []
+    for members in groups.values():
+        for unit in members:
+            image = (2 * centre_x - unit.centre[0], 2 * centre_y - unit.centre[1])
+            # A small margin keeps a distance of exactly the tolerance inside it
+            if not any(math.dist(image, other.centre) <= tolerance + 1e-9 for other in members):
+                faults.append(unit)
+    return faults
+
+
+def end_names(string, names):
+    if string.ends is None:
+        return None
+    return tuple(set(names.get(net, ())) for net in string.ends)
+
+
+def pair_strings(layout_strings, layout_names, declared_strings, declared_names):
+    """Pair each declared string with a layout string, by port names first, then by content."""
+    pairs = []
+    free = list(layout_strings)
+    remaining = []
+    for declared in declared_strings:
+        wanted = end_names(declared, declared_names)
+        match = None
+        if wanted and all(wanted):
+            for candidate in free:
+                ends = end_names(candidate, layout_names)
+                if ends is None:
+                    continue
+                forward = wanted[0] & ends[0] and wanted[1] & ends[1]
+                backward = wanted[0] & ends[1] and wanted[1] & ends[0]
+                if forward or backward:
+                    match = candidate
+                    break
+        if match is None:
+            remaining.append(declared)
+        else:
+            free.remove(match)
+            pairs.append((declared, match))
+
+    for declared in sorted(remaining, key=lambda string: -len(string.units)):
+        if not free:
+            pairs.append((declared, None))
+            continue
+        wanted = declared.sizes()
+
+        def distance(candidate):
+            have = candidate.sizes()
+            return sum(abs(have[size] - wanted[size]) for size in set(have) | set(wanted))
+
+        match = min(free, key=distance)
+        free.remove(match)
+        pairs.append((declared, match))
+    return pairs, free
+
+
+def string_label(string, names):
+    ends = end_names(string, names)
+    if ends is None:
+        return "loop"
+    return "-".join(sorted("/".join(sorted(end)) or "?" for end in ends))
+
+
+def compare(string_list, names, declared):
+    """Groups whose unit count differs from the schematic, one fault per group."""
+    declared_strings = strings(declared.units, set(declared.pins))
+    declared_names = {pin: {pin} for pin in declared.pins}
+    pairs, extra = pair_strings(string_list, names, declared_strings, declared_names)
+
+    faults = 0
+    notes = []
+    for wanted_string, found_string in pairs:
+        label = string_label(wanted_string, declared_names)
+        wanted = wanted_string.sizes()
+        found = found_string.sizes() if found_string else Counter()
+        for size in sorted(set(wanted) | set(found)):
+            if wanted[size] != found[size]:
+                faults += 1
+                notes.append(
+                    f"string {label}: {found[size]} units of {describe(size)} "
+                    f"where the schematic has {wanted[size]}"
+                )
+    for found_string in extra:
+        for size, count in sorted(found_string.sizes().items()):
+            faults += 1
+            notes.append(
+                f"string {string_label(found_string, names)}: {count} units of {describe(size)} "
+                "that the schematic does not have"
+            )
+    return faults, notes
+
+
+def describe(size):
+    kind, width, length = size
+    return f"{kind} {width:g}x{length:g}"
+
+
+def composition(units):
+    return Counter(unit.size for unit in units if not unit.dummy)
+
+
+def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
+    """Match the layout's clusters to the declared arrays and check each one found.
+
+    Returns the figures and the notes that explain them.
+    """
+    clusters = cluster(units, spacing)
+    notes = []
+    figures = {"arrays_checked": 0, "centroid_faults": 0, "dummy_mismatch": 0}
+
+    # Declared arrays take the cluster with their active count, closest in content
+    free = list(range(len(clusters)))
+    matched = []
+    for array in sorted(declared_arrays, key=lambda array: -len(array.units)):
+        wanted = composition(array.units)
+        active = sum(wanted.values())
+        candidates = [index for index in free if sum(composition(clusters[index]).values()) == active]
+        if not candidates:
+            matched.append((array, None))
+            continue
+
+        def distance(index):
+            have = composition(clusters[index])
+            content = sum(abs(have[size] - wanted[size]) for size in set(have) | set(wanted))
+            dummies = sum(unit.dummy for unit in clusters[index])
+            return content, abs(dummies - sum(unit.dummy for unit in array.units)), index
+
+        best = min(candidates, key=distance)
+        free.remove(best)
+        matched.append((array, best))
+
+    for array, index in sorted(matched, key=lambda pair: pair[0].path):
+        title = f"{array.subckt} ({array.path})"
+        declared_dummies = sum(unit.dummy for unit in array.units)
+        if index is None:
+            figures["centroid_faults"] += 1
+            figures["dummy_mismatch"] += declared_dummies
+            active = len(array.units) - declared_dummies
+            notes.append(f"{title}: not found in the layout (no cluster of {active} active units)")
+            continue
+
+        members = clusters[index]
+        string_list = strings(members, set(names))
+        string_of = {}
+        for number, string in enumerate(string_list):
+            for unit in string.units:
+                string_of[id(unit)] = number
+        faulty = out_of_order(members, string_of, tolerance)
+        group_faults, group_notes = compare(string_list, names, array)
+        dummies = sum(unit.dummy for unit in members)
+
+        figures["arrays_checked"] += 1
+        figures["centroid_faults"] += len(faulty) + group_faults
+        figures["dummy_mismatch"] += abs(dummies - declared_dummies)
+
+        left = min(unit.outline[0] for unit in members)
+        bottom = min(unit.outline[1] for unit in members)
+        notes.append(
+            f"{title}: {len(members)} units at ({left:.3f}, {bottom:.3f}), "
+            f"{len(members) - dummies} active in {len(string_list)} strings, "
+            f"{dummies} dummies (schematic {declared_dummies}), "
+            f"{len(faulty)} out of order"
+        )
+        for unit in faulty:
+            label = string_label(string_list[string_of[id(unit)]], names)
+            notes.append(
+                f"  out of order: {unit.describe()} of string {label} "
+                f"at ({unit.centre[0]:.3f}, {unit.centre[1]:.3f})"
+            )
+        notes.extend(f"  {note}" for note in group_notes)
+
+    # Dummies in a cluster that no declared array claims are dummies the schematic lacks
+    for index in free:
+        members = clusters[index]
+        dummies = sum(unit.dummy for unit in members)
+        figures["dummy_mismatch"] += dummies
+        if len(members) >= 2 or dummies:
+            left = min(unit.outline[0] for unit in members)
+            bottom = min(unit.outline[1] for unit in members)
+            notes.append(
+                f"undeclared cluster of {len(members)} units ({dummies} dummies) "
+                f"at ({left:.3f}, {bottom:.3f}), not checked"
+            )
+    return figures, notes

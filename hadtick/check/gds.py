@@ -1,0 +1,160 @@
+"""Poly resistor units and their nets, read from a GDS."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+from hadtick.check import CheckError
+from hadtick.check.arrays import Unit
+
+# Layers that connect where they touch, conductors through their cuts. The heads are poly
+# without polyres, so the body keeps the two ends of a unit apart.
+stacks = {
+    "sky130": {
+        "connections": [
+            ("heads", "licon"), ("tap", "licon"), ("licon", "li1"), ("li1", "mcon"),
+            ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+        ],
+        "texts": {
+            "li1": ("li1.label", "li1.pin"),
+            "met1": ("met1.label", "met1.pin"),
+            "met2": ("met2.label", "met2.pin"),
+            "met3": ("met3.label", "met3.pin"),
+        },
+        "contact": "licon",
+        # The first implant that covers a body names its kind
+        "implants": (("urpm", "res_xhigh_po"), ("rpm", "res_high_po")),
+        "bare": "res_generic_po",
+    },
+}
+
+
+def load(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"GDS {path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise CheckError(f"GDS {path} cannot be read: {str(error).splitlines()[0]}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise CheckError(f"GDS {path} has no cell {cell}")
+    layout.flatten(top.cell_index(), -1, True)
+    return layout, top
+
+
+def read_units(path, cell, kit):
+    """The poly resistor units of a cell, with their head nets, and the text names of each net."""
+    if kit.name not in stacks:
+        raise CheckError(f"no layer stack for kit {kit.name}")
+    stack = stacks[kit.name]
+    layout, top = load(path, cell)
+    dbu = layout.dbu
+
+    def index(name):
+        number, datatype = kit.layers[name]
+        return layout.find_layer(number, datatype)
+
+    def flat(name):
+        found = index(name)
+        if found is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(found)).merged()
+
+    # Connectivity
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = {}
+    names = {name for pair in stack["connections"] for name in pair} | {"poly", "polyres"}
+    for name in sorted(names - {"heads"}):
+        found = index(name)
+        regions[name] = extractor.make_layer(found, name) if found is not None else extractor.make_layer(name)
+    regions["heads"] = regions["poly"] - regions["polyres"]
+    extractor.register(regions["heads"], "heads")
+    for name in names - {"poly", "polyres"}:
+        extractor.connect(regions[name])
+    for first, second in stack["connections"]:
+        extractor.connect(regions[first], regions[second])
+    extractor.extract_netlist()
+
+    heads = flat("poly") - flat("polyres")
+    bodies = flat("polyres")
+    kinds = [(bodies.inside(flat(implant)), kind) for implant, kind in stack["implants"]]
+    covered = [({polygon.bbox() for polygon in region.each()}, kind) for region, kind in kinds]
+
+    units = []
+    for polygon in bodies.each():
+        box = polygon.bbox()
+        kind = next((kind for boxes, kind in covered if box in boxes), stack["bare"])
+        units.append(read_unit(box, kind, extractor, regions, heads, stack, dbu))
+
+    # Net names from texts over their drawing layer
+    net_names = {}
+    for drawing, text_layers in stack["texts"].items():
+        for text_layer in text_layers:
+            found = index(text_layer)
+            if found is None:
+                continue
+            for shape in top.shapes(found).each():
+                if not shape.is_text():
+                    continue
+                net = extractor.probe_net(regions[drawing], shape.text.trans.disp.to_dtype(dbu))
+                if net is not None:
+                    net_names.setdefault(net.cluster_id, set()).add(shape.text.string)
+    return units, net_names
+
+
+def read_unit(box, kind, extractor, regions, heads, stack, dbu):
+    centre = ((box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu)
+    middle = box.center()
+    where = f"unit at ({centre[0]:.3f}, {centre[1]:.3f})"
+
+    # Current flows between the two heads, along y for a vertical bar
+    vertical = [db.Point(middle.x, box.top + 1), db.Point(middle.x, box.bottom - 1)]
+    horizontal = [db.Point(box.right + 1, middle.y), db.Point(box.left - 1, middle.y)]
+    probes = vertical
+    if not all(point_in(heads, point) for point in vertical):
+        probes = horizontal
+    outline = db.Box(box)
+    terminals = []
+    for point in probes:
+        if not point_in(heads, point):
+            raise CheckError(f"{where}: no poly head at one end of the body")
+        net = extractor.probe_net(regions["heads"], point.to_dtype(dbu))
+        if net is None:
+            raise CheckError(f"{where}: the head at ({point.x * dbu:.3f}, {point.y * dbu:.3f}) has no net")
+        contacts = extractor.shapes_of_net(net, regions[stack["contact"]], True)
+        if contacts.is_empty():
+            raise CheckError(
+                f"{where}: the head at ({point.x * dbu:.3f}, {point.y * dbu:.3f}) is not contacted"
+            )
+        terminals.append(net.cluster_id)
+
+        # The outline takes the head in, clipped to the width of the body
+        head = heads.interacting(near(point))
+        band = db.Box(box.left, head.bbox().bottom, box.right, head.bbox().top)
+        if probes is horizontal:
+            band = db.Box(head.bbox().left, box.bottom, head.bbox().right, box.top)
+        outline += band
+
+    if probes is vertical:
+        width, length = box.width(), box.height()
+    else:
+        width, length = box.height(), box.width()
+    return Unit(
+        kind,
+        width * dbu,
+        length * dbu,
+        tuple(terminals),
+        centre=centre,
+        outline=(outline.left * dbu, outline.bottom * dbu, outline.right * dbu, outline.top * dbu),
+    )
+
+
+def near(point):
+    return db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+
+
+def point_in(region, point):
+    return not region.interacting(near(point)).is_empty()

@@ -1,0 +1,317 @@
+"""Matched arrays as the schematic netlist (xschem SPICE) declares them."""
+
+import ast
+import operator
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from hadtick.check import CheckError
+from hadtick.check.arrays import Unit
+
+# Dot cards we read, the rest are skipped
+skipped_cards = {
+    ".global", ".include", ".inc", ".lib", ".endl", ".option", ".options", ".temp",
+    ".model", ".save", ".probe", ".print", ".op", ".tran", ".dc", ".ac", ".ic",
+    ".nodeset", ".func", ".csparam", ".meas", ".measure",
+}
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    model: str
+    params: dict
+    line: int
+
+
+@dataclass
+class Subckt:
+    name: str
+    pins: list
+    params: dict = field(default_factory=dict)
+    instances: list = field(default_factory=list)
+
+
+@dataclass
+class Netlist:
+    subckts: dict
+    top: Subckt
+    params: dict
+
+
+@dataclass
+class DeclaredArray:
+    path: str
+    subckt: str
+    pins: list
+    units: list
+
+
+def read(path):
+    """Parse a SPICE netlist into its subcircuits and the flat top level."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"schematic netlist {path} does not exist")
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise CheckError(f"schematic netlist {path} is not text: {error}") from None
+
+    cards = join_continuations(text, path)
+    subckts = {}
+    top = Subckt("", [])
+    params = {}
+    current = None
+    in_control = False
+    ended = False
+    for number, card in cards:
+        lower = card.lower()
+
+        # xschem states the ports of a flat top cell in comments
+        if lower.startswith("**.subckt"):
+            top.pins = card.split()[2:]
+            continue
+        if lower.startswith(("*.iopin", "*.ipin", "*.opin")):
+            words = card.split()
+            if len(words) > 1 and words[1] not in top.pins:
+                top.pins.append(words[1])
+            continue
+        if card.startswith("*"):
+            continue
+
+        if in_control:
+            in_control = lower.split()[0] != ".endc"
+            continue
+        if ended:
+            raise CheckError(f"{path}:{number}: text after .end")
+
+        try:
+            words = split_card(card)
+        except CheckError as error:
+            raise CheckError(f"{path}:{number}: {error}") from None
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".control":
+            in_control = True
+        elif keyword == ".subckt":
+            if current is not None:
+                raise CheckError(f"{path}:{number}: .subckt inside .subckt {current.name}")
+            if len(words) < 2:
+                raise CheckError(f"{path}:{number}: .subckt without a name")
+            pins = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            defaults = parse_params(words[2:], path, number)
+            current = Subckt(words[1], pins, defaults)
+            if current.name.lower() in {name.lower() for name in subckts}:
+                raise CheckError(f"{path}:{number}: .subckt {current.name} defined twice")
+            subckts[current.name] = current
+        elif keyword == ".ends":
+            if current is None:
+                raise CheckError(f"{path}:{number}: .ends without .subckt")
+            current = None
+        elif keyword == ".end":
+            ended = True
+        elif keyword == ".param":
+            (current.params if current else params).update(parse_params(words[1:], path, number))
+        elif keyword.startswith("."):
+            if keyword not in skipped_cards:
+                raise CheckError(f"{path}:{number}: unknown card {words[0]}")
+        elif words[0][0].isalpha() and words[0].isprintable():
+            instance = parse_instance(words, path, number)
+            (current or top).instances.append(instance)
+        else:
+            raise CheckError(f"{path}:{number}: cannot read {card[:40]!r}")
+
+    if current is not None:
+        raise CheckError(f"{path}: .subckt {current.name} has no .ends")
+    if not subckts and not top.instances:
+        raise CheckError(f"{path}: the netlist holds no devices")
+    return Netlist(subckts, top, params)
+
+
+def join_continuations(text, path):
+    cards = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line:
+            continue
+        if line.startswith("+"):
+            if not cards or cards[-1][1].startswith("*"):
+                raise CheckError(f"{path}:{number}: continuation line with nothing to continue")
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:].strip())
+            continue
+        cards.append((number, line))
+    return cards
+
+
+def split_card(card):
+    """Words of a card, keeping a quoted or braced expression whole."""
+    card = re.sub(r"\s*=\s*", "=", card.split(";", 1)[0])
+    words = []
+    word = ""
+    closing = ""
+    for character in card:
+        if closing:
+            if character == closing:
+                closing = ""
+            if not character.isspace():
+                word += character
+            continue
+        if character.isspace():
+            if word:
+                words.append(word)
+            word = ""
+            continue
+        if character in "'\"{":
+            closing = "}" if character == "{" else character
+        word += character
+    if closing:
+        raise CheckError(f"unclosed {closing!r} in {card[:60]!r}")
+    if word:
+        words.append(word)
+    return words
+
+
+def parse_params(words, path, number):
+    params = {}
+    for word in words:
+        if "=" not in word:
+            continue
+        name, value = word.split("=", 1)
+        if not name or not value:
+            raise CheckError(f"{path}:{number}: cannot read parameter {word!r}")
+        params[name.lower()] = value
+    return params
+
+
+def parse_instance(words, path, number):
+    name = words[0]
+    if name[0] in "xX":
+        positional = [word for word in words[1:] if "=" not in word]
+        if len(positional) < 2:
+            raise CheckError(f"{path}:{number}: instance {name} has no model")
+        if any("=" not in word for word in words[1 + len(positional):]):
+            raise CheckError(f"{path}:{number}: instance {name} mixes nets and parameters")
+        return Instance(name, positional[:-1], positional[-1], parse_params(words, path, number), number)
+    if len(words) < 3:
+        raise CheckError(f"{path}:{number}: device {name} has too few nodes")
+    return Instance(name, words[1:3], "", {}, number)
+
+
+# Parameter expressions
+operators = {
+    ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+    ast.Div: operator.truediv, ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos,
+}
+
+
+def evaluate(text, scope, where):
+    """The value of a parameter, a number or an arithmetic expression of parameters."""
+    expression = text.strip().strip("'\"{}")
+    try:
+        tree = ast.parse(expression, mode="eval")
+    except SyntaxError:
+        raise CheckError(f"{where}: cannot read the value {text!r}") from None
+
+    def value(node, depth=0):
+        if depth > 50:
+            raise CheckError(f"{where}: parameter {text!r} refers to itself")
+        if isinstance(node, ast.Expression):
+            return value(node.body, depth)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.BinOp) and type(node.op) in operators:
+            return operators[type(node.op)](value(node.left, depth), value(node.right, depth))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in operators:
+            return operators[type(node.op)](value(node.operand, depth))
+        if isinstance(node, ast.Name) and node.id.lower() in scope:
+            inner = scope[node.id.lower()]
+            if isinstance(inner, float):
+                return inner
+            return value(ast.parse(str(inner).strip("'\"{}"), mode="eval"), depth + 1)
+        raise CheckError(f"{where}: cannot evaluate {text!r}")
+
+    try:
+        return value(tree)
+    except (ZeroDivisionError, OverflowError, SyntaxError):
+        raise CheckError(f"{where}: cannot evaluate {text!r}") from None
+
+
+def resistor_models(kit):
+    """Model name to (kind, width) for the fixed-width resistors, and the generic names."""
+    fixed = {}
+    generic = {}
+    for kind, info in kit.resistors.items():
+        for width in info["widths"]:
+            name = kit.resistor_device(kind, width)
+            fixed[name.lower()] = (kind, width)
+            generic[name.rsplit("_", 1)[0].lower()] = kind
+    return fixed, generic
+
+
+def declared_arrays(netlist, cell, kit, path="schematic"):
+    """Every subcircuit instance holding two or more poly resistors, from the top cell down."""
+    fixed, generic = resistor_models(kit)
+    subckts = {name.lower(): subckt for name, subckt in netlist.subckts.items()}
+    top = subckts.get(cell.lower())
+    if top is None:
+        if not netlist.top.instances:
+            raise CheckError(f"{path}: no .subckt {cell} and no devices at the top level")
+        top = netlist.top
+    found = []
+
+    def visit(subckt, overrides, where, stack):
+        scope = {**netlist.params, **subckt.params, **overrides}
+        units = []
+        for instance in subckt.instances:
+            model = instance.model.lower()
+            local = f"{path}:{instance.line}"
+            if model in fixed or model in generic:
+                units.extend(resistor_units(instance, model, fixed, generic, scope, local))
+            elif model in subckts:
+                child = subckts[model]
+                if model in stack:
+                    raise CheckError(f"{local}: {child.name} instantiates itself")
+                if len(instance.nets) != len(child.pins):
+                    raise CheckError(
+                        f"{local}: {instance.name} has {len(instance.nets)} nets, "
+                        f"{child.name} has {len(child.pins)} pins"
+                    )
+                values = {name: evaluate(text, scope, local) for name, text in instance.params.items()}
+                visit(child, values, f"{where}{instance.name}/", stack | {model})
+        if len(units) >= 2:
+            found.append(DeclaredArray(where or "/", subckt.name or cell, list(subckt.pins), units))
+
+    visit(top, {}, "", {top.name.lower()})
+    return found
+
+
+def resistor_units(instance, model, fixed, generic, scope, where):
+    if len(instance.nets) != 3:
+        raise CheckError(f"{where}: resistor {instance.name} has {len(instance.nets)} pins, expected 3")
+    params = instance.params
+    if "l" not in params:
+        raise CheckError(f"{where}: resistor {instance.name} has no L")
+    length = evaluate(params["l"], scope, where)
+    if model in fixed:
+        kind, width = fixed[model]
+    else:
+        if "w" not in params:
+            raise CheckError(f"{where}: resistor {instance.name} has no W")
+        kind, width = generic[model], evaluate(params["w"], scope, where)
+
+    # xschem writes the same value to mult and m, and m is the one ngspice multiplies by
+    count = 1.0
+    for name in ("mult", "m"):
+        if name in params:
+            count = evaluate(params[name], scope, where)
+    if count < 1 or count != int(count):
+        raise CheckError(f"{where}: resistor {instance.name} has a multiplier of {count:g}")
+    if length <= 0 or width <= 0:
+        raise CheckError(f"{where}: resistor {instance.name} has a size of {width:g} by {length:g}")
+
+    # A multiplier is that many units in parallel
+    terminals = tuple(instance.nets[:2])
+    return [Unit(kind, width, length, terminals, name=instance.name) for _ in range(int(count))]

@@ -1,0 +1,256 @@
+import os
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+root = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(root / "tests" / "cases"))
+sys.path.insert(0, str(root))
+
+import check_resarray as cases  # noqa: E402
+from hadtick.check import layout  # noqa: E402
+
+cell = "resarray_timing"
+
+
+def run(capsys, gds, schematic, top=cell, *extra):
+    code = layout.main(["--gds", str(gds), "--cell", top, "--schematic", str(schematic), *extra])
+    output, errors = capsys.readouterr()
+    figures = {}
+    for line in output.splitlines():
+        if line.startswith("#"):
+            continue
+        name, value = line.split(" = ")
+        figures[name] = int(value)
+    return code, figures, errors
+
+
+def build(tmp_path, arrays, declared, top=cell):
+    gds = cases.write_gds(tmp_path / "array.gds", arrays, top)
+    schematic = cases.write_schematic(tmp_path / "array.spice", declared, top)
+    return gds, schematic
+
+
+def figures_of(capsys, tmp_path, arrays, declared, top=cell):
+    code, figures, errors = run(capsys, *build(tmp_path, arrays, declared, top), top)
+    assert code == 0, errors
+    return figures
+
+
+def failed(capsys, gds, schematic, top=cell, *extra):
+    code, figures, errors = run(capsys, gds, schematic, top, *extra)
+    assert code != 0
+    assert figures == {}
+    assert errors.startswith("layout check:")
+    return errors
+
+
+# Figures
+
+@pytest.mark.parametrize("rows", [cases.clean, ["DAbAD"]])
+def test_clean_array_passes(capsys, tmp_path, rows):
+    figures = figures_of(capsys, tmp_path, [cases.Array(rows)], [rows])
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 0}
+
+
+def test_units_of_two_strings_swapped(capsys, tmp_path):
+    swapped = ["DBbAaD", "DaBbAD"]
+    figures = figures_of(capsys, tmp_path, [cases.Array(swapped)], [cases.clean])
+    assert figures["arrays_checked"] == 1
+    assert figures["centroid_faults"] > 0
+    assert figures["dummy_mismatch"] == 0
+
+
+@pytest.mark.parametrize("changed", [["DabBaD", "DaBbaD"], ["DAbbaD", "DabbAD"]])
+def test_units_of_one_string_change_kind(capsys, tmp_path, changed):
+    # Both res_xhigh_po units of one string become res_high_po, which keeps the order symmetric
+    figures = figures_of(capsys, tmp_path, [cases.Array(changed)], [cases.clean])
+    assert figures["centroid_faults"] == 2
+
+
+@pytest.mark.parametrize("order", ["clean first", "changed first"])
+def test_declared_array_takes_the_closest_cluster(capsys, tmp_path, order):
+    arrays = [cases.Array(cases.clean), cases.Array(["DabBaD", "DaBbaD"], origin=(60.0, 0.0))]
+    if order == "changed first":
+        arrays[0].origin, arrays[1].origin = arrays[1].origin, arrays[0].origin
+    figures = figures_of(capsys, tmp_path, arrays, [cases.clean])
+    assert figures["arrays_checked"] == 1
+    assert figures["centroid_faults"] == 0
+
+
+# The outline of the clean array ends 0.705 um right of its last unit centre, at 10.755 um
+@pytest.mark.parametrize("gap, extra, checked, faults", [
+    (4.99, ["--spacing", "5"], 0, 2),
+    (5.01, ["--spacing", "5"], 2, 0),
+    (4.99, ["--spacing", "4.9"], 2, 0),
+    (19.99, [], 0, 2),
+    (20.01, [], 2, 0),
+])
+def test_array_spacing(capsys, tmp_path, gap, extra, checked, faults):
+    origin = 10.755 + gap + 0.705
+    gds, schematic = build(
+        tmp_path, [cases.Array(cases.clean), cases.Array(cases.clean, origin=(origin, 0.0))],
+        [cases.clean, cases.clean], "top",
+    )
+    code, figures, errors = run(capsys, gds, schematic, "top", *extra)
+    assert code == 0, errors
+    assert figures["arrays_checked"] == checked
+    assert figures["centroid_faults"] == faults
+
+
+def test_missing_dummy(capsys, tmp_path):
+    figures = figures_of(capsys, tmp_path, [cases.Array(["DAbBa.", "DaBbAD"])], [cases.clean])
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 1}
+
+
+def test_extra_dummy(capsys, tmp_path):
+    figures = figures_of(capsys, tmp_path, [cases.Array(["DAbBaDD", "DaBbAD"])], [cases.clean])
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 1}
+
+
+def test_stray_dummy_outside_the_array(capsys, tmp_path):
+    arrays = [cases.Array(cases.clean), cases.Array(["D"], origin=(60.0, 0.0))]
+    figures = figures_of(capsys, tmp_path, arrays, [cases.clean])
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 1}
+
+
+def test_no_array_in_the_layout(capsys, tmp_path):
+    figures = figures_of(capsys, tmp_path, [cases.Array([""])], [cases.clean])
+    assert figures["arrays_checked"] == 0
+    assert figures["centroid_faults"] == 1
+
+
+def test_schematic_declares_two_arrays_layout_has_one(capsys, tmp_path):
+    figures = figures_of(capsys, tmp_path, [cases.Array(cases.clean)], [cases.clean, cases.clean], "top")
+    assert figures["arrays_checked"] == 1
+    assert figures["centroid_faults"] == 1
+
+
+@pytest.mark.parametrize("order", ["missing first", "extra first"])
+def test_missing_and_extra_dummies_do_not_cancel(capsys, tmp_path, order):
+    missing = cases.Array(["DAbBa.", "DaBbAD"])
+    extra = cases.Array(["DAbBaDD", "DaBbAD"], origin=(60.0, 0.0))
+    if order == "extra first":
+        missing.origin, extra.origin = extra.origin, (0.0, 0.0)
+    figures = figures_of(capsys, tmp_path, [missing, extra], [cases.clean, cases.clean], "top")
+    assert figures == {"arrays_checked": 2, "centroid_faults": 0, "dummy_mismatch": 2}
+
+
+@pytest.mark.parametrize("shift, faults", [(0.009, 0), (0.011, 4)])
+def test_reflection_tolerance(capsys, tmp_path, shift, faults):
+    # One A moves right and one b moves left, so the centre stays put and each image
+    # misses by exactly the shift
+    array = cases.Array(cases.clean, offsets={(0, 1): (shift, 0.0), (0, 2): (-shift, 0.0)})
+    figures = figures_of(capsys, tmp_path, [array], [cases.clean])
+    assert figures["centroid_faults"] == faults
+
+
+def test_schematic_multiplier_and_parameters(capsys, tmp_path):
+    gds = cases.write_gds(tmp_path / "array.gds", [cases.Array(cases.clean)])
+    schematic = cases.write_schematic(tmp_path / "array.spice", [cases.clean])
+    text = schematic.read_text().replace("L=10 mult=1 m=1", "L={unit_length} mult=1 m=1")
+    text = text.replace(".subckt resarray_timing RP RN TP TN VSS",
+                        ".subckt resarray_timing RP RN TP TN VSS unit_length=5*2")
+    schematic.write_text(text)
+    code, figures, errors = run(capsys, gds, schematic)
+    assert code == 0, errors
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 0}
+
+
+def test_flat_top_schematic(capsys, tmp_path):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    text = schematic.read_text().replace(".subckt", "**.subckt").replace(".ends", "**.ends")
+    schematic.write_text(text)
+    code, figures, errors = run(capsys, gds, schematic)
+    assert code == 0, errors
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 0}
+
+
+@pytest.mark.parametrize("rows, faults", [(cases.clean, 0), (["DabBaD", "DaBbaD"], 2)])
+def test_strings_without_port_labels(capsys, tmp_path, rows, faults):
+    figures = figures_of(capsys, tmp_path, [cases.Array(rows, labels=False)], [cases.clean])
+    assert figures == {"arrays_checked": 1, "centroid_faults": faults, "dummy_mismatch": 0}
+
+
+def test_command_entry(tmp_path):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    result = subprocess.run(
+        [sys.executable, "-m", "hadtick.check.layout", "--gds", str(gds), "--cell", cell,
+         "--schematic", str(schematic), "--kit", "sky130"],
+        capture_output=True, text=True, cwd=root,
+        env={**os.environ, "PYTHONPATH": str(root)}, timeout=60,
+    )
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if not line.startswith("#")]
+    assert lines == ["arrays_checked = 1", "centroid_faults = 0", "dummy_mismatch = 0"]
+
+
+# Inputs the check cannot read
+
+def test_missing_gds(capsys, tmp_path):
+    _, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    assert "does not exist" in failed(capsys, tmp_path / "absent.gds", schematic)
+
+
+@pytest.mark.parametrize("damage", ["random", "truncated"])
+def test_garbled_gds(capsys, tmp_path, damage):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    data = gds.read_bytes()
+    if damage == "random":
+        generator = random.Random(7)
+        data = bytes(generator.randrange(256) for _ in range(len(data)))
+    else:
+        data = data[: len(data) // 2]
+    gds.write_bytes(data)
+    assert "cannot be read" in failed(capsys, gds, schematic)
+
+
+def test_missing_top_cell(capsys, tmp_path):
+    gds = cases.write_gds(tmp_path / "array.gds", [cases.Array(cases.clean)], "other")
+    schematic = cases.write_schematic(tmp_path / "array.spice", [cases.clean])
+    assert "has no cell resarray_timing" in failed(capsys, gds, schematic)
+
+
+def test_uncontacted_head(capsys, tmp_path):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean, untied={(0, 2)})], [cases.clean])
+    assert "not contacted" in failed(capsys, gds, schematic)
+
+
+def test_missing_schematic(capsys, tmp_path):
+    gds, _ = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    assert "does not exist" in failed(capsys, gds, tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("damage", ["binary", "no ends", "stray text", "resistor without L", "two pins"])
+def test_garbled_schematic(capsys, tmp_path, damage):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    text = schematic.read_text()
+    if damage == "binary":
+        generator = random.Random(11)
+        schematic.write_bytes(bytes(generator.randrange(128, 256) for _ in range(2000)))
+    else:
+        if damage == "no ends":
+            text = text.replace(".ends", "")
+        elif damage == "stray text":
+            text = text.replace("XR3 ", "#~ XR3 ")
+        elif damage == "resistor without L":
+            text = text.replace("XR3 TP T1 VSS sky130_fd_pr__res_high_po_1p41 L=10",
+                                "XR3 TP T1 VSS sky130_fd_pr__res_high_po_1p41")
+        else:
+            text = text.replace("XR3 TP T1 VSS", "XR3 TP T1")
+        schematic.write_text(text)
+    failed(capsys, gds, schematic)
+
+
+def test_empty_schematic(capsys, tmp_path):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    schematic.write_text("** sch_path: /hadtick/xschem/sky130/resarray_timing.sch\n.end\n")
+    failed(capsys, gds, schematic)
+
+
+def test_unknown_kit(capsys, tmp_path):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    assert "nokit" in failed(capsys, gds, schematic, cell, "--kit", "nokit")

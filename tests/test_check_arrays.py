@@ -11,7 +11,8 @@ sys.path.insert(0, str(root / "tests" / "cases"))
 sys.path.insert(0, str(root))
 
 import check_resarray as cases  # noqa: E402
-from hadtick.check import layout  # noqa: E402
+from hadtick.check import CheckError, layout  # noqa: E402
+from hadtick.kit import load  # noqa: E402
 
 cell = "resarray_timing"
 
@@ -254,3 +255,43 @@ def test_empty_schematic(capsys, tmp_path):
 def test_unknown_kit(capsys, tmp_path):
     gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
     assert "nokit" in failed(capsys, gds, schematic, cell, "--kit", "nokit")
+
+
+def extracted_units():
+    from hadtick.check.arrays import Unit
+    return [Unit("res_xhigh_po", 2.85, 32.0, ("a", "b")), Unit("res_high_po", 1.41, 32.0, ("b", "c")),
+            Unit("res_high_po", 1.41, 32.0, ("v", "v"))]
+
+
+EXTRACTED = ("* extracted\n.subckt top A C V\n"
+             "X0 A b V sky130_fd_pr__res_xhigh_po_2p85 l=32\n"
+             "X1 b C V sky130_fd_pr__res_high_po_1p41 l=32\n"
+             "X2 V V V sky130_fd_pr__res_high_po_1p41 l=32\n"
+             "R0 A A__1 0.5\nC0 A V 1e-15\n.ends\n")
+
+
+def test_cross_check_matches_the_extracted_netlist(tmp_path):
+    from hadtick.check.layout import cross_check
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    cross_check(extracted_units(), path, load("sky130"))
+
+
+@pytest.mark.parametrize("text", [
+    EXTRACTED.replace("X2 V V V sky130_fd_pr__res_high_po_1p41 l=32\n", ""),
+    EXTRACTED.replace("l=32\nX1", "l=31.99\nX1"),
+    EXTRACTED.replace("xhigh_po_2p85", "high_po_2p85"),
+    "",
+])
+def test_cross_check_refuses_a_different_netlist(tmp_path, text):
+    from hadtick.check.layout import cross_check
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(CheckError):
+        cross_check(extracted_units(), path, load("sky130"))
+
+
+def test_cross_check_refuses_a_missing_netlist(tmp_path):
+    from hadtick.check.layout import cross_check
+    with pytest.raises(CheckError):
+        cross_check(extracted_units(), tmp_path / "none.spice", load("sky130"))

@@ -1,7 +1,9 @@
 """Layout checks of a GDS against its schematic, printed as signoff figures."""
 
 import argparse
+import re
 import sys
+from collections import Counter
 
 from hadtick.check import CheckError, arrays, gds, netlist
 from hadtick.kit import load
@@ -12,6 +14,8 @@ def parse(argv):
     parser.add_argument("--gds", required=True, help="layout to read")
     parser.add_argument("--cell", required=True, help="top cell in the GDS and in the schematic")
     parser.add_argument("--schematic", required=True, help="SPICE netlist written by xschem")
+    parser.add_argument("--extracted", default=None,
+                        help="netlist extracted from the same GDS, whose poly resistors must match the units read")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--spacing", type=float, default=20.0,
                         help="units closer than this, edge to edge in um, form one array")
@@ -28,7 +32,25 @@ def run(args):
     schematic = netlist.read(args.schematic)
     declared = netlist.declared_arrays(schematic, args.cell, kit, path=args.schematic)
     units, names = gds.read_units(args.gds, args.cell, kit)
+    if args.extracted:
+        cross_check(units, args.extracted, kit)
     return arrays.check(units, names, declared, spacing=args.spacing, tolerance=args.tolerance)
+
+
+def cross_check(units, path, kit):
+    """The extractor's poly resistors, by model and length, must be the units this check read."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise CheckError(f"can't read the extracted netlist {path}: {error}") from None
+    found = Counter()
+    for line in text.splitlines():
+        match = re.match(r"^[xX]\S*\s.*?\s(sky130_fd_pr__res_(?:x?high)_po_(\d+p\d+))\s+l=([\d.]+)", line)
+        if match:
+            found[(match[1], round(float(match[3]), 3))] += 1
+    read = Counter((kit.resistor_device(unit.kind, unit.width), round(unit.length, 3)) for unit in units)
+    if found != read:
+        raise CheckError(f"the GDS reads as {dict(read)} poly resistors but {path} holds {dict(found)}")
 
 
 def main(argv=None):

@@ -244,7 +244,7 @@ def build(kit, params, folder, name="resarray_timing"):
             if unit.key[0] == "dummy":
                 continue
             for side, net in links[id(unit)]:
-                router.connect(net, (unit.row, side), unit.x, side)
+                router.connect(net, (unit.row, side), unit.x, unit)
     half_width = max(abs(unit.x) + unit.half_width for placed in rows for unit in placed)
     spine_x = half_width + 3.0
     ports_up = {port for pair in ports.values() for port in pair}
@@ -265,7 +265,6 @@ def build(kit, params, folder, name="resarray_timing"):
     bottom_edge = row_y[-1] - row_height / 2 - channel_height[(len(rows) - 1, "bottom")]
 
     # units and their pads
-    pad_half = row_height / 2 - pad_inset
     channel_base = {}
     for row, placed in enumerate(rows):
         channel_base[(row, "top")] = (row_y[row] + row_height / 2, 1)
@@ -274,8 +273,8 @@ def build(kit, params, folder, name="resarray_timing"):
             unit.y = row_y[row]
             canvas.place(cells[unit.key[1]], unit.x, unit.y)
     for net, pins in router.pins.items():
-        router.pins[net] = [(channel, x, channel_base[channel][0] - channel_base[channel][1] * pad_inset)
-                            for channel, x, side in pins]
+        router.pins[net] = [(channel, x, unit.y + channel_base[channel][1] * (heights[unit.key[1]] / 2 - pad_inset))
+                            for channel, x, unit in pins]
 
     # ring, dummies tied to it, routing
     margin = 3.0
@@ -285,7 +284,7 @@ def build(kit, params, folder, name="resarray_timing"):
         for unit in (unit for unit in placed if unit.key[0] == "dummy"):
             toward = ring[0] - 0.2 if unit.x < 0 else ring[2] + 0.2
             for sign in (1, -1):
-                pad_y = unit.y + sign * (row_height / 2 - pad_inset - 0.5)
+                pad_y = unit.y + sign * (heights[unit.key[1]] / 2 - pad_inset - 0.5)
                 canvas.rect("met1", unit.x, pad_y - 0.2, toward, pad_y + 0.2)
     router.draw(channel_base, top_edge + margin + 1.0, ports_up)
     canvas.label("VSS", "met1", ring[0] - 0.4, ring[1], ring[0], ring[1] + 1.0)

@@ -98,10 +98,14 @@ def simulate(text, folder):
 
 
 def judge(rows, bench, figures_by_point):
-    """Rows of this bench checked at every point they name; returns the lines and the failures."""
+    """Rows of this bench checked at every point they name; returns the lines and the failures.
+
+    A stretch row is printed and gates nothing, as in sign-off, so its misses are not failures.
+    """
     lines, failures = [], 0
     for row in rows:
         name = row["figure"].split(".", 1)[1]
+        stretch = row.get("stretch", False)
         for point, figures in figures_by_point.items():
             if name not in figures:
                 lines.append(f"{row['name']} {point}: {name} missing  FAIL")
@@ -110,9 +114,9 @@ def judge(rows, bench, figures_by_point):
             value = figures[name]
             low, high = row.get("min", float("-inf")), row.get("max", float("inf"))
             ok = low <= value <= high
-            failures += not ok
-            lines.append(f"{row['name']} {point}: {name} = {value:.4g}  (limits {low:g} .. {high:g})  "
-                         f"{'pass' if ok else 'FAIL'}")
+            verdict = "pass" if ok else "miss (stretch row, gates nothing)" if stretch else "FAIL"
+            failures += not ok and not stretch
+            lines.append(f"{row['name']} {point}: {name} = {value:.4g}  (limits {low:g} .. {high:g})  {verdict}")
     return lines, failures
 
 
@@ -157,8 +161,9 @@ def main(argv=None):
         print("KITLIB FAIL")
         return 1
     print("\n".join(lines))
-    print(f"KITLIB {'PASS' if failures == 0 else 'FAIL'}: {len(lines) - failures} of {len(lines)} figures "
-          f"within their rows on {kit.library_ngspice}")
+    misses = sum("miss (stretch" in line for line in lines)
+    print(f"KITLIB {'PASS' if failures == 0 else 'FAIL'}: {len(lines) - failures - misses} of {len(lines) - misses} "
+          f"binding figures within their rows on {kit.library_ngspice}, {misses} stretch misses listed above")
     return 0 if failures == 0 else 1
 
 

@@ -86,3 +86,12 @@ def test_run_refuses_missing_netlist_and_bench(tmp_path):
 def test_main_fails_on_unknown_kit(capsys):
     assert kitlib.main(["--kit", "nokit", "--config", "x", "--bench", "b", "--cell", "c"]) == 1
     assert "KITLIB FAIL" in capsys.readouterr().out
+
+
+def test_judge_stretch_row_is_listed_but_gates_nothing():
+    stretch = dict(ROW, name="budget", stretch=True)
+    lines, failures = kitlib.judge([stretch, ROW], "tc", {"tt 125 C": {"drift_pct": 1.001}})
+    assert failures == 1
+    assert "miss (stretch" in lines[0] and lines[1].endswith("FAIL")
+    lines, failures = kitlib.judge([ROW, stretch], "tc", {"tt 125 C": {"drift_pct": 0.5}})
+    assert failures == 0 and all(line.endswith("pass") for line in lines)

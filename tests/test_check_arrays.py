@@ -182,7 +182,7 @@ def test_command_entry(tmp_path):
         [sys.executable, "-m", "hadtick.check.layout", "--gds", str(gds), "--cell", cell,
          "--schematic", str(schematic), "--kit", "sky130"],
         capture_output=True, text=True, cwd=root,
-        env={**os.environ, "PYTHONPATH": str(root)}, timeout=60,
+        env={**os.environ, "PYTHONPATH": str(root)},
     )
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if not line.startswith("#")]

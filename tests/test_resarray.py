@@ -67,3 +67,20 @@ def test_main_fails_on_missing_or_garbled_table(tmp_path, capsys):
     assert resarray.main(["--params", str(garbled), "--out", str(tmp_path)]) == 1
     assert resarray.main(["--kit", "nokit", "--out", str(tmp_path)]) == 1
     assert not list(tmp_path.glob("*.gds"))
+
+
+def test_unit_lengths_are_drawable():
+    """Magic centres the resistor body, so a length off the 0.01 um grid is drawn rounded."""
+    table = resarray.read_params(TABLE)
+    for unit in table.units.values():
+        assert abs(unit.l * 100 - round(unit.l * 100)) < 1e-6
+
+
+def test_drift_rows_follow_the_printed_residual():
+    import tomllib
+    sizing = tomllib.loads(TABLE.read_text())["result"]
+    limits = Path(__file__).parent.parent / "signoff" / "prims_sky130.limits.toml"
+    rows = {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
+    for row, key in (("resarray_r_drift", "r_drift_limit_pct"), ("resarray_h_drift", "h_drift_limit_pct")):
+        assert rows[row]["max"] == sizing[key] and rows[row]["min"] == -sizing[key]
+        assert sizing[key] >= sizing[key.replace("drift_limit", "residual")] + 0.1 - 1e-9

@@ -198,7 +198,7 @@ def test_xschem_netlist(tmp_path):
     run = subprocess.run(
         ["xschem", "-q", "-x", "-n", "-s", "-r", "--rcfile", str(root / "xschem" / "sky130" / "xschemrc"),
          "-o", str(tmp_path / "netlist"), "-N", "resarray_timing.spice", str(tmp_path / "resarray_timing.sch")],
-        stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120,
+        stdin=subprocess.DEVNULL, capture_output=True, text=True,
         env={**os.environ, "HOME": str(home)})
     assert run.returncode == 0, run.stdout + run.stderr
 

@@ -35,7 +35,7 @@ def script(device, kit_name):
     return "\n".join(lines) + "\n"
 
 
-def generate(kit, device, folder, timeout=300):
+def generate(kit, device, folder):
     """Run Magic in batch in its own folder and return the path of the device's GDS.
 
     The GDS holds a single flat cell named after the device, centred on the origin.
@@ -50,12 +50,8 @@ def generate(kit, device, folder, timeout=300):
     (folder / "generate.tcl").write_text(script(device, kit.name))
     log = folder / "magic.log"
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), "generate.tcl"]
-    try:
-        with open(log, "w") as out:
-            result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise MagicError(f"{device.name}: Magic did not finish in {timeout} s, see {log}")
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     raw = folder / f"{device.name}_raw.gds"
     if result.returncode != 0 or not raw.exists():
         raise MagicError(f"{device.name}: Magic failed (exit {result.returncode}), see {log}")

@@ -1,0 +1,1 @@
+"""Resistor temperature coefficients and the timing resistor mix."""

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and a second reading of the plan and the
-specification added two cases later. This table keeps every finding with the test or run that
+A review of the plan before any design work found nine faults, and a second reading of the plan
+and the specification added two cases later. This table keeps every finding with the test or run that
 now covers it. A finding whose part is not built yet says so and names the part. It is covered
 when that part lands.
 
@@ -110,7 +110,14 @@ Second reading
      - Two upward-curving poly resistors leave about 1.0 % at -40 and 125 C against 27 C, not
        0.6 %, and the period follows the threshold string alone, so h can't remove the curve.
        The drift lines then add up past 1.5 %.
-     - RESMIX_STATUS
+     - Still open, and listed. The case holds and is worse over the resistor corners. resmix
+       (``make sizing``) leaves 1.03 % at the typical corner and 1.32 % over the typical, high
+       and low resistor corners of libs.tech/ngspice, and a third poly type (res_generic_po)
+       does not lower it, because it curves upward too. The rows resarray_budget_plan (±0.6 %)
+       and resarray_budget_review (±1.05 %) of prims_sky130 hold the case. They are stretch rows,
+       so signoff and ``make kitlib`` print the miss without gating. The oscillator's drift row
+       stays pending (osc_sky130), and its reason names this case. The sizing notes give the
+       figures.
    * - 2
      - The layout rows pass when an array or pair is not recognised, and one missing dummy and
        one extra dummy in two arrays cancel.

@@ -12,6 +12,25 @@ So far the SKY130 timing resistor array is built: two series strings, R and the 
 string h·R, each a mix of res_xhigh_po and res_high_po units in a common-centroid order with tied
 dummies. Everything else the specification names is listed in `signoff/pending`.
 
+## Datasheet
+
+Only the timing resistor array (cell resarray_timing, SKY130) is built. Each figure names the run
+that made it.
+
+| figure | value | run |
+|---|---|---|
+| R string at 27 C, tt | 323.4 kohm (libs.tech/combined), 321.2 kohm (libs.tech/ngspice) | `python3 -m hadtick.sizing.resmix --kit sky130 --write` |
+| T string (h·R) at 27 C, tt | 242.5 kohm (libs.tech/combined), 240.9 kohm (libs.tech/ngspice) | the same resmix run |
+| h | 0.75, from unit counts | the same resmix run |
+| units | T 6 res_xhigh_po + 54 res_high_po, R 8 + 72, 6 dummies | the same resmix run |
+| drift of R over -40 to 125 C, worst corner | +1.30 % (ss, 125 C), libs.tech/ngspice | `make kitlib` |
+| drift of h over -40 to 125 C | below 0.001 % | `make kitlib` |
+| area | 16,960 um² | `signoff run signoff/prims_sky130.toml` |
+| DRC, LVS, PEX | clean, 146 devices and 5 ports matched | `signoff run signoff/prims_sky130.toml` |
+
+The sizing notes in doc/sizing.rst give the temperature coefficients of both kit libraries and
+the residual curves.
+
 ## Tools
 
 The project needs Magic, Netgen, KLayout, xschem and ngspice, the sky130A kit under `$PDK_ROOT`,

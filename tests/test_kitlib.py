@@ -1,7 +1,11 @@
+import sys
 import types
 from pathlib import Path
 
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import xschem_netlist  # noqa: E402
 
 from hadtick import kitlib
 from hadtick.kit import load
@@ -104,26 +108,16 @@ def test_array_bench_agrees_with_the_resistor_mix(tmp_path):
     must land within 0.05 points of the residual resmix printed: close enough to catch a factor of
     two or a swapped sign, loose enough for the strings' bias and the units' own voltage terms.
     """
-    import os
-    import shutil
-    import subprocess
     import tomllib
 
     root = Path(__file__).parent.parent
     sizing = tomllib.loads((root / "hadtick" / "sizing" / "sky130_resmix.toml").read_text())["result"]
-    assert shutil.which("xschem"), "xschem is not installed"
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    run = subprocess.run(
-        ["xschem", "-q", "-x", "-n", "-s", "-r", "--rcfile", str(root / "xschem" / "sky130" / "xschemrc"),
-         "-o", str(tmp_path), "-N", "resarray_timing.spice", str(root / "xschem" / "sky130" / "resarray_timing.sch")],
-        stdin=subprocess.DEVNULL, capture_output=True, text=True, env={**os.environ, "HOME": str(home)})
-    assert run.returncode == 0, run.stdout + run.stderr
+    netlist = xschem_netlist.netlist(root / "xschem" / "sky130" / "resarray_timing.sch", tmp_path)
 
     passive = {"tt": "typ", "hh": "high", "ll": "low"}[sizing["worst_corner"]]
     corner = {"process": "tt", "res": passive, "cap": passive, "vdd": 1.8}
     bench = (root / "benches" / "sky130" / "resarray_tc.sp").read_text()
-    text = kitlib.deck(load("sky130"), corner, sizing["worst_temp"], bench, tmp_path / "resarray_timing.spice")
+    text = kitlib.deck(load("sky130"), corner, sizing["worst_temp"], bench, netlist)
     figures = kitlib.simulate(text, tmp_path / "run")
     assert abs(abs(figures["r_drift_pct"]) - sizing["residual_pct"]) < 0.05
     assert figures["r_drift_pct"] > 0

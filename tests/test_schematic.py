@@ -1,12 +1,13 @@
-import os
-import shutil
-import subprocess
+import sys
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from hadtick import schematic
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import xschem_netlist  # noqa: E402
 
 root = Path(__file__).resolve().parent.parent
 xhigh = "res_xhigh_po_2p85"
@@ -63,6 +64,17 @@ def walk(devices, start, end):
     return models, nets, remaining
 
 
+def assert_series_order(strings):
+    """Both strings run xhigh units first, with the mid node exactly at the change of type."""
+    models, nets, rest = walk(strings, "RP", "RN")
+    assert models == [xhigh] * 2 + [high] * 10
+    assert nets[2] == "r_mid"
+    models, nets, rest = walk(rest, "TP", "TN")
+    assert models == [xhigh] * 9 + [high]
+    assert nets[9] == "t_mid"
+    assert rest == []
+
+
 def sheet_devices(sheet):
     return [{"name": instance.name, "model": instance.attributes["model"],
              "length": float(instance.attributes["L"]),
@@ -85,13 +97,7 @@ def test_units_dummies_and_series_order(tmp_path):
     assert {device["model"] for device in dummies} == {xhigh}
     assert all(device["terminals"] == ("VSS", "VSS") for device in dummies)
 
-    models, nets, rest = walk(strings, "RP", "RN")
-    assert models == [xhigh] * 2 + [high] * 10
-    assert nets[2] == "r_mid"
-    models, nets, rest = walk(rest, "TP", "TN")
-    assert models == [xhigh] * 9 + [high]
-    assert nets[9] == "t_mid"
-    assert rest == []
+    assert_series_order(strings)
     assert {device["length"] for device in devices if device["model"] == high} == {12.5}
 
 
@@ -191,18 +197,10 @@ def parse_netlist(text):
 
 
 def test_xschem_netlist(tmp_path):
-    assert shutil.which("xschem"), "xschem is not installed"
     schematic.generate("sky130", "resarray_timing", write_sizing(tmp_path), tmp_path)
-    home = tmp_path / "home"
-    (home / ".xschem").mkdir(parents=True)
-    run = subprocess.run(
-        ["xschem", "-q", "-x", "-n", "-s", "-r", "--rcfile", str(root / "xschem" / "sky130" / "xschemrc"),
-         "-o", str(tmp_path / "netlist"), "-N", "resarray_timing.spice", str(tmp_path / "resarray_timing.sch")],
-        stdin=subprocess.DEVNULL, capture_output=True, text=True,
-        env={**os.environ, "HOME": str(home)})
-    assert run.returncode == 0, run.stdout + run.stderr
+    path = xschem_netlist.netlist(tmp_path / "resarray_timing.sch", tmp_path / "netlist")
 
-    header, devices = parse_netlist((tmp_path / "netlist" / "resarray_timing.spice").read_text())
+    header, devices = parse_netlist(path.read_text())
     assert header == ["resarray_timing", "RP", "RN", "TP", "TN", "VSS"]
     assert len(devices) == 26
     assert all(device["body"] == "VSS" for device in devices)
@@ -212,11 +210,4 @@ def test_xschem_netlist(tmp_path):
     assert [device["terminals"] for device in dummies] == [("VSS", "VSS")] * 4
     assert {device["model"] for device in dummies} == {xhigh}
 
-    strings = [device for device in devices if device not in dummies]
-    models, nets, rest = walk(strings, "RP", "RN")
-    assert models == [xhigh] * 2 + [high] * 10
-    assert nets[2] == "r_mid"
-    models, nets, rest = walk(rest, "TP", "TN")
-    assert models == [xhigh] * 9 + [high]
-    assert nets[9] == "t_mid"
-    assert rest == []
+    assert_series_order([device for device in devices if device not in dummies])

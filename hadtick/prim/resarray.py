@@ -216,16 +216,16 @@ def build(kit, params, folder, name="resarray_timing"):
 
     # chain order: xhigh units first, then high units, row by row in a snake
     router = Router(canvas)
-    ends = {}
+    chains = {}
     for string in strings:
         chain = []
         for unit_type in types:
             for row, placed in enumerate(rows):
                 members = [unit for unit in placed if unit.key == (string, unit_type)]
                 chain += members if row % 2 == 0 else members[::-1]
-        ends[string] = chain
+        chains[string] = chain
     links = {}
-    for string, chain in ends.items():
+    for string, chain in chains.items():
         previous = None
         for order, unit in enumerate(chain):
             if previous is not None and previous.row == unit.row:

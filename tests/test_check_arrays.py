@@ -123,6 +123,13 @@ def test_no_array_in_the_layout(capsys, tmp_path):
     assert figures["arrays_checked"] == 0
     assert figures["centroid_faults"] == 1
 
+    # the sign-off rows must fail these figures, not pass them
+    import tomllib
+    limits = tomllib.loads((root / "signoff" / "prims_sky130.limits.toml").read_text())
+    rows = {row["figure"]: row for row in limits["spec"]}
+    assert figures["arrays_checked"] < rows["layout.arrays_checked"]["min"]
+    assert figures["centroid_faults"] > rows["layout.centroid_faults"]["max"]
+
 
 def test_schematic_declares_two_arrays_layout_has_one(capsys, tmp_path):
     figures = figures_of(capsys, tmp_path, [cases.Array(cases.clean)], [cases.clean, cases.clean], "top")

@@ -128,6 +128,9 @@ def run(kit, config, bench_name, cell, netlist, folder):
     bench_text = Path(benches[bench_name]["deck"]).read_text()
     rows = [row for row in table.get("spec", []) if row["figure"].startswith(f"{bench_name}.")
             and row.get("cell", cell) == cell]
+    # mismatch rows need the kit's mismatch sections, which only sign-off draws samples from
+    left = [row["name"] for row in rows if "samples" in row]
+    rows = [row for row in rows if "samples" not in row]
     if not rows:
         raise KitlibError(f"{config} has no row on bench {bench_name}")
     if not Path(netlist).exists():
@@ -140,7 +143,9 @@ def run(kit, config, bench_name, cell, netlist, folder):
             point = f"{corner['name']} {temp} C"
             text = deck(kit, corner, temp, bench_text, netlist)
             figures_by_point[point] = simulate(text, Path(folder) / f"{corner['name']}_{temp}")
-    return judge(rows, bench_name, figures_by_point)
+    lines, failures = judge(rows, bench_name, figures_by_point)
+    lines += [f"{name}: a mismatch row, judged by signoff only" for name in left]
+    return lines, failures
 
 
 def main(argv=None):
@@ -162,7 +167,8 @@ def main(argv=None):
         return 1
     print("\n".join(lines))
     misses = sum("miss (stretch" in line for line in lines)
-    print(f"KITLIB {'PASS' if failures == 0 else 'FAIL'}: {len(lines) - failures - misses} of {len(lines) - misses} "
+    judged = sum("limits" in line or "missing" in line for line in lines) - misses
+    print(f"KITLIB {'PASS' if failures == 0 else 'FAIL'}: {judged - failures} of {judged} "
           f"binding figures within their rows on {kit.library_ngspice}, {misses} stretch misses listed above")
     return 0 if failures == 0 else 1
 

@@ -68,6 +68,21 @@ def write_config(folder, bench_deck):
     return folder / "config.toml"
 
 
+def test_mismatch_rows_are_left_to_signoff(tmp_path):
+    deck = tmp_path / "one.sp"
+    deck.write_text("* one\nXdut a 0 unit\nV1 a 0 1\n.control\nop\nlet value = -1e3 * i(V1)\n"
+                    "echo \"value = $&value\"\n.endc\n.end\n")
+    netlist = tmp_path / "unit.spice"
+    netlist.write_text(".subckt unit a b\nR1 a b 1k\n.ends\n")
+    config = write_config(tmp_path, deck)
+    limits = tmp_path / "limits.toml"
+    limits.write_text(limits.read_text() + '[[spec]]\nname = "spread"\nfigure = "one.value"\nsamples = 40\n'
+                      'statistic = "sigma/mean"\nmax = 0.001\n')
+    lines, failures = kitlib.run(load("sky130"), config, "one", "unit", netlist, tmp_path / "runs")
+    assert failures == 0
+    assert lines[-1] == "spread: a mismatch row, judged by signoff only"
+
+
 def test_run_on_a_resistor(tmp_path):
     deck = tmp_path / "one.sp"
     deck.write_text("* one\nXdut a 0 unit\nV1 a 0 1\n.control\nop\nlet value = -1e3 * i(V1)\n"

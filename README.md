@@ -25,6 +25,7 @@ that made it.
 | units | T 6 res_xhigh_po + 54 res_high_po, R 8 + 72, 6 dummies | the same resmix run |
 | drift of R over -40 to 125 C, worst corner | +1.30 % (ss, 125 C), libs.tech/ngspice | `make kitlib` |
 | drift of h over -40 to 125 C | below 0.001 % | `make kitlib` |
+| mismatch of the T string, sigma over mean | 0.095 % over 40 samples, tt | `signoff run signoff/prims_sky130.toml` |
 | area | 16,960 um² | `signoff run signoff/prims_sky130.toml` |
 | DRC, LVS, PEX | clean, 146 devices and 5 ports matched | `signoff run signoff/prims_sky130.toml` |
 

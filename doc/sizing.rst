@@ -155,8 +155,8 @@ Mismatch
 
 The period follows T alone, so its units carry the array's share of the mismatch budget, 0.1 %.
 The kit gives res_xhigh_po 4.64 % um and res_high_po 2.06 % um over the square root of the
-body's area, and the res_high_po contact end 6.3 % um over the square root of its width. By hand,
-six 2.85 x 14.89 um xhigh units hold 26 % of T at 0.71 % each, which gives 0.076 %. The 54
+body's area, and the res_high_po contact end 6.3 % um over the square root of its width. From
+these coefficients, six 2.85 x 14.89 um xhigh units hold 26 % of T at 0.71 % each, which gives 0.076 %. The 54
 1.41 x 13.13 um high units give 0.045 % from their bodies and about 0.036 % from their contact
 ends, and the sum in quadrature is about 0.096 %. The row resarray_t_sigma of prims_sky130 reads
 0.095 % over 40 fixed-seed samples on the extracted array (``signoff run

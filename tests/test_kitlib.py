@@ -68,12 +68,18 @@ def write_config(folder, bench_deck):
     return folder / "config.toml"
 
 
-def test_mismatch_rows_are_left_to_signoff(tmp_path):
-    deck = tmp_path / "one.sp"
+def one_resistor(folder):
+    """A bench that prints the current through a 1 kohm cell, and the cell's netlist."""
+    deck = folder / "one.sp"
     deck.write_text("* one\nXdut a 0 unit\nV1 a 0 1\n.control\nop\nlet value = -1e3 * i(V1)\n"
                     "echo \"value = $&value\"\n.endc\n.end\n")
-    netlist = tmp_path / "unit.spice"
+    netlist = folder / "unit.spice"
     netlist.write_text(".subckt unit a b\nR1 a b 1k\n.ends\n")
+    return deck, netlist
+
+
+def test_mismatch_rows_are_left_to_signoff(tmp_path):
+    deck, netlist = one_resistor(tmp_path)
     config = write_config(tmp_path, deck)
     limits = tmp_path / "limits.toml"
     limits.write_text(limits.read_text() + '[[spec]]\nname = "spread"\nfigure = "one.value"\nsamples = 40\n'
@@ -84,11 +90,7 @@ def test_mismatch_rows_are_left_to_signoff(tmp_path):
 
 
 def test_run_on_a_resistor(tmp_path):
-    deck = tmp_path / "one.sp"
-    deck.write_text("* one\nXdut a 0 unit\nV1 a 0 1\n.control\nop\nlet value = -1e3 * i(V1)\n"
-                    "echo \"value = $&value\"\n.endc\n.end\n")
-    netlist = tmp_path / "unit.spice"
-    netlist.write_text(".subckt unit a b\nR1 a b 1k\n.ends\n")
+    deck, netlist = one_resistor(tmp_path)
     lines, failures = kitlib.run(load("sky130"), write_config(tmp_path, deck), "one", "unit", netlist, tmp_path / "runs")
     assert failures == 0 and len(lines) == 1
 

@@ -195,5 +195,9 @@ it by the rows of prims_sky130, which allow the printed residual plus 0.1 %. One
 
 These agree with the resmix figures from single units within 0.02 points, and
 ``tests/test_kitlib.py`` holds the worst point of the whole array within 0.05 points of the
-residual resmix printed. In signoff's library the same bench reads -1.9 % at -40 C and +4.1 % at
-125 C, which is res_high_po alone. That row stands in signoff/pending with a 'tool:' reason.
+residual resmix printed. Note that the extracted netlist adds about 2.9 kohm of wiring to R (the
+bench at tt and -40 C read 327.3 kohm on the extracted array against 324.4 kohm on the
+schematic's netlist, both in libs.tech/ngspice), and that its wiring resistors carry no
+temperature coefficient, so the metal's own drift on that 0.9 % is not in these figures. In
+signoff's library the same bench reads -1.9 % at -40 C and +4.1 % at 125 C, which is
+res_high_po alone. That row stands in signoff/pending with a 'tool:' reason.

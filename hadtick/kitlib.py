@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from hadtick.kit import load
+from hadtick.kit import load, spiceinit
 
 figure_line = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -53,6 +53,8 @@ def models(kit, corner):
             lines.append(f'.include "{target}"')
         elif line.startswith(".param"):
             lines.append(line)
+        elif line.startswith("."):
+            raise KitlibError(f"section {corner['process']} of {library} holds {words[0]}, which this runner can't follow")
     passive = corner.get("res", "typ")
     if passive != "typ":
         lines = [line.replace("res_typical__cap_typical", f"res_{passive}__cap_{corner.get('cap', passive)}")
@@ -84,10 +86,11 @@ def parse(text):
     return figures
 
 
-def simulate(text, folder):
+def simulate(text, folder, init=""):
     if shutil.which("ngspice") is None:
         raise KitlibError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(init or "set num_threads=1\n")
     (folder / "bench.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL)
@@ -100,9 +103,9 @@ def simulate(text, folder):
 def judge(rows, bench, figures_by_point):
     """Rows of this bench checked at every point they name; returns the lines and the failures.
 
-    A stretch row is printed and gates nothing, as in sign-off, so its misses are not failures.
+    A stretch row is printed and gates nothing, as in sign-off, so its misses are counted apart.
     """
-    lines, failures = [], 0
+    lines, failures, misses = [], 0, 0
     for row in rows:
         name = row["figure"].split(".", 1)[1]
         stretch = row.get("stretch", False)
@@ -116,8 +119,9 @@ def judge(rows, bench, figures_by_point):
             ok = low <= value <= high
             verdict = "pass" if ok else "miss (stretch row, gates nothing)" if stretch else "FAIL"
             failures += not ok and not stretch
+            misses += not ok and stretch
             lines.append(f"{row['name']} {point}: {name} = {value:.4g}  (limits {low:g} .. {high:g})  {verdict}")
-    return lines, failures
+    return lines, failures, misses
 
 
 def run(kit, config, bench_name, cell, netlist, folder):
@@ -142,10 +146,11 @@ def run(kit, config, bench_name, cell, netlist, folder):
         for temp in temps:
             point = f"{corner['name']} {temp} C"
             text = deck(kit, corner, temp, bench_text, netlist)
-            figures_by_point[point] = simulate(text, Path(folder) / f"{corner['name']}_{temp}")
-    lines, failures = judge(rows, bench_name, figures_by_point)
+            figures_by_point[point] = simulate(text, Path(folder) / f"{corner['name']}_{temp}", spiceinit(kit))
+    lines, failures, misses = judge(rows, bench_name, figures_by_point)
+    binding = len(lines) - misses
     lines += [f"{name}: a mismatch row, judged by signoff only" for name in left]
-    return lines, failures
+    return lines, failures, misses, binding
 
 
 def main(argv=None):
@@ -159,16 +164,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         kit = load(args.kit)
-        lines, failures = run(kit, args.config, args.bench, args.cell,
+        lines, failures, misses, binding = run(kit, args.config, args.bench, args.cell,
                               args.netlist or f"build/extracted/{args.cell}.spice", Path(args.out) / args.bench)
     except (KitlibError, ValueError, OSError, KeyError) as error:
         print(f"kitlib: {error}", file=sys.stderr)
         print("KITLIB FAIL")
         return 1
     print("\n".join(lines))
-    misses = sum("miss (stretch" in line for line in lines)
-    judged = sum("limits" in line or "missing" in line for line in lines) - misses
-    print(f"KITLIB {'PASS' if failures == 0 else 'FAIL'}: {judged - failures} of {judged} "
+    print(f"KITLIB {'PASS' if failures == 0 else 'FAIL'}: {binding - failures} of {binding} "
           f"binding figures within their rows on {kit.library_ngspice}, {misses} stretch misses listed above")
     return 0 if failures == 0 else 1
 

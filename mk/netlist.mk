@@ -1,5 +1,4 @@
 # Schematic netlists, the LVS references
-KIT ?= sky130
 XSCHEM ?= xschem
 NETLIST_CELLS ?= resarray_timing
 
@@ -8,7 +7,7 @@ netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
 
 # Generated from the resistor mix
 xschem/$(KIT)/resarray_timing.sch xschem/$(KIT)/resarray_timing.sym &: hadtick/sizing/$(KIT)_resmix.toml hadtick/schematic.py
-	python3 -m hadtick.schematic --kit $(KIT) resarray_timing
+	$(PYTHON) -m hadtick.schematic --kit $(KIT) resarray_timing
 
 # xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.
 # It reports a missing symbol only as a comment in the netlist, so the netlist is checked before

@@ -8,19 +8,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import xschem_netlist  # noqa: E402
 
 from hadtick import kitlib
-from hadtick.kit import load
+from hadtick.kit import load, spiceinit
 
 ROW = {"name": "drift", "figure": "tc.drift_pct", "min": -1.0, "max": 1.0}
 
 
 def test_judge_just_inside_and_just_past():
-    lines, failures = kitlib.judge([ROW], "tc", {"tt 125 C": {"drift_pct": 0.999}, "ss 125 C": {"drift_pct": 1.001}})
-    assert failures == 1
+    lines, failures, misses = kitlib.judge([ROW], "tc", {"tt 125 C": {"drift_pct": 0.999}, "ss 125 C": {"drift_pct": 1.001}})
+    assert failures == 1 and misses == 0
     assert lines[0].endswith("pass") and lines[1].endswith("FAIL")
 
 
 def test_judge_below_min_and_missing_figure():
-    lines, failures = kitlib.judge([ROW], "tc", {"tt -40 C": {"drift_pct": -1.001}, "ff -40 C": {"other": 0.0}})
+    lines, failures, _ = kitlib.judge([ROW], "tc", {"tt -40 C": {"drift_pct": -1.001}, "ff -40 C": {"other": 0.0}})
     assert failures == 2
     assert "missing" in lines[1]
 
@@ -41,6 +41,19 @@ def test_models_swap_the_passive_corner():
     lines = kitlib.models(kit, {"process": "ss", "res": "high", "cap": "high"})
     assert any("res_high__cap_high" in line for line in lines)
     assert not any("res_typical" in line for line in lines)
+
+
+def test_models_refuse_a_card_they_cannot_follow(tmp_path):
+    kit = types.SimpleNamespace(library_ngspice=tmp_path / "nested.lib.spice")
+    kit.library_ngspice.write_text(".lib tt\n.lib other.spice tt\n.endl tt\n")
+    with pytest.raises(kitlib.KitlibError, match="can't follow"):
+        kitlib.models(kit, {"process": "tt"})
+
+
+def test_spiceinit_of_a_missing_kit_file(tmp_path):
+    with pytest.raises(ValueError):
+        spiceinit(types.SimpleNamespace(name="nokit", spinit=tmp_path / "spinit"))
+    assert "ngbehavior=hsa" in spiceinit(load("sky130"))
 
 
 def test_models_missing_library_or_section(tmp_path):
@@ -84,15 +97,16 @@ def test_mismatch_rows_are_left_to_signoff(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(limits.read_text() + '[[spec]]\nname = "spread"\nfigure = "one.value"\nsamples = 40\n'
                       'statistic = "sigma/mean"\nmax = 0.001\n')
-    lines, failures = kitlib.run(load("sky130"), config, "one", "unit", netlist, tmp_path / "runs")
-    assert failures == 0
+    lines, failures, misses, binding = kitlib.run(load("sky130"), config, "one", "unit", netlist, tmp_path / "runs")
+    assert failures == 0 and binding == 1
     assert lines[-1] == "spread: a mismatch row, judged by signoff only"
 
 
 def test_run_on_a_resistor(tmp_path):
     deck, netlist = one_resistor(tmp_path)
-    lines, failures = kitlib.run(load("sky130"), write_config(tmp_path, deck), "one", "unit", netlist, tmp_path / "runs")
-    assert failures == 0 and len(lines) == 1
+    lines, failures, misses, binding = kitlib.run(load("sky130"), write_config(tmp_path, deck), "one", "unit",
+                                                  netlist, tmp_path / "runs")
+    assert failures == 0 and misses == 0 and binding == len(lines) == 1
 
 
 def test_run_refuses_missing_netlist_and_bench(tmp_path):
@@ -111,11 +125,11 @@ def test_main_fails_on_unknown_kit(capsys):
 
 def test_judge_stretch_row_is_listed_but_gates_nothing():
     stretch = dict(ROW, name="budget", stretch=True)
-    lines, failures = kitlib.judge([stretch, ROW], "tc", {"tt 125 C": {"drift_pct": 1.001}})
-    assert failures == 1
+    lines, failures, misses = kitlib.judge([stretch, ROW], "tc", {"tt 125 C": {"drift_pct": 1.001}})
+    assert failures == 1 and misses == 1
     assert "miss (stretch" in lines[0] and lines[1].endswith("FAIL")
-    lines, failures = kitlib.judge([ROW, stretch], "tc", {"tt 125 C": {"drift_pct": 0.5}})
-    assert failures == 0 and all(line.endswith("pass") for line in lines)
+    lines, failures, misses = kitlib.judge([ROW, stretch], "tc", {"tt 125 C": {"drift_pct": 0.5}})
+    assert failures == 0 and misses == 0 and all(line.endswith("pass") for line in lines)
 
 
 def test_array_bench_agrees_with_the_resistor_mix(tmp_path):
@@ -135,6 +149,6 @@ def test_array_bench_agrees_with_the_resistor_mix(tmp_path):
     corner = {"process": "tt", "res": passive, "cap": passive, "vdd": 1.8}
     bench = (root / "benches" / "sky130" / "resarray_tc.sp").read_text()
     text = kitlib.deck(load("sky130"), corner, sizing["worst_temp"], bench, netlist)
-    figures = kitlib.simulate(text, tmp_path / "run")
+    figures = kitlib.simulate(text, tmp_path / "run", spiceinit(load("sky130")))
     assert abs(abs(figures["r_drift_pct"]) - sizing["residual_pct"]) < 0.05
     assert figures["r_drift_pct"] > 0

@@ -12,6 +12,7 @@ magicrc = tech / "libs.tech/magic/sky130A.magicrc"
 xschemrc = tech / "libs.tech/xschem/xschemrc"
 library_combined = tech / "libs.tech/combined/sky130.lib.spice"
 library_ngspice = tech / "libs.tech/ngspice/sky130.lib.spice"
+spinit = tech / "libs.tech/ngspice/spinit"
 
 # GDS layer, datatype
 layers = {

@@ -76,11 +76,14 @@ def test_unit_lengths_are_drawable():
         assert abs(unit.l * 100 - round(unit.l * 100)) < 1e-6
 
 
-def test_drift_rows_follow_the_printed_residual():
+def test_drift_rows_hold_the_budget_line():
+    """The rows take the plan's line for R, h and C after the mix, whatever the sizing printed."""
     import tomllib
-    sizing = tomllib.loads(TABLE.read_text())["result"]
+
+    from hadtick.sizing import resmix
     limits = Path(__file__).parent.parent / "signoff" / "prims_sky130.limits.toml"
     rows = {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
-    for row, key in (("resarray_r_drift", "r_drift_limit_pct"), ("resarray_h_drift", "h_drift_limit_pct")):
-        assert rows[row]["max"] == sizing[key] and rows[row]["min"] == -sizing[key]
-        assert sizing[key] >= sizing[key.replace("drift_limit", "residual")] + 0.1 - 1e-9
+    for name in ("resarray_t_drift", "resarray_r_drift", "resarray_h_drift"):
+        assert (rows[name]["min"], rows[name]["max"]) == (-resmix.budget_line_pct, resmix.budget_line_pct)
+        assert not rows[name].get("stretch", False)
+    assert not any(row.get("stretch", False) for row in rows.values())

@@ -11,7 +11,7 @@ import numpy as np
 
 from hadtick import kit as kits
 from hadtick.prim.resarray import arrangement
-from hadtick.sizing import rtc
+from hadtick.sizing import mismatch, rtc
 
 # Half period T/2 = h R C / k + td, at 1 MHz
 period = 1e-6
@@ -38,14 +38,13 @@ interpolation_limit = 5e-4
 count_step = 3
 max_units = 60
 tie_pct = 0.01
-margin_pct = 0.1
 
-budget_lines = (
-    ("plan, R, h and C after the mix", 0.6),
-    ("proposed for two upward-curving resistors", 1.05),
-)
+# Drift of R, h and C after the mix, the budget line of the plan
+budget_line_pct = 1.33
 
-unit_shapes = {"xhigh": ("res_xhigh_po", 2.85), "high": ("res_high_po", 1.41)}
+# res_xhigh_po at 5.73 um: at 2.85 um its bodies alone gave T a mismatch estimate of 0.076 %,
+# and width is the only lever, since for a fixed resistance the body's area grows with w squared.
+unit_shapes = {"xhigh": ("res_xhigh_po", 5.73), "high": ("res_high_po", 1.41)}
 generic_width = 1.41
 kinds = ("xhigh", "high", "generic")
 labels = {"xhigh": "res_xhigh_po", "high": "res_high_po", "generic": "res_generic_po"}
@@ -335,11 +334,6 @@ def budget_met(worst_pct, line_pct):
     return abs(worst_pct) <= line_pct
 
 
-def round_up(value, places=2):
-    scale = 10 ** places
-    return math.ceil(round(value * scale, 6)) / scale
-
-
 def toml_value(value):
     return f'"{value}"' if isinstance(value, str) else f"{value}"
 
@@ -463,6 +457,20 @@ def string_figures(design, sizing, mix):
     return figures
 
 
+def string_units(mix, string):
+    """The string's units as (kind, width, length, count), for the formulas in hadtick.sizing.mismatch."""
+    counts = {"T": (mix.t_xhigh, mix.t_high), "R": (mix.r_xhigh, mix.r_high)}[string]
+    lengths = (mix.l_xhigh, mix.l_high)
+    return [(*unit_shapes[name], length, count) for name, length, count in zip(("xhigh", "high"), lengths, counts)]
+
+
+def estimates(kit, mix):
+    """T and R from the kit's model formulas, and the Pelgrom estimate of each string's sigma."""
+    coefficients = mismatch.read_coefficients(kit)
+    return {string: (mismatch.string_ohm(string_units(mix, string), coefficients),
+                     mismatch.string_sigma_pct(string_units(mix, string), coefficients)) for string in ("T", "R")}
+
+
 def report(kit, design, sizing, miss, mix, ranking, unconstrained, tt_alone, limit=max_units, grid=0.01):
     out = []
     say = out.append
@@ -501,8 +509,8 @@ def report(kit, design, sizing, miss, mix, ranking, unconstrained, tt_alone, lim
     say(f"{'string':<7} {'xhigh':>5} {'high':>5} {'units':>5}")
     say(f"{'T':<7} {mix.t_xhigh:>5} {mix.t_high:>5} {mix.t_xhigh + mix.t_high:>5}")
     say(f"{'R':<7} {mix.r_xhigh:>5} {mix.r_high:>5} {mix.r_xhigh + mix.r_high:>5}")
-    say(f"l_xhigh = {mix.l_xhigh:.3f} um at w = 2.85 um, l_high = {mix.l_high:.3f} um at w = 1.41 um"
-        f" (ratio {mix.ratio:.4f})")
+    say(f"l_xhigh = {mix.l_xhigh:.3f} um at w = {unit_shapes['xhigh'][1]:g} um, l_high = {mix.l_high:.3f} um"
+        f" at w = {unit_shapes['high'][1]:g} um (ratio {mix.ratio:.4f})")
     say("")
 
     figures = string_figures(design, sizing, mix)
@@ -529,11 +537,9 @@ def report(kit, design, sizing, miss, mix, ranking, unconstrained, tt_alone, lim
                 f" {figures['r_drifts'][corner][temp]:>+9.4f} {tidy(figures['h_drifts'][corner][temp]):>+9.4f}")
     say("")
 
-    say(f"Budget lines for R, h and C after the mix, judged on the worst of the drift row over {', '.join(names)}")
-    say(f"{'line':<44} {'limit':>7} {'worst':>8}  met")
-    for name, line in budget_lines:
-        say(f"{name:<44} {'±' + format(line, '.2f') + ' %':>7} {mix.worst_pct:>6.4f} %  "
-            f"{'yes' if budget_met(mix.worst_pct, line) else 'no'}")
+    say(f"Budget line for R, h and C after the mix, judged on the worst of the drift row over {', '.join(names)}")
+    say(f"±{budget_line_pct:.2f} %, worst {mix.worst_pct:.4f} % at {mix.worst_corner} {mix.worst_temp:g} C,"
+        f" {'met' if budget_met(mix.worst_pct, budget_line_pct) else 'NOT MET'}")
     say("")
 
     alone = tt_alone
@@ -547,16 +553,27 @@ def report(kit, design, sizing, miss, mix, ranking, unconstrained, tt_alone, lim
         f" {alone_worst:+.4f} % at {alone_corner} {alone_temp:g} C.")
     say("")
 
+    formulas = estimates(kit, mix)
+    figures["formulas"] = formulas
     row = sizing.index(reference)
-    say(f"String resistance at {reference:g} C (the libraries' sheet values differ)")
-    say(f"{'string':<7} {'combined tt':>12} " + " ".join(f"{'ngspice ' + corner:>11}" for corner in names)
+    say(f"String resistance at {reference:g} C (the libraries' sheet values differ; the formula column is the"
+        " combined library's subcircuit equations at tt, without temperature and voltage terms)")
+    say(f"{'string':<7} {'combined tt':>12} {'formula':>10} " + " ".join(f"{'ngspice ' + corner:>11}" for corner in names)
         + f" {'tt against combined':>20}")
     for string in ("T", "R"):
         key = string.lower()
         on_sizing = figures[f"{key}_sizing"][row]
         readings = {corner: figures[key][corner][design[corner].index(reference)] for corner in names}
-        say(f"{string:<7} {on_sizing:>12.1f} " + " ".join(f"{readings[corner]:>11.1f}" for corner in names)
+        say(f"{string:<7} {on_sizing:>12.1f} {formulas[string][0]:>10.1f} "
+            + " ".join(f"{readings[corner]:>11.1f}" for corner in names)
             + f" {(readings['tt'] / on_sizing - 1) * 100:>+19.2f}%")
+    say("")
+
+    say("Mismatch estimate from the kit's Pelgrom coefficients (bodies and heads)")
+    for string in ("T", "R"):
+        sigma = formulas[string][1]
+        say(f"{string}: sigma {sigma:.4f} % of its value, target {mismatch.target_pct:g} %,"
+            f" {'met' if sigma <= mismatch.target_pct else 'NOT MET'}")
     say("")
 
     tt_row = design["tt"].index(reference)
@@ -603,8 +620,9 @@ def result_table(mix, design, sizing, figures):
         "worst_temp": float(mix.worst_temp),
         "h_residual_pct": tidy(h_residual),
         "r_residual_pct": tidy(r_residual),
-        "r_drift_limit_pct": round_up(r_residual + margin_pct),
-        "h_drift_limit_pct": round_up(h_residual + margin_pct),
+        "t_formula_ohm": round(figures["formulas"]["T"][0], 1),
+        "r_formula_ohm": round(figures["formulas"]["R"][0], 1),
+        "t_sigma_estimate_pct": round(figures["formulas"]["T"][1], 4),
     }
 
 

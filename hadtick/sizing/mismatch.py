@@ -1,0 +1,101 @@
+"""Head and body of each poly unit from the kit's model formulas, and the Pelgrom estimate of a string."""
+
+import math
+import re
+from dataclasses import dataclass
+
+# Sizing target for the T string's estimate. Forty samples give sigma with about 11 % standard
+# error, so the estimate stays this far under the 0.1 % budget line for the row to hold on any draw.
+target_pct = 0.08
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    """Typical sheet values (ohm/sq) and Pelgrom coefficients (fraction times um or sqrt(um))."""
+
+    xhigh_sheet: float
+    high_sheet: float
+    head_factor: float
+    xhigh_body: float
+    high_body: float
+    head: float
+
+
+def read_coefficients(kit):
+    """The typical corner's sheet values and the mismatch coefficients, read from the combined library."""
+    if kit.name != "sky130":
+        raise ValueError(f"no poly resistor formulas are known for kit {kit.name}")
+    folder = kit.library_combined.parent / "continuous"
+    wanted = {
+        "xhigh_sheet": ("parameters_res_nom.spice", "sw_sky130_fd_pr__res_xhigh_po_rs"),
+        "high_sheet": ("parameters_res_nom.spice", "sw_sky130_fd_pr__res_high_po_rs"),
+        "head_factor": ("parameters_res_nom.spice", "sw_poly_head_res"),
+        "xhigh_body": ("models_global.spice", "sw_mm_sky130_fd_pr__res_xhigh_po"),
+        "high_body": ("models_global.spice", "sw_mm_sky130_fd_pr__res_high_po"),
+        "head": ("models_global.spice", "sw_mm_sky130_fd_pr__res_generic_po_head"),
+    }
+    values = {}
+    for key, (name, parameter) in wanted.items():
+        path = folder / name
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise ValueError(f"can't read {path}: {error}") from None
+        # The typical value is the first number after the name, inside braces where the corner adds to it
+        match = re.search(rf"\b{parameter}\s*=\s*\{{?\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", text)
+        if match is None:
+            raise ValueError(f"{path} gives no value for {parameter}")
+        values[key] = float(match[1])
+    return Coefficients(**values)
+
+
+def unit_parts(kind, width, length, coefficients):
+    """Head and body resistance of one unit at the typical corner and the model's tnom, in ohm.
+
+    res_xhigh_po has a head at each end, res_high_po one head before its body; the constants are
+    those of the kit's subcircuits, with sw_polycd at zero as the typical corner has it.
+    """
+    if width <= 0 or length <= 0:
+        raise ValueError(f"a unit of {width:g} by {length:g} um has no resistance")
+    if kind == "res_xhigh_po":
+        crowding = 0.0672 * max(0.69 - width, 0)
+        effective_width = width - 0.056 - crowding
+        head = 2 * 188.2 / (effective_width + 1.41) * coefficients.head_factor
+        body = coefficients.xhigh_sheet * (length - 0.0592) / effective_width
+    elif kind == "res_high_po":
+        effective_width = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+        head = 345.8312 * coefficients.head_factor / (effective_width + 0.1558)
+        body = coefficients.high_sheet * (length + 0.247) / effective_width
+    else:
+        raise ValueError(f"no formula for {kind}")
+    return head, body
+
+
+def unit_variance(kind, width, length, coefficients):
+    """Variance in ohm² of one unit's resistance from its body and head mismatch terms."""
+    head, body = unit_parts(kind, width, length, coefficients)
+    body_coefficient = coefficients.xhigh_body if kind == "res_xhigh_po" else coefficients.high_body
+    body_sigma = body * body_coefficient / math.sqrt(width * length)
+
+    # Both heads of a res_xhigh_po unit take the same draw, so they add in full
+    head_sigma = head * coefficients.head / math.sqrt(width)
+    return body_sigma ** 2 + head_sigma ** 2
+
+
+def string_sigma_pct(units, coefficients):
+    """Sigma over mean of a series string, in %, for units given as (kind, width, length, count)."""
+    total, variance = 0.0, 0.0
+    for kind, width, length, count in units:
+        if count < 0 or count != int(count):
+            raise ValueError(f"{count} units of {kind} can't be placed")
+        head, body = unit_parts(kind, width, length, coefficients)
+        total += count * (head + body)
+        variance += count * unit_variance(kind, width, length, coefficients)
+    if total <= 0:
+        raise ValueError("the string holds no unit")
+    return 100 * math.sqrt(variance) / total
+
+
+def string_ohm(units, coefficients):
+    """Resistance of a series string at the typical corner, units given as (kind, width, length, count)."""
+    return sum(count * sum(unit_parts(kind, width, length, coefficients)) for kind, width, length, count in units)

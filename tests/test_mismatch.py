@@ -1,0 +1,106 @@
+import math
+import tomllib
+import types
+from pathlib import Path
+
+import pytest
+
+from hadtick.kit import load
+from hadtick.sizing import mismatch
+
+root = Path(__file__).resolve().parent.parent
+kit = load("sky130")
+coefficients = mismatch.read_coefficients(kit)
+
+
+def sizing():
+    return tomllib.loads((root / "hadtick" / "sizing" / "sky130_resmix.toml").read_text())
+
+
+def strings(table, stretch=1.0):
+    units = {name: (unit["kind"], unit["w"], unit["l"] * stretch) for name, unit in table["unit"].items()}
+    counts = table["count"]
+    return {string: [(*units[name], counts[f"{string.lower()}_{name}"]) for name in ("xhigh", "high")]
+            for string in ("T", "R")}
+
+
+def test_coefficients_are_the_kit_values():
+    assert coefficients == mismatch.Coefficients(2000.0, 325.0, 1.0, 0.0464, 0.0206, 0.063)
+
+
+def test_one_unit_of_each_kind():
+    # res_xhigh_po 5.73 x 30.05: weff 5.674, two heads of 188.2 / (5.674 + 1.41), body 2000 * 30.0 / 5.674
+    head, body = mismatch.unit_parts("res_xhigh_po", 5.73, 30.05, coefficients)
+    assert head == pytest.approx(53.13, abs=0.01)
+    assert body == pytest.approx(10571.0, abs=1.0)
+
+    # res_high_po 1.41 x 13.17: weff 1.409, one head of 345.83 / 1.5648, body 325 * 13.417 / 1.409
+    head, body = mismatch.unit_parts("res_high_po", 1.41, 13.17, coefficients)
+    assert head == pytest.approx(221.0, abs=0.1)
+    assert body == pytest.approx(3094.8, abs=0.5)
+
+
+def test_formulas_agree_with_the_simulated_strings():
+    """T and R from the subcircuit equations against the sizing table's libs.tech/combined figures."""
+    table = sizing()
+    for string in ("T", "R"):
+        formula = mismatch.string_ohm(strings(table)[string], coefficients)
+        simulated = table["result"][f"{string.lower()}_ohm"]
+        assert formula == pytest.approx(simulated, rel=0.01)
+
+
+def test_long_units_fail_the_resistance_row():
+    """Both unit lengths 30 % long put T far outside its row, as the planted fault does in signoff."""
+    limits = tomllib.loads((root / "signoff" / "prims_sky130.limits.toml").read_text())
+    row = {row["name"]: row for row in limits["spec"]}["resarray_t_ohm"]
+    table = sizing()
+    assert row["min"] <= mismatch.string_ohm(strings(table)["T"], coefficients) <= row["max"]
+    assert mismatch.string_ohm(strings(table, 1.3)["T"], coefficients) > row["max"]
+    assert mismatch.string_ohm(strings(table, 1.03)["T"], coefficients) > row["max"]
+
+
+def test_pelgrom_estimate_of_one_unit():
+    # A lone res_high_po 1.41 x 13.17: body 2.06 % / sqrt(18.57) and head 6.3 % / sqrt(1.41)
+    head, body = mismatch.unit_parts("res_high_po", 1.41, 13.17, coefficients)
+    expected = math.hypot(body * 0.0206 / math.sqrt(1.41 * 13.17), head * 0.063 / math.sqrt(1.41))
+    estimate = mismatch.string_sigma_pct([("res_high_po", 1.41, 13.17, 1)], coefficients)
+    assert estimate == pytest.approx(100 * expected / (head + body), rel=1e-9)
+    assert estimate == pytest.approx(0.569, abs=0.001)
+
+    # Four in series average down by two
+    four = mismatch.string_sigma_pct([("res_high_po", 1.41, 13.17, 4)], coefficients)
+    assert four == pytest.approx(estimate / 2, rel=1e-9)
+
+
+def test_committed_sizing_meets_the_mismatch_target():
+    table = sizing()
+    estimate = mismatch.string_sigma_pct(strings(table)["T"], coefficients)
+    assert estimate == pytest.approx(table["result"]["t_sigma_estimate_pct"], abs=1e-4)
+    assert estimate <= mismatch.target_pct
+
+
+def test_narrow_xhigh_units_miss_the_target():
+    # The landed array's 2.85 um res_xhigh_po units, which the target was set against
+    narrow = [("res_xhigh_po", 2.85, 14.89, 6), ("res_high_po", 1.41, 13.13, 54)]
+    assert mismatch.string_sigma_pct(narrow, coefficients) == pytest.approx(0.0953, abs=0.0005)
+    assert mismatch.string_sigma_pct(narrow, coefficients) > mismatch.target_pct
+
+
+@pytest.mark.parametrize("units", [[], [("res_high_po", 1.41, 13.17, 0)], [("res_high_po", 1.41, 13.17, 1.5)],
+                                   [("res_high_po", 0.0, 13.17, 2)], [("res_generic_po", 1.41, 13.17, 2)]])
+def test_unusable_units_fail(units):
+    with pytest.raises(ValueError):
+        mismatch.string_sigma_pct(units, coefficients)
+
+
+def test_unknown_kit_and_missing_library(tmp_path):
+    with pytest.raises(ValueError, match="nokit"):
+        mismatch.read_coefficients(types.SimpleNamespace(name="nokit"))
+    moved = types.SimpleNamespace(name="sky130", library_combined=tmp_path / "sky130.lib.spice")
+    with pytest.raises(ValueError, match="can't read"):
+        mismatch.read_coefficients(moved)
+    (tmp_path / "continuous").mkdir()
+    for name in ("parameters_res_nom.spice", "models_global.spice"):
+        (tmp_path / "continuous" / name).write_text("* nothing here\n.param other = 1\n")
+    with pytest.raises(ValueError, match="no value"):
+        mismatch.read_coefficients(moved)

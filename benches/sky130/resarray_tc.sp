@@ -1,4 +1,4 @@
-* resarray_tc: R and h of the timing resistor array against their 27 C values
+* resarray_tc: R, T and h of the timing resistor array against their 27 C values
 * Both strings sit at about the voltages the oscillator gives them, with the body at ground.
 
 Xdut rp rn tp tn vss resarray_timing
@@ -20,10 +20,12 @@ op
 let r_ref = 0.35 / -i(Vrp)
 let t_ref = 0.26 / -i(Vtp)
 let r_drift = 100 * ($r_run / r_ref - 1)
+let t_drift = 100 * ($t_run / t_ref - 1)
 let h_drift = 100 * (($t_run / $r_run) / (t_ref / r_ref) - 1)
 echo "r_ohm = $r_run"
 echo "t_ohm = $t_run"
 echo "r_drift_pct = $&r_drift"
+echo "t_drift_pct = $&t_drift"
 echo "h_drift_pct = $&h_drift"
 .endc
 .end

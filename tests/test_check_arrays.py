@@ -2,6 +2,7 @@ import os
 import random
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -51,7 +52,7 @@ def failed(capsys, gds, schematic, top=cell, *extra):
 
 # Figures
 
-@pytest.mark.parametrize("rows", [cases.clean, ["DAbAD"]])
+@pytest.mark.parametrize("rows", [cases.clean, ["DAbAD"], ["dAbBad", "daBbAd"]])
 def test_clean_array_passes(capsys, tmp_path, rows):
     figures = figures_of(capsys, tmp_path, [cases.Array(rows)], [rows])
     assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 0}
@@ -116,6 +117,59 @@ def test_stray_dummy_outside_the_array(capsys, tmp_path):
     arrays = [cases.Array(cases.clean), cases.Array(["D"], origin=(60.0, 0.0))]
     figures = figures_of(capsys, tmp_path, arrays, [cases.clean])
     assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 1}
+
+
+# Row 0's dummies drawn in the other poly type, the schematic keeping the type it had
+@pytest.mark.parametrize("drawn, declared", [
+    (["DAbBaD", "daBbAd"], ["dAbBad", "daBbAd"]),
+    (["dAbBad", "DaBbAD"], cases.clean),
+])
+def test_dummies_of_the_other_kind(capsys, tmp_path, drawn, declared):
+    figures = figures_of(capsys, tmp_path, [cases.Array(drawn)], [declared])
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 4}
+
+
+def test_dummy_shorted_on_a_string_port(capsys, tmp_path):
+    gds, schematic = build(tmp_path, [cases.Array(["NAbBaD", "DaBbAD"])], [cases.clean])
+    code = layout.main(["--gds", str(gds), "--cell", cell, "--schematic", str(schematic)])
+    output = capsys.readouterr().out
+    assert code == 0
+    assert output.splitlines()[-3:] == ["arrays_checked = 1", "centroid_faults = 0", "dummy_mismatch = 1"]
+    assert "shorted on RN, which does not reach the ring: res_xhigh_po 1.41x10 at (0.000, 14.760)" in output
+
+
+# A unit the schematic shorts on RN counts as no dummy on either side
+@pytest.mark.parametrize("drawn, mismatch", [(["NAbBaD", "DaBbAD"], 0), (cases.clean, 1)])
+def test_schematic_shorts_a_unit_on_a_string_port(capsys, tmp_path, drawn, mismatch):
+    figures = figures_of(capsys, tmp_path, [cases.Array(drawn)], [["NAbBaD", "DaBbAD"]])
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": mismatch}
+
+
+def test_dummies_on_a_bus_the_ring_does_not_reach(capsys, tmp_path):
+    figures = figures_of(capsys, tmp_path, [cases.Array(cases.clean, strapped=False)], [cases.clean])
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 4}
+
+
+@pytest.mark.parametrize("order", ["matching first", "turned first"])
+def test_declared_array_takes_the_cluster_with_its_dummies(capsys, tmp_path, order):
+    # The cluster left over adds its four dummies, and a wrong pick would add four more
+    arrays = [cases.Array(cases.clean), cases.Array(["dAbBad", "DaBbAD"], origin=(60.0, 0.0))]
+    if order == "turned first":
+        arrays[0].origin, arrays[1].origin = arrays[1].origin, arrays[0].origin
+    figures = figures_of(capsys, tmp_path, arrays, [cases.clean])
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 4}
+
+
+@pytest.mark.parametrize("order", ["clean first", "changed first"])
+def test_declared_arrays_pick_in_any_order(capsys, tmp_path, order):
+    # The changed array is two units off the clean cluster and four off the other, so taken
+    # first it would take the clean cluster from the clean array
+    declared = [cases.clean, ["DabBaD", "DaBbAD"]]
+    if order == "changed first":
+        declared.reverse()
+    arrays = [cases.Array(cases.clean), cases.Array(["DAbBAD", "DaBbAD"], origin=(60.0, 0.0))]
+    figures = figures_of(capsys, tmp_path, arrays, declared, "top")
+    assert figures == {"arrays_checked": 2, "centroid_faults": 4, "dummy_mismatch": 0}
 
 
 def test_no_array_in_the_layout(capsys, tmp_path):
@@ -281,13 +335,19 @@ def test_cross_check_matches_the_extracted_netlist(tmp_path):
     from hadtick.check.layout import cross_check
     path = tmp_path / "cells.spice"
     path.write_text(EXTRACTED)
-    cross_check(extracted_units(), path, load("sky130"))
+    matched = cross_check(extracted_units(), path, load("sky130"))
+    assert matched == Counter({
+        ("sky130_fd_pr__res_xhigh_po_2p85", 32.0): 1,
+        ("sky130_fd_pr__res_high_po_1p41", 32.0): 2,
+    })
 
 
 @pytest.mark.parametrize("text", [
     EXTRACTED.replace("X2 V V V sky130_fd_pr__res_high_po_1p41 l=32\n", ""),
     EXTRACTED.replace("l=32\nX1", "l=31.99\nX1"),
     EXTRACTED.replace("xhigh_po_2p85", "high_po_2p85"),
+    EXTRACTED.replace("2p85 l=32", "2p85 w=2.85 l=32"),
+    EXTRACTED.replace("2p85 l=32", "2p85\n+ l=32"),
     "",
 ])
 def test_cross_check_refuses_a_different_netlist(tmp_path, text):
@@ -302,3 +362,61 @@ def test_cross_check_refuses_a_missing_netlist(tmp_path):
     from hadtick.check.layout import cross_check
     with pytest.raises(CheckError):
         cross_check(extracted_units(), tmp_path / "none.spice", load("sky130"))
+
+
+def test_cross_check_refuses_a_garbled_netlist(tmp_path):
+    from hadtick.check.layout import cross_check
+    path = tmp_path / "cells.spice"
+    generator = random.Random(13)
+    path.write_bytes(bytes(generator.randrange(128, 256) for _ in range(2000)))
+    with pytest.raises(CheckError):
+        cross_check(extracted_units(), path, load("sky130"))
+
+
+def extracted_array(path, rows):
+    lines = [".subckt resarray_timing RP RN TP TN VSS"]
+    for index, (*_, letter, top_net, bottom_net) in enumerate(cases.nets(rows)):
+        model = load("sky130").resistor_device(cases.kind(letter), 1.41)
+        lines.append(f"X{index} {top_net} {bottom_net} VSS {model} l=10")
+    path.write_text("\n".join(lines + [".ends", ""]))
+    return path
+
+
+@pytest.mark.parametrize("name, passes", [("cells.spice", True), ("", False)])
+def test_extracted_option_through_the_command(capsys, tmp_path, name, passes):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    extracted_array(tmp_path / "cells.spice", cases.clean)
+    extracted = str(tmp_path / name) if name else ""
+    if passes:
+        code, figures, errors = run(capsys, gds, schematic, cell, "--extracted", extracted)
+        assert code == 0, errors
+        assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 0}
+    else:
+        assert "extracted netlist" in failed(capsys, gds, schematic, cell, "--extracted", extracted)
+
+
+# Content pairing
+
+def strings_of(*contents):
+    from hadtick.check.arrays import String, Unit
+    found = []
+    for number, (xhigh, high) in enumerate(contents):
+        units = [Unit("res_xhigh_po", 1.41, 10.0, ("a", "b")) for _ in range(xhigh)]
+        units += [Unit("res_high_po", 1.41, 10.0, ("a", "b")) for _ in range(high)]
+        found.append(String(units, (f"a{number}", f"b{number}")))
+    return found
+
+
+@pytest.mark.parametrize("declared_order", [1, -1])
+@pytest.mark.parametrize("layout_order", [1, -1])
+def test_strings_without_names_pair_by_content_in_any_order(declared_order, layout_order):
+    # Taken one at a time in the order given, (1, 3) first would take the exact match of (2, 2)
+    from hadtick.check.arrays import pair_strings
+    declared = strings_of((2, 2), (1, 3))
+    found = strings_of((3, 1), (2, 2))
+    pairs, extra = pair_strings(found[::layout_order], {}, declared[::declared_order], {})
+    assert extra == []
+    assert {id(wanted): id(have) for wanted, have in pairs} == {
+        id(declared[0]): id(found[1]),
+        id(declared[1]): id(found[0]),
+    }

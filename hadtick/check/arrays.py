@@ -16,10 +16,16 @@ class Unit:
     centre: tuple = (0.0, 0.0)
     outline: tuple = (0.0, 0.0, 0.0, 0.0)
     name: str = ""
+    # Both ends on the body's net: the tap ring in the layout, the third pin in the schematic
+    tied: bool = False
+
+    @property
+    def shorted(self):
+        return self.terminals[0] == self.terminals[1]
 
     @property
     def dummy(self):
-        return self.terminals[0] == self.terminals[1]
+        return self.shorted and self.tied
 
     @property
     def size(self):
@@ -38,6 +44,9 @@ class String:
 
     def sizes(self):
         return Counter(unit.size for unit in self.units)
+
+    def content(self):
+        return tuple(sorted(self.sizes().items()))
 
 
 def gap(first, second):
@@ -78,7 +87,7 @@ def strings(units, ports):
     A string runs through nets that join exactly two units, and it ends at a port net or
     where the nets branch.
     """
-    active = [unit for unit in units if not unit.dummy]
+    active = [unit for unit in units if not unit.shorted]
     attached = defaultdict(list)
     for index, unit in enumerate(active):
         for net in unit.terminals:
@@ -114,7 +123,7 @@ def strings(units, ports):
 
 def out_of_order(units, string_of, tolerance):
     """Active units whose point reflection about the array centre misses a unit of their group."""
-    active = [unit for unit in units if not unit.dummy]
+    active = [unit for unit in units if not unit.shorted]
     if not active:
         return []
     centre_x = sum(unit.centre[0] for unit in active) / len(active)
@@ -164,19 +173,25 @@ def pair_strings(layout_strings, layout_names, declared_strings, declared_names)
             free.remove(match)
             pairs.append((declared, match))
 
-    for declared in sorted(remaining, key=lambda string: -len(string.units)):
-        if not free:
-            pairs.append((declared, None))
-            continue
-        wanted = declared.sizes()
+    # The closest pair of all goes first, so that neither list's order decides the pairing
+    def rank(pair):
+        declared, candidate = pair
+        return (
+            difference(candidate.sizes(), declared.sizes()),
+            declared.content(),
+            candidate.content(),
+            string_label(declared, declared_names),
+            string_label(candidate, layout_names),
+        )
 
-        def distance(candidate):
-            have = candidate.sizes()
-            return sum(abs(have[size] - wanted[size]) for size in set(have) | set(wanted))
-
-        match = min(free, key=distance)
-        free.remove(match)
+    while remaining and free:
+        declared, match = min(
+            ((declared, candidate) for declared in remaining for candidate in free), key=rank
+        )
+        remaining = [other for other in remaining if other is not declared]
+        free = [other for other in free if other is not match]
         pairs.append((declared, match))
+    pairs.extend((declared, None) for declared in remaining)
     return pairs, free
 
 
@@ -221,8 +236,36 @@ def describe(size):
     return f"{kind} {width:g}x{length:g}"
 
 
+def difference(have, wanted):
+    """Units, size by size, that one count has beyond the other, taken both ways."""
+    return sum(abs(have[size] - wanted[size]) for size in set(have) | set(wanted))
+
+
 def composition(units):
-    return Counter(unit.size for unit in units if not unit.dummy)
+    return Counter(unit.size for unit in units if not unit.shorted)
+
+
+def dummy_sizes(units):
+    return Counter(unit.size for unit in units if unit.dummy)
+
+
+def place(units):
+    left = min(unit.outline[0] for unit in units)
+    bottom = min(unit.outline[1] for unit in units)
+    return f"({left:.3f}, {bottom:.3f})"
+
+
+def shorted_notes(units, names):
+    """Layout units shorted on a net that does not reach the ring, neither dummies nor active."""
+    notes = []
+    for unit in units:
+        if unit.shorted and not unit.dummy:
+            net = "/".join(sorted(names.get(unit.terminals[0], ()))) or "an unlabelled net"
+            notes.append(
+                f"shorted on {net}, which does not reach the ring: {unit.describe()} "
+                f"at ({unit.centre[0]:.3f}, {unit.centre[1]:.3f})"
+            )
+    return notes
 
 
 def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
@@ -234,59 +277,65 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
     notes = []
     figures = {"arrays_checked": 0, "centroid_faults": 0, "dummy_mismatch": 0}
 
-    # Declared arrays take the cluster with their active count, closest in content
-    free = list(range(len(clusters)))
-    matched = []
-    for array in sorted(declared_arrays, key=lambda array: -len(array.units)):
-        wanted = composition(array.units)
-        active = sum(wanted.values())
-        candidates = [index for index in free if sum(composition(clusters[index]).values()) == active]
-        if not candidates:
-            matched.append((array, None))
-            continue
+    # A declared array takes a cluster of its active count, closest in content, then in
+    # dummies. The closest pair of all goes first, so the schematic's order does not matter.
+    contents = [(composition(members), dummy_sizes(members)) for members in clusters]
+    choices = []
+    for number, array in enumerate(declared_arrays):
+        wanted, wanted_dummies = composition(array.units), dummy_sizes(array.units)
+        for index, (have, have_dummies) in enumerate(contents):
+            if sum(have.values()) == sum(wanted.values()):
+                rank = (difference(have, wanted), difference(have_dummies, wanted_dummies), index, array.path)
+                choices.append((rank, number, index))
+    matched = {}
+    for _, number, index in sorted(choices):
+        if number not in matched and index not in matched.values():
+            matched[number] = index
+    free = [index for index in range(len(clusters)) if index not in matched.values()]
 
-        def distance(index):
-            have = composition(clusters[index])
-            content = sum(abs(have[size] - wanted[size]) for size in set(have) | set(wanted))
-            dummies = sum(unit.dummy for unit in clusters[index])
-            return content, abs(dummies - sum(unit.dummy for unit in array.units)), index
-
-        best = min(candidates, key=distance)
-        free.remove(best)
-        matched.append((array, best))
-
-    for array, index in sorted(matched, key=lambda pair: pair[0].path):
+    for number, array in sorted(enumerate(declared_arrays), key=lambda pair: pair[1].path):
         title = f"{array.subckt} ({array.path})"
-        declared_dummies = sum(unit.dummy for unit in array.units)
+        declared_dummies = dummy_sizes(array.units)
+        declared_count = sum(declared_dummies.values())
+        index = matched.get(number)
         if index is None:
             figures["centroid_faults"] += 1
-            figures["dummy_mismatch"] += declared_dummies
-            active = len(array.units) - declared_dummies
+            figures["dummy_mismatch"] += declared_count
+            active = sum(composition(array.units).values())
             notes.append(f"{title}: not found in the layout (no cluster of {active} active units)")
             continue
 
         members = clusters[index]
         string_list = strings(members, set(names))
         string_of = {}
-        for number, string in enumerate(string_list):
+        for position, string in enumerate(string_list):
             for unit in string.units:
-                string_of[id(unit)] = number
+                string_of[id(unit)] = position
         faulty = out_of_order(members, string_of, tolerance)
         group_faults, group_notes = compare(string_list, names, array)
-        dummies = sum(unit.dummy for unit in members)
+        found_dummies = dummy_sizes(members)
+        found_count = sum(found_dummies.values())
 
         figures["arrays_checked"] += 1
         figures["centroid_faults"] += len(faulty) + group_faults
-        figures["dummy_mismatch"] += abs(dummies - declared_dummies)
+        figures["dummy_mismatch"] += difference(found_dummies, declared_dummies)
 
-        left = min(unit.outline[0] for unit in members)
-        bottom = min(unit.outline[1] for unit in members)
         notes.append(
-            f"{title}: {len(members)} units at ({left:.3f}, {bottom:.3f}), "
-            f"{len(members) - dummies} active in {len(string_list)} strings, "
-            f"{dummies} dummies (schematic {declared_dummies}), "
+            f"{title}: {len(members)} units at {place(members)}, "
+            f"{sum(composition(members).values())} active in {len(string_list)} strings, "
+            f"{found_count} dummies (schematic {declared_count}), "
             f"{len(faulty)} out of order"
         )
+        for size in sorted(set(found_dummies) | set(declared_dummies)):
+            if found_dummies[size] != declared_dummies[size]:
+                notes.append(
+                    f"  {found_dummies[size]} dummies of {describe(size)} "
+                    f"where the schematic has {declared_dummies[size]}"
+                )
+        off_body = {unit.name: unit.terminals[0] for unit in array.units if unit.shorted and not unit.dummy}
+        for name, net in off_body.items():
+            notes.append(f"  {name} is shorted on {net} in the schematic, off its body pin")
+        notes.extend(f"  {note}" for note in shorted_notes(members, names))
         for unit in faulty:
             label = string_label(string_list[string_of[id(unit)]], names)
             notes.append(
@@ -298,13 +347,13 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
     # Dummies in a cluster that no declared array claims are dummies the schematic lacks
     for index in free:
         members = clusters[index]
-        dummies = sum(unit.dummy for unit in members)
+        dummies = sum(contents[index][1].values())
+        shorted = shorted_notes(members, names)
         figures["dummy_mismatch"] += dummies
-        if len(members) >= 2 or dummies:
-            left = min(unit.outline[0] for unit in members)
-            bottom = min(unit.outline[1] for unit in members)
+        if len(members) >= 2 or dummies or shorted:
             notes.append(
                 f"undeclared cluster of {len(members)} units ({dummies} dummies) "
-                f"at ({left:.3f}, {bottom:.3f}), not checked"
+                f"at {place(members)}, not checked"
             )
+            notes.extend(f"  {note}" for note in shorted)
     return figures, notes

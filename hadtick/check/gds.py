@@ -22,6 +22,7 @@ stacks = {
             "met3": ("met3.label", "met3.pin"),
         },
         "contact": "licon",
+        "ring": "tap",
         # The first implant that covers a body names its kind
         "implants": (("urpm", "res_xhigh_po"), ("rpm", "res_high_po")),
         "bare": "res_generic_po",
@@ -138,6 +139,11 @@ def read_unit(box, kind, extractor, regions, heads, stack, dbu):
             band = db.Box(head.bbox().left, box.bottom, head.bbox().right, box.top)
         outline += band
 
+    # A shorted unit has both ends on the last net probed, and it is a dummy only when that
+    # net reaches the ring
+    ring = extractor.shapes_of_net(net, regions[stack["ring"]], True)
+    tied = terminals[0] == terminals[1] and not ring.is_empty()
+
     if probes is vertical:
         width, length = box.width(), box.height()
     else:
@@ -149,6 +155,7 @@ def read_unit(box, kind, extractor, regions, heads, stack, dbu):
         tuple(terminals),
         centre=centre,
         outline=(outline.left * dbu, outline.bottom * dbu, outline.right * dbu, outline.top * dbu),
+        tied=tied,
     )
 
 

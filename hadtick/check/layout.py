@@ -32,25 +32,31 @@ def run(args):
     schematic = netlist.read(args.schematic)
     declared = netlist.declared_arrays(schematic, args.cell, kit, path=args.schematic)
     units, names = gds.read_units(args.gds, args.cell, kit)
-    if args.extracted:
+    if args.extracted is not None:
         cross_check(units, args.extracted, kit)
     return arrays.check(units, names, declared, spacing=args.spacing, tolerance=args.tolerance)
 
 
 def cross_check(units, path, kit):
-    """The extractor's poly resistors, by model and length, must be the units this check read."""
+    """The extractor's poly resistors, by model and length, must be the units this check read.
+
+    Returns the count of each (model, length) matched.
+    """
     try:
-        text = open(path).read()
-    except OSError as error:
+        text = open(path, encoding="utf-8").read()
+    except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"can't read the extracted netlist {path}: {error}") from None
     found = Counter()
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), start=1):
         match = re.match(r"^[xX]\S*\s.*?\s(sky130_fd_pr__res_(?:x?high)_po_(\d+p\d+))\s+l=([\d.]+)", line)
         if match:
             found[(match[1], round(float(match[3]), 3))] += 1
+        elif not line.startswith("*") and re.search(r"sky130_fd_pr__res_\w*po", line):
+            raise CheckError(f"{path}:{number}: cannot read the poly resistor in {line.strip()[:80]!r}")
     read = Counter((kit.resistor_device(unit.kind, unit.width), round(unit.length, 3)) for unit in units)
     if found != read:
         raise CheckError(f"the GDS reads as {dict(read)} poly resistors but {path} holds {dict(found)}")
+    return found
 
 
 def main(argv=None):

@@ -312,6 +312,7 @@ def resistor_units(instance, model, fixed, generic, scope, where):
     if length <= 0 or width <= 0:
         raise CheckError(f"{where}: resistor {instance.name} has a size of {width:g} by {length:g}")
 
-    # A multiplier is that many units in parallel
+    # A multiplier is that many units in parallel. A dummy has both ends on its body pin.
     terminals = tuple(instance.nets[:2])
-    return [Unit(kind, width, length, terminals, name=instance.name) for _ in range(int(count))]
+    tied = instance.nets[0] == instance.nets[1] == instance.nets[2]
+    return [Unit(kind, width, length, terminals, name=instance.name, tied=tied) for _ in range(int(count))]

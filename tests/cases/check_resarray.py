@@ -7,14 +7,19 @@ import klayout.db as db
 
 from hadtick.kit import sky130
 
-# One letter per unit: kind and string, or a tied dummy, or "." for an empty place
+# One letter per unit: kind and string, or kind and the one bus a dummy's two ends go to,
+# or "." for an empty place. VSS reaches the tap ring and RN does not.
 letters = {
     "A": ("res_xhigh_po", "R"),
     "a": ("res_high_po", "R"),
     "B": ("res_xhigh_po", "T"),
     "b": ("res_high_po", "T"),
-    "D": ("res_xhigh_po", None),
-    "d": ("res_high_po", None),
+}
+dummies = {
+    "D": ("res_xhigh_po", "VSS"),
+    "d": ("res_high_po", "VSS"),
+    "N": ("res_xhigh_po", "RN"),
+    "n": ("res_high_po", "RN"),
 }
 ports = {"R": ("RP", "RN"), "T": ("TP", "TN")}
 pins = ("RP", "RN", "TP", "TN", "VSS")
@@ -36,6 +41,7 @@ class Array:
     width: float = 1.41
     length: float = 10.0
     labels: bool = True
+    strapped: bool = True
 
     @property
     def column_pitch(self):
@@ -46,19 +52,24 @@ class Array:
         return self.length + 2 * head + 0.6
 
 
+def kind(letter):
+    return (letters.get(letter) or dummies[letter])[0]
+
+
 def nets(rows):
     """(row, column, letter, top net, bottom net) for every unit, strings in row order."""
-    counts = Counter(letters[letter][1] for row in rows for letter in row if letter != ".")
+    counts = Counter(letters[letter][1] for row in rows for letter in row if letter in letters)
     taken = {string: 0 for string in ports}
     placed = []
     for row_index, row in enumerate(rows):
         for column, letter in enumerate(row):
             if letter == ".":
                 continue
-            string = letters[letter][1]
-            if string is None:
-                placed.append((row_index, column, letter, "VSS", "VSS"))
+            if letter in dummies:
+                bus = dummies[letter][1]
+                placed.append((row_index, column, letter, bus, bus))
                 continue
+            string = letters[letter][1]
             position = taken[string]
             taken[string] += 1
             first, last = ports[string]
@@ -122,11 +133,10 @@ def draw(layout, cell, array):
 
     # Units, each head carried up on its own met3 track to the bus of its net
     for row, column, letter, top_net, bottom_net in placed:
-        kind = letters[letter][0]
         dx, dy = array.offsets.get((row, column), (0.0, 0.0))
         x = origin_x + column * array.column_pitch + dx
         y = origin_y + (rows - 1 - row) * array.row_pitch + dy
-        unit = unit_cell(layout, kind, array.width, array.length, (row, column) not in array.untied)
+        unit = unit_cell(layout, kind(letter), array.width, array.length, (row, column) not in array.untied)
         cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(x, y))))
         for end, (net, sign) in enumerate(((top_net, 1), (bottom_net, -1))):
             track = x - array.width / 2 + 0.1 + (2 * (rows - 1 - row) + end) * track_pitch
@@ -137,13 +147,13 @@ def draw(layout, cell, array):
             box(cell, layer["met3"], track - 0.03, head_y - 0.05, track + 0.03, bus_y[net] + 0.05)
             box(cell, layer["via2"], track - 0.025, bus_y[net] - 0.025, track + 0.025, bus_y[net] + 0.025)
 
-    # Tap ring, tied to the VSS bus on met1
+    # Tap ring, tied to the VSS bus on met1 unless the array is drawn unstrapped
     outer = db.DBox(left - 1.5, bottom - 1.0, right + 1.0, top + 1.0)
     ring = db.Region(outer.to_itype(layout.dbu)) - db.Region(outer.enlarged(-0.3, -0.3).to_itype(layout.dbu))
     cell.shapes(layer["tap"]).insert(ring)
     cell.shapes(layer["li1"]).insert(ring)
     box(cell, layer["licon"], outer.left + 0.065, outer.bottom + 2.0, outer.left + 0.235, outer.bottom + 2.17)
-    if "VSS" in bus_y:
+    if "VSS" in bus_y and array.strapped:
         strap = outer.left + 0.15
         box(cell, layer["mcon"], strap - 0.085, outer.top - 0.235, strap + 0.085, outer.top - 0.065)
         box(cell, layer["met1"], strap - 0.1, outer.top - 0.3, strap + 0.1, bus_y["VSS"] + 0.1)
@@ -170,8 +180,7 @@ def subckt_lines(name, rows, width, length):
     lines = [f".subckt {name} {' '.join(pins)}"]
     lines += [f"*.iopin {pin}" for pin in pins]
     for index, (_, _, letter, top_net, bottom_net) in enumerate(nets(rows), start=1):
-        kind = letters[letter][0]
-        model = sky130.resistor_device(kind, width)
+        model = sky130.resistor_device(kind(letter), width)
         lines.append(f"XR{index} {top_net} {bottom_net} VSS {model} L={length:g} mult=1 m=1")
     lines.append(".ends")
     return lines

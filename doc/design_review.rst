@@ -1,8 +1,8 @@
 Design review
 =============
 
-A review of the plan before any design work found nine faults, and a second reading of the plan
-and the specification added two cases later. This table keeps every finding with the test or run that
+A review of the plan before any design work found nine faults, and later readings of the plan and
+of the landed array added seven more. These tables keep every finding with the test or run that
 now covers it. A finding whose part is not built yet says so and names the part. It is covered
 when that part lands.
 
@@ -41,7 +41,8 @@ First review
        res_xhigh_po with the model file's stated values. ``make sizing`` prints the table of both
        libraries and the residual curve. ``make kitlib`` runs the resarray_tc bench on
        libs.tech/ngspice and judges it by the same rows, and CI prints it. The rows
-       resarray_r_drift of prims_sky130 stand in signoff/pending with a 'tool:' reason. The
+       resarray_t_drift and resarray_r_drift of prims_sky130 stand in signoff/pending with a
+       'tool:' reason. The
        oscillator's drift rows and the td slope in the mix wait for the oscillator.
    * - 3
      - The threshold equation copied the steering switch's drop onto the threshold, which
@@ -96,32 +97,86 @@ First review
      - Not yet covered. The switch (hadtick:switch_sky130, hadtick:switch_sg13g2) and its
        leakage figure are not built yet.
 
-Second reading
+Later findings
 --------------
+
+Findings 10 and 11 came from a second reading of the plan, and 12 to 15 from a reading of the
+landed array in clean clones. Finding 16 came from two comparator studies.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 56
+   :widths: 4 30 7 27 32
 
    * - #
-     - Case
-     - Status and where it is covered
-   * - 1
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
      - Two upward-curving poly resistors leave about 1.0 % at -40 and 125 C against 27 C, not
-       0.6 %, and the period follows the threshold string alone, so h can't remove the curve.
-       The drift lines then add up past 1.5 %.
-     - Still open, and listed. The case holds and is worse over the resistor corners. resmix
-       (``make sizing``) leaves 1.03 % at the typical corner and 1.32 % over the typical, high
-       and low resistor corners of libs.tech/ngspice, and a third poly type (res_generic_po)
-       does not lower it, because it curves upward too. The rows resarray_budget_plan (±0.6 %)
-       and resarray_budget_review (±1.05 %) of prims_sky130 hold the case. They are stretch rows,
-       so signoff and ``make kitlib`` print the miss without gating. The oscillator's drift row
-       stays pending (osc_sky130), and its reason names this case. The sizing notes give the
-       figures.
-   * - 2
-     - The layout rows pass when an array or pair is not recognised, and one missing dummy and
-       one extra dummy in two arrays cancel.
-     - Fixed in the layout check. It reads the arrays the schematic declares, counts every one
-       the layout lacks as a centroid fault, and sums the absolute dummy difference of each
-       array. ``tests/test_check_arrays.py`` holds both cases. Pairs are not built yet, and the
-       same rule goes into the pair check when it lands (hadtick:diffpair_sky130).
+       0.6 %, and more over the resistor corners, so the drift lines summed past 1.5 %.
+     - high
+     - The resistor line is ±1.33 % from physics, the mix is solved again on the extracted
+       oscillator, and the other lines hold only curvature and corner spread.
+     - Fixed for the array by the revised budget. resmix (``make sizing``) leaves 1.03 % at the
+       typical corner and 1.329 % over the typical, high and low resistor corners of
+       libs.tech/ngspice, and a third poly type does not lower it. ``make kitlib`` reads 1.31 % at
+       worst on the extracted array, and its rows resarray_t_drift and resarray_r_drift hold
+       ±1.33 %. The second mix on the extracted oscillator waits for the oscillator (osc_sky130).
+   * - 11
+     - The layout rows passed when a declared array or pair was not found, or when dummy errors
+       in two arrays cancelled.
+     - high
+     - Arrays and pairs are matched against the schematic's list, a missing one is a centroid
+       fault, and dummy differences add up in size.
+     - Covered for arrays in ``tests/test_check_arrays.py`` (no array, two declared and one
+       drawn, a missing and an extra dummy in two arrays in both orders). Pairs are not built
+       yet, and the same rule goes into the pair check (hadtick:diffpair_sky130).
+   * - 12
+     - No row held the array's resistance. Both unit lengths 30 % long signed off like the clean
+       array, with the frequency about 23 % low.
+     - high
+     - Rows on T and R at tt and 27 C within ±2 % of the sizing, and a calculation of both from
+       the model's formulas.
+     - Rows resarray_t_ohm and resarray_r_ohm of prims_sky130 (245.2 and 326.7 kohm on the
+       extracted array), the fault resarray_long_units, which fails resarray_t_ohm, and
+       ``tests/test_mismatch.py``, which holds the formulas within 1 % of the sizing table and
+       30 % and 3 % long units outside the row.
+   * - 13
+     - A fifth of the array moved to the other poly type passed DRC, LVS and the layout check,
+       and only the own drift check failed, which no planted fault exercised.
+     - high
+     - The fault resarray_quarter_moved is planted at the array on the own drift check, and
+       again on the oscillator's drift row later.
+     - The fault resarray_quarter_moved of prims_sky130 runs ``make kitlib`` on the patched
+       array and must see resarray_t_drift fail at all six points. The oscillator's drift row
+       is not built yet (osc_sky130).
+   * - 14
+     - The array's binding drift limit was the printed residual plus 0.1 %, so a worse mix
+       wrote a looser limit, and the unmet plan line was a stretch row outside signoff/pending.
+     - medium
+     - The limit comes from the budget (±1.33 %), and any budget line not met is a binding row
+       with a pending reason.
+     - The drift rows of prims_sky130 take ±1.33 % and prims_sky130 has no stretch row, which
+       ``tests/test_resarray.py`` asserts. resmix writes no limit. ``make kitlib`` reports a miss
+       on a row pending for another reason than 'tool:' as open and fails on any other
+       (``tests/test_kitlib.py``).
+   * - 15
+     - Dummies were counted but not sized or typed, so both dummies of a row turned into the
+       other poly type signed off. The own drift check passed when it judged no figure, and
+       counted stretch rows as binding.
+     - medium
+     - Dummies are compared by size and type and must tie to the ring's net. The own check fails
+       when it judges nothing, refuses duplicate figures, and counts binding rows only.
+     - ``tests/test_check_arrays.py`` (dummies of the other type in both orders, a dummy tied to
+       RN, a ring strap left out) and ``tests/test_kitlib.py`` (no corner, only stretch rows, a
+       figure printed twice, error lines in any case, binding counts).
+   * - 16
+     - Plain comparators give 18 to 27 ns of td with 1.1 to 1.2 ns of curvature and corner
+       spread against 0.5 ns, a ramp input of 54 to 89 fF that moves 15 to 33 fF over
+       temperature, and 13 to 21 mV of offset sigma. A follower front end cut the capacitance
+       to 1 fF but left 2.1 ns and 8.3 mV.
+     - high
+     - The plan sets the delay, capacitance and offset lines, names the follower front end and
+       the remedies, and the comparator bench prints td, the ramp capacitance and the offset.
+     - Not yet covered. The comparator (comparator_sky130) and its bench are not built yet.

@@ -19,18 +19,19 @@ that made it.
 
 | figure | value | run |
 |---|---|---|
-| R string at 27 C, tt | 323.4 kohm (libs.tech/combined), 321.2 kohm (libs.tech/ngspice) | `python3 -m hadtick.sizing.resmix --kit sky130 --write` |
-| T string (h·R) at 27 C, tt | 242.5 kohm (libs.tech/combined), 240.9 kohm (libs.tech/ngspice) | the same resmix run |
+| units | T 6 res_xhigh_po 5.73 x 30.05 um + 54 res_high_po 1.41 x 13.17 um, R 8 + 72, 6 dummies | `python3 -m hadtick.sizing.resmix --kit sky130 --write` |
+| R string at 27 C, tt | 323.4 kohm (libs.tech/combined), 321.7 kohm (libs.tech/ngspice), 323.7 kohm (model formulas) | the same resmix run |
+| T string (h·R) at 27 C, tt | 242.5 kohm (libs.tech/combined), 241.3 kohm (libs.tech/ngspice), 242.8 kohm (model formulas) | the same resmix run |
+| T and R on the extracted array, tt, 27 C | 245.2 and 326.7 kohm, rows ±2 % of 242.5 and 323.3 kohm | `signoff run signoff/prims_sky130.toml` |
 | h | 0.75, from unit counts | the same resmix run |
-| units | T 6 res_xhigh_po + 54 res_high_po, R 8 + 72, 6 dummies | the same resmix run |
-| drift of R over -40 to 125 C, worst corner | +1.30 % (ss, 125 C), libs.tech/ngspice | `make kitlib` |
+| drift of T over -40 to 125 C, worst corner | +1.31 % (ss, 125 C), libs.tech/ngspice, against the budget line of ±1.33 % | `make kitlib` |
 | drift of h over -40 to 125 C | below 0.001 % | `make kitlib` |
-| mismatch of the T string, sigma over mean | 0.095 % over 40 samples, tt | `signoff run signoff/prims_sky130.toml` |
-| area | 16,960 um² | `signoff run signoff/prims_sky130.toml` |
+| mismatch of the T string, sigma over mean | 0.0686 % over 40 samples, tt (Pelgrom estimate 0.0685 %) | `signoff run signoff/prims_sky130.toml` |
+| area | 26,266 um² | `signoff run signoff/prims_sky130.toml` |
 | DRC, LVS, PEX | clean, 146 devices and 5 ports matched | `signoff run signoff/prims_sky130.toml` |
 
-The sizing notes in doc/sizing.rst give the temperature coefficients of both kit libraries and
-the residual curves.
+The sizing notes in doc/sizing.rst give the temperature coefficients of both kit libraries, the
+residual curves and the mismatch estimate.
 
 ## Tools
 
@@ -51,7 +52,9 @@ and the tests are
     make setup test
 
 `make sizing` prints the resistor temperature coefficients of both kit libraries and the
-resistor mix. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library.
+resistor mix. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library
+and judges it by the rows of prims_sky130; it stands in for the rows that signoff/pending holds
+with a 'tool:' reason.
 `.ci/run` does all of this in order and prints the sign-off times and the pending list.
 
 ## Layout of the repository
@@ -62,12 +65,12 @@ resistor mix. `make kitlib` runs the array's drift bench on the kit's libs.tech/
 | hadtick/device | Tcl for Magic's device generators |
 | hadtick/layout | klayout.db placement, wiring and port labels |
 | hadtick/prim | the primitives (resistor array so far) |
-| hadtick/sizing | temperature coefficients and the resistor mix |
+| hadtick/sizing | temperature coefficients, the resistor mix and the mismatch estimate |
 | hadtick/check | layout checks that read the GDS |
 | xschem/sky130 | schematics and symbols |
 | benches/sky130 | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| tests | pytest, with tests/cases, tests/fixtures and tests/faults |
+| tests | pytest, with tests/cases (inputs we write) and tests/faults (deliberate test bugs as patches) |
 | doc | design review table and notes |
 
 Build products go to `build/` and are never committed.

@@ -73,14 +73,16 @@ def test_units_of_one_string_change_kind(capsys, tmp_path, changed):
     assert figures["centroid_faults"] == 2
 
 
-@pytest.mark.parametrize("order", ["clean first", "changed first"])
-def test_declared_array_takes_the_closest_cluster(capsys, tmp_path, order):
-    arrays = [cases.Array(cases.clean), cases.Array(["DabBaD", "DaBbaD"], origin=(60.0, 0.0))]
-    if order == "changed first":
+# The other cluster differs in content, or only in its dummies' kind, whose four dummies the
+# leftover cluster adds and a wrong pick would add four more
+@pytest.mark.parametrize("other, mismatch", [(["DabBaD", "DaBbaD"], 4), (["dAbBad", "DaBbAD"], 4)])
+@pytest.mark.parametrize("order", ["clean first", "other first"])
+def test_declared_array_takes_the_closest_cluster(capsys, tmp_path, order, other, mismatch):
+    arrays = [cases.Array(cases.clean), cases.Array(other, origin=(60.0, 0.0))]
+    if order == "other first":
         arrays[0].origin, arrays[1].origin = arrays[1].origin, arrays[0].origin
     figures = figures_of(capsys, tmp_path, arrays, [cases.clean])
-    assert figures["arrays_checked"] == 1
-    assert figures["centroid_faults"] == 0
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": mismatch}
 
 
 # The outline of the clean array ends 0.705 um right of its last unit centre, at 10.755 um
@@ -147,16 +149,6 @@ def test_schematic_shorts_a_unit_on_a_string_port(capsys, tmp_path, drawn, misma
 
 def test_dummies_on_a_bus_the_ring_does_not_reach(capsys, tmp_path):
     figures = figures_of(capsys, tmp_path, [cases.Array(cases.clean, strapped=False)], [cases.clean])
-    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 4}
-
-
-@pytest.mark.parametrize("order", ["matching first", "turned first"])
-def test_declared_array_takes_the_cluster_with_its_dummies(capsys, tmp_path, order):
-    # The cluster left over adds its four dummies, and a wrong pick would add four more
-    arrays = [cases.Array(cases.clean), cases.Array(["dAbBad", "DaBbAD"], origin=(60.0, 0.0))]
-    if order == "turned first":
-        arrays[0].origin, arrays[1].origin = arrays[1].origin, arrays[0].origin
-    figures = figures_of(capsys, tmp_path, arrays, [cases.clean])
     assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 4}
 
 

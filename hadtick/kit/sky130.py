@@ -42,6 +42,14 @@ layers = {
     "met3": (70, 20),
     "met3.label": (70, 5),
     "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5.label": (72, 5),
+    "met5.pin": (72, 16),
     "capm": (89, 44),
     "boundary": (235, 4),
 }
@@ -73,6 +81,23 @@ rules = {
     "met3.via2.enclosure": 0.065,
     "met3.width": 0.3,
     "met3.space": 0.3,
+    "via3.size": 0.2,
+    "via3.space": 0.2,
+    "met3.via3.enclosure": 0.09,
+    "met4.via3.enclosure": 0.065,
+    "met4.width": 0.3,
+    "met4.space": 0.3,
+    "via4.size": 0.8,
+    "via4.space": 0.8,
+    "met4.via4.enclosure": 0.19,
+    "met5.via4.enclosure": 0.31,
+    "met5.width": 1.6,
+    "met5.space": 1.6,
+    "capm.width": 1.0,
+    "capm.space": 0.84,
+    "met3.capm.enclosure": 0.14,
+    "capm.via3.enclosure": 0.14,
+    "capm.via3.space": 0.14,
 }
 
 # Poly resistors: the generator's procedure name and the smallest drawn body length
@@ -95,3 +120,10 @@ def snap(value):
     """Round a coordinate in um onto the manufacturing grid."""
     step = rules["grid"]
     return round(round(value / step) * step, 3)
+
+# MIM capacitor unit: model, the generator's size bounds in um
+mim = {"device": "sky130_fd_pr__cap_mim_m3_1", "wmin": 2.0, "wmax": 30.0}
+
+# Core transistors: model, the smallest drawn width and length in um
+nmos = {"device": "sky130_fd_pr__nfet_01v8", "wmin": 0.42, "lmin": 0.15}
+pmos = {"device": "sky130_fd_pr__pfet_01v8", "wmin": 0.42, "lmin": 0.15}

@@ -1,0 +1,29 @@
+* switch_twin: V0 of the reset switch and of its twin carrying k·I, and the open switch's leakage
+* Xon carries the current in both switches. Xoff holds its drain at the top of the ramp with its
+* gate low, so the current into D is what the timing capacitor loses.
+
+Xon d g dt vdd vss switch_twin
+Xoff doff 0 dtoff vdd vss switch_twin
+Vdd vdd 0 {vdd}
+Vg g 0 {vdd}
+Iswitch 0 d 1.05u
+Itwin 0 dt 1.05u
+Vdoff doff 0 0.27
+Itwinoff 0 dtoff 1.05u
+Vss vss 0 0
+
+.control
+set num_threads=1
+op
+let v0_mv = 1000 * v(d)
+let v0_twin_mv = 1000 * v(dt)
+let v0_diff_mv = 1000 * (v(d) - v(dt))
+let leak_na = -1e9 * i(Vdoff)
+let leak_pct = 100 * leak_na / 1050
+echo "v0_mv = $&v0_mv"
+echo "v0_twin_mv = $&v0_twin_mv"
+echo "v0_diff_mv = $&v0_diff_mv"
+echo "leak_na = $&leak_na"
+echo "leak_pct = $&leak_pct"
+.endc
+.end

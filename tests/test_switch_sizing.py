@@ -14,16 +14,16 @@ def write(tmp_path, text):
 
 
 def test_reads_the_size(tmp_path):
-    path = write(tmp_path, '[switch]\ndevice = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 1\n')
+    path = write(tmp_path, '[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 1\n')
     assert switch.read_switch(path) == minimum
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[switch]\nw = 0.42\nl = 0.15\n', "device"),
-    ('[switch]\ndevice = "sky130_fd_pr__nfet_01v8"\nw = 0\nl = 0.15\n', "w must be"),
-    ('[switch]\ndevice = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = "long"\n', "l must be"),
-    ('[switch]\ndevice = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 0\n', "nf must be"),
-    ('[switch\ndevice = 1\n', "switch.toml"),
+    ('[device]\nw = 0.42\nl = 0.15\n', "model"),
+    ('[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0\nl = 0.15\n', "w must be"),
+    ('[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = "long"\n', "l must be"),
+    ('[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 0\n', "nf must be"),
+    ('[device\nmodel = 1\n', "switch.toml"),
 ])
 def test_bad_parameters(tmp_path, text, message):
     with pytest.raises(ValueError, match=message):

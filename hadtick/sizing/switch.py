@@ -67,13 +67,13 @@ def read_switch(path):
         raise ValueError(f"can't read {path}: {error}") from None
     except tomllib.TOMLDecodeError as error:
         raise ValueError(f"{path}: {error}") from None
-    section = table.get("switch", table)
     try:
-        device, w, l, nf = section["device"], section["w"], section["l"], section.get("nf", 1)
+        section = table["device"]
+        device, w, l, nf = section["model"], section["w"], section["l"], section.get("nf", 1)
     except (KeyError, TypeError) as error:
         raise ValueError(f"{path}: no {error}") from None
     if not isinstance(device, str) or not device:
-        raise ValueError(f"{path}: device must be a model name, not {device!r}")
+        raise ValueError(f"{path}: device.model must be a model name, not {device!r}")
     for name, value in (("w", w), ("l", l)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise ValueError(f"{path}: {name} must be a positive length, not {value!r}")

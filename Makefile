@@ -30,6 +30,8 @@ signoff: netlist layout
 sizing:
 	$(PYTHON) -m hadtick.sizing.rtc --kit $(KIT)
 	$(PYTHON) -m hadtick.sizing.resmix --kit $(KIT)
+	$(PYTHON) -m hadtick.sizing.period --kit $(KIT)
+	$(PYTHON) -m hadtick.sizing.switch --kit $(KIT)
 
 # The drift bench on the kit's libs.tech/ngspice library, which applies the stated coefficients
 kitlib: netlist layout

@@ -1,6 +1,7 @@
 * switch_twin: V0 of the reset switch and of its twin carrying k·I, and the open switch's leakage
 * Xon carries the current in both switches. Xoff holds its drain at the top of the ramp with its
-* gate low, so the current into D is what the timing capacitor loses.
+* gate low, so the current into D is what the timing capacitor loses, and its capacitance there is
+* what the open switch adds to the ramp node.
 
 Xon d g dt vdd vss switch_twin
 Xoff doff 0 dtoff vdd vss switch_twin
@@ -8,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vg g 0 {vdd}
 Iswitch 0 d 1.05u
 Itwin 0 dt 1.05u
-Vdoff doff 0 0.27
+Vdoff doff 0 dc 0.27 ac 1
 Itwinoff 0 dtoff 1.05u
 Vss vss 0 0
 
@@ -25,5 +26,14 @@ echo "v0_twin_mv = $&v0_twin_mv"
 echo "v0_diff_mv = $&v0_diff_mv"
 echo "leak_na = $&leak_na"
 echo "leak_pct = $&leak_pct"
+ac lin 1 100k 100k
+let c_off = imag(-i(Vdoff)) / (2 * pi * 100e3)
+set c_off = $&c_off
+option temp=27
+ac lin 1 100k 100k
+let c_off_ff = $c_off * 1e15
+let c_off_change_ff = ($c_off - imag(-i(Vdoff)) / (2 * pi * 100e3)) * 1e15
+echo "c_off_ff = $&c_off_ff"
+echo "c_off_change_ff = $&c_off_change_ff"
 .endc
 .end

@@ -1,0 +1,136 @@
+"""Half period T/2 = h R C / k + td from the resistor mix and the capacitor array."""
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from hadtick import kit as kits
+from hadtick.sizing import capacitance, resmix
+
+folder = Path(__file__).resolve().parent
+nominal_hz = 1e6
+# The nominal frequency row of the specification allows ±2 % at the typical corner
+nominal_tolerance_pct = 2.0
+
+
+@dataclass(frozen=True)
+class Period:
+    t_string_ohm: float
+    capacitance_farad: float
+    mirror_ratio: float
+    delay: float
+
+    @property
+    def ramp(self):
+        return self.t_string_ohm * self.capacitance_farad / self.mirror_ratio
+
+    @property
+    def half(self):
+        return self.ramp + self.delay
+
+    @property
+    def hertz(self):
+        return 1 / (2 * self.half)
+
+    @property
+    def error_pct(self):
+        return 100 * (self.hertz / nominal_hz - 1)
+
+
+def half_period(t_string_ohm, capacitance_farad, mirror_ratio=resmix.mirror_ratio, delay=resmix.delay):
+    """T/2 with h·R given as the T string, which the V-to-I copy of R and h together set."""
+    for name, value in (("T string", t_string_ohm), ("C", capacitance_farad), ("k", mirror_ratio)):
+        if not value > 0:
+            raise ValueError(f"{name} must be positive, not {value!r}")
+    if delay < 0:
+        raise ValueError(f"td can't be negative ({delay!r})")
+    return Period(t_string_ohm, capacitance_farad, mirror_ratio, delay)
+
+
+def load_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise ValueError(f"can't read {path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+
+
+def read_mix(path):
+    """The T string at tt and 27 C in signoff's library, and h, from the resistor mix."""
+    table = load_toml(path)
+    try:
+        t_ohm = table["result"]["t_ohm"]
+        h = table["h"]
+    except KeyError as error:
+        raise ValueError(f"{path}: no {error.args[0]}") from None
+    for name, value in (("result.t_ohm", t_ohm), ("h", h)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"{path}: {name} must be a positive number, not {value!r}")
+    return float(t_ohm), float(h)
+
+
+def read_array(path):
+    """Unit width and length in um and the units of one capacitor, from the array's parameters."""
+    table = load_toml(path)
+    try:
+        width, length = table["unit"]["w"], table["unit"]["l"]
+        count = table["array"]["units"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no {error}") from None
+    for name, value in (("unit.w", width), ("unit.l", length)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"{path}: {name} must be a positive length, not {value!r}")
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise ValueError(f"{path}: array.units must be a whole number of at least 1, not {count!r}")
+    return float(width), float(length), count
+
+
+def report(kit, mix_path, array_path):
+    t_ohm, h = read_mix(mix_path)
+    width, length, count = read_array(array_path)
+    lines = [f"Period on {kit.name}: T/2 = h R C / k + td, with h R the T string and k = {resmix.mirror_ratio:g}"]
+    lines.append(f"T string {t_ohm:.1f} ohm (h = {h:g}) at tt and 27 C in libs.tech/combined, from the resistor mix")
+
+    # Capacitor corners as signoff pairs them with the transistor corners
+    figures = {}
+    for label, corner in (("tt", "nom"), ("ss, C high", "high"), ("ff, C low", "low")):
+        mim = capacitance.read_mim(kit, corner)
+        farad = capacitance.capacitor_farad(width, length, count, mim)
+        figures[corner] = farad
+        lines.append(f"C at {label}: {count} units of {width:g} x {length:g} um, {farad * 1e12:.4f} pF"
+                     f" ({mim.density * 1e15:g} fF/um², w and l grown by {mim.growth:g} um)")
+    mim = capacitance.read_mim(kit, "nom")
+    lines.append(f"C_A over C_B mismatch sigma {capacitance.ratio_sigma_pct(width, length, count, mim):.4f} %,"
+                 f" each C {capacitance.capacitor_sigma_pct(width, length, count, mim):.4f} %")
+
+    period = half_period(t_ohm, figures["nom"])
+    lines.append(f"Typical corner: ramp {period.ramp * 1e9:.2f} ns + td {period.delay * 1e9:g} ns"
+                 f" = T/2 {period.half * 1e9:.2f} ns, period {2 * period.half * 1e9:.2f} ns,"
+                 f" {period.hertz / 1e6:.5f} MHz, {period.error_pct:+.3f} % against {nominal_hz / 1e6:g} MHz"
+                 f" (row ±{nominal_tolerance_pct:g} %)")
+    lines.append("C here is the model's alone; the array's wiring adds to it after extraction.")
+    return "\n".join(lines), period
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hadtick.sizing.period", description=__doc__)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--mix", help="resistor mix, by default hadtick/sizing/KIT_resmix.toml")
+    parser.add_argument("--array", help="capacitor array parameters, by default hadtick/sizing/KIT_caparray.toml")
+    args = parser.parse_args(argv)
+    try:
+        kit = kits.load(args.kit)
+        text, _ = report(kit, args.mix or folder / f"{kit.name}_resmix.toml",
+                         args.array or folder / f"{kit.name}_caparray.toml")
+    except ValueError as error:
+        print(f"period: error: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+import pytest
+
+from hadtick.kit import load
+from hadtick.sizing import period
+
+kit = load("sky130")
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def inputs(tmp_path, t_ohm=242542.2, width=11.0, units=8):
+    mix = write(tmp_path, "mix.toml", f"h = 0.75\n[result]\nt_ohm = {t_ohm}\n")
+    array = write(tmp_path, "array.toml", f"[unit]\nw = {width}\nl = {width}\n[array]\nunits = {units}\n")
+    return mix, array
+
+
+def test_period_by_hand(tmp_path):
+    # 8 units of 11.15² um² at 2 fF/um² give 1.98916 pF; 242,542.2 ohm times that is 482.455 ns,
+    # and with td = 15 ns the half period is 497.455 ns, so 1.005116 MHz
+    text, result = period.report(kit, *inputs(tmp_path))
+    assert result.capacitance_farad == pytest.approx(1.98916e-12, rel=1e-9)
+    assert result.ramp == pytest.approx(482.4552e-9, rel=1e-6)
+    assert result.half == pytest.approx(497.4552e-9, rel=1e-6)
+    assert result.hertz == pytest.approx(1.005116e6, rel=1e-6)
+    assert "1.00512 MHz, +0.512 % against 1 MHz" in text
+
+
+def test_double_capacitance_halves_the_ramp():
+    single = period.half_period(250e3, 2e-12, 1.0, 0.0)
+    double = period.half_period(250e3, 4e-12, 1.0, 0.0)
+    ratio = period.half_period(250e3, 2e-12, 2.0, 0.0)
+    assert single.ramp == pytest.approx(500e-9)
+    assert double.ramp == pytest.approx(2 * single.ramp)
+    assert ratio.ramp == pytest.approx(single.ramp / 2)
+    assert single.hertz == pytest.approx(1e6)
+
+
+@pytest.mark.parametrize("t_ohm, capacitance, ratio, delay", [
+    (0, 2e-12, 1, 0), (250e3, -2e-12, 1, 0), (250e3, 2e-12, 0, 0), (250e3, 2e-12, 1, -1e-9)])
+def test_bad_values(t_ohm, capacitance, ratio, delay):
+    with pytest.raises(ValueError):
+        period.half_period(t_ohm, capacitance, ratio, delay)
+
+
+@pytest.mark.parametrize("mix, array, message", [
+    ("h = 0.75\n", None, "no result"),
+    ("h = 0.75\n[result]\nt_ohm = -5\n", None, "t_ohm must be"),
+    ("h = 0.75\n[result\n", None, "mix.toml"),
+    (None, "[unit]\nw = 11\nl = 11\n", "array"),
+    (None, "[unit]\nw = 11\nl = 0\n[array]\nunits = 8\n", "unit.l"),
+    (None, "[unit]\nw = 11\nl = 11\n[array]\nunits = 7.5\n", "array.units"),
+])
+def test_bad_inputs(tmp_path, mix, array, message):
+    mix_path, array_path = inputs(tmp_path)
+    if mix is not None:
+        mix_path.write_text(mix)
+    if array is not None:
+        array_path.write_text(array)
+    with pytest.raises(ValueError, match=message):
+        period.report(kit, mix_path, array_path)
+
+
+def test_missing_input(tmp_path):
+    mix, _ = inputs(tmp_path)
+    with pytest.raises(ValueError, match="can't read"):
+        period.report(kit, mix, tmp_path / "absent.toml")
+
+
+def test_command_prints_the_period(tmp_path, capsys):
+    mix, array = inputs(tmp_path)
+    assert period.main(["--kit", "sky130", "--mix", str(mix), "--array", str(array)]) == 0
+    assert "T/2 497.46 ns" in capsys.readouterr().out
+    assert period.main(["--kit", "nokit", "--mix", str(mix), "--array", str(array)]) == 1

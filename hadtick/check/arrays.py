@@ -18,6 +18,8 @@ class Unit:
     name: str = ""
     # Both ends on the body's net: the tap ring in the layout, the third pin in the schematic
     tied: bool = False
+    # A MIM capacitor, whose terminals are its top and bottom plates
+    capacitor: bool = False
 
     @property
     def shorted(self):
@@ -37,7 +39,8 @@ class Unit:
 
 @dataclass
 class String:
-    """Active units joined in series between two end nets (None for a closed loop)."""
+    """Active units joined in series between two end nets (None for a closed loop), or
+    capacitor units in parallel between a top and a bottom plate net."""
 
     units: list
     ends: tuple
@@ -82,12 +85,22 @@ def cluster(units, spacing):
 
 
 def strings(units, ports):
-    """Split the active units into series strings.
+    """Split the active units into series strings, and capacitor units into capacitors.
 
     A string runs through nets that join exactly two units, and it ends at a port net or
-    where the nets branch.
+    where the nets branch. A capacitor is every unit between the same top and bottom net.
     """
-    active = [unit for unit in units if not unit.shorted]
+    found = []
+
+    # A unit with its plates the other way round is a capacitor of its own, because its
+    # bottom plate then loads the other net
+    plates = defaultdict(list)
+    for unit in units:
+        if unit.capacitor and not unit.shorted:
+            plates[unit.terminals].append(unit)
+    found += [String(members, ends) for ends, members in plates.items()]
+
+    active = [unit for unit in units if not unit.shorted and not unit.capacitor]
     attached = defaultdict(list)
     for index, unit in enumerate(active):
         for net in unit.terminals:
@@ -107,7 +120,6 @@ def strings(units, ports):
             net = second if first == net else first
         return path, net
 
-    found = []
     seen = set()
     for index, unit in enumerate(active):
         if index in seen:
@@ -158,14 +170,14 @@ def pair_strings(layout_strings, layout_names, declared_strings, declared_names)
         wanted = end_names(declared, declared_names)
         match = None
         if wanted and all(wanted):
-            for candidate in free:
-                ends = end_names(candidate, layout_names)
-                if ends is None:
-                    continue
-                forward = wanted[0] & ends[0] and wanted[1] & ends[1]
-                backward = wanted[0] & ends[1] and wanted[1] & ends[0]
-                if forward or backward:
-                    match = candidate
+            # Names in the same order go first, so that a capacitor keeps its own plates
+            for reverse in (False, True):
+                for candidate in free:
+                    ends = end_names(candidate, layout_names)
+                    if ends is not None and ends_match(wanted, ends, reverse):
+                        match = candidate
+                        break
+                if match is not None:
                     break
         if match is None:
             remaining.append(declared)
@@ -195,15 +207,40 @@ def pair_strings(layout_strings, layout_names, declared_strings, declared_names)
     return pairs, free
 
 
+def ends_match(wanted, ends, reverse=False):
+    if reverse:
+        ends = ends[::-1]
+    return bool(wanted[0] & ends[0] and wanted[1] & ends[1])
+
+
 def string_label(string, names):
     ends = end_names(string, names)
     if ends is None:
         return "loop"
-    return "-".join(sorted("/".join(sorted(end)) or "?" for end in ends))
+    labels = ["/".join(sorted(end)) or "?" for end in ends]
+    if not string.units[0].capacitor:
+        labels.sort()
+    return "-".join(labels)
+
+
+def group_word(string):
+    return "capacitor" if string.units[0].capacitor else "string"
+
+
+def reversed_plates(wanted_string, declared_names, found_string, names):
+    """A capacitor whose top plate the layout names as the schematic's bottom plate."""
+    if not wanted_string.units[0].capacitor:
+        return False
+    wanted = end_names(wanted_string, declared_names)
+    ends = end_names(found_string, names)
+    if not (wanted and ends and all(wanted) and all(ends)):
+        return False
+    return ends_match(wanted, ends, reverse=True) and not ends_match(wanted, ends)
 
 
 def compare(string_list, names, declared):
-    """Groups whose unit count differs from the schematic, one fault per group."""
+    """Groups whose unit count differs from the schematic, one fault per group and size,
+    and one for each capacitor drawn with its plates reversed."""
     declared_strings = strings(declared.units, set(declared.pins))
     declared_names = {pin: {pin} for pin in declared.pins}
     pairs, extra = pair_strings(string_list, names, declared_strings, declared_names)
@@ -212,21 +249,26 @@ def compare(string_list, names, declared):
     notes = []
     for wanted_string, found_string in pairs:
         label = string_label(wanted_string, declared_names)
+        word = group_word(wanted_string)
         wanted = wanted_string.sizes()
         found = found_string.sizes() if found_string else Counter()
         for size in sorted(set(wanted) | set(found)):
             if wanted[size] != found[size]:
                 faults += 1
                 notes.append(
-                    f"string {label}: {found[size]} units of {describe(size)} "
+                    f"{word} {label}: {found[size]} units of {describe(size)} "
                     f"where the schematic has {wanted[size]}"
                 )
+        if found_string and reversed_plates(wanted_string, declared_names, found_string, names):
+            faults += 1
+            notes.append(f"{word} {label}: drawn with its plates the other way round "
+                         f"({string_label(found_string, names)})")
     for found_string in extra:
         for size, count in sorted(found_string.sizes().items()):
             faults += 1
             notes.append(
-                f"string {string_label(found_string, names)}: {count} units of {describe(size)} "
-                "that the schematic does not have"
+                f"{group_word(found_string)} {string_label(found_string, names)}: {count} units of "
+                f"{describe(size)} that the schematic does not have"
             )
     return faults, notes
 
@@ -273,17 +315,22 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
 
     Returns the figures and the notes that explain them.
     """
-    clusters = cluster(units, spacing)
+    # Resistors and capacitors cluster apart, so that one kind's dummies never join the other's array
+    clusters = []
+    for capacitors in (False, True):
+        clusters += cluster([unit for unit in units if unit.capacitor == capacitors], spacing)
     notes = []
     figures = {"arrays_checked": 0, "centroid_faults": 0, "dummy_mismatch": 0}
 
-    # A declared array takes a cluster of its active count, closest in content, then in
-    # dummies. The closest pair of all goes first, so the schematic's order does not matter.
+    # A declared array takes a cluster of its own kind and active count, closest in content,
+    # then in dummies. The closest pair of all goes first, so the schematic's order does not matter.
     contents = [(composition(members), dummy_sizes(members)) for members in clusters]
     choices = []
     for number, array in enumerate(declared_arrays):
         wanted, wanted_dummies = composition(array.units), dummy_sizes(array.units)
         for index, (have, have_dummies) in enumerate(contents):
+            if clusters[index][0].capacitor != array.units[0].capacitor:
+                continue
             if sum(have.values()) == sum(wanted.values()):
                 rank = (difference(have, wanted), difference(have_dummies, wanted_dummies), index, array.path)
                 choices.append((rank, number, index))
@@ -293,8 +340,12 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
             matched[number] = index
     free = [index for index in range(len(clusters)) if index not in matched.values()]
 
-    for number, array in sorted(enumerate(declared_arrays), key=lambda pair: pair[1].path):
-        title = f"{array.subckt} ({array.path})"
+    def order(pair):
+        return (pair[1].path, pair[1].units[0].capacitor)
+
+    for number, array in sorted(enumerate(declared_arrays), key=order):
+        capacitors = array.units[0].capacitor
+        title = f"{array.subckt} ({array.path})" + (" capacitors" if capacitors else "")
         declared_dummies = dummy_sizes(array.units)
         declared_count = sum(declared_dummies.values())
         index = matched.get(number)
@@ -322,7 +373,8 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
 
         notes.append(
             f"{title}: {len(members)} units at {place(members)}, "
-            f"{sum(composition(members).values())} active in {len(string_list)} strings, "
+            f"{sum(composition(members).values())} active in {len(string_list)} "
+            f"{'capacitors' if capacitors else 'strings'}, "
             f"{found_count} dummies (schematic {declared_count}), "
             f"{len(faulty)} out of order"
         )
@@ -333,13 +385,14 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
                     f"where the schematic has {declared_dummies[size]}"
                 )
         off_body = {unit.name: unit.terminals[0] for unit in array.units if unit.shorted and not unit.dummy}
+        place_of_dummies = "no pin of the subcircuit" if capacitors else "off its body pin"
         for name, net in off_body.items():
-            notes.append(f"  {name} is shorted on {net} in the schematic, off its body pin")
+            notes.append(f"  {name} is shorted on {net} in the schematic, {place_of_dummies}")
         notes.extend(f"  {note}" for note in shorted_notes(members, names))
         for unit in faulty:
-            label = string_label(string_list[string_of[id(unit)]], names)
+            group = string_list[string_of[id(unit)]]
             notes.append(
-                f"  out of order: {unit.describe()} of string {label} "
+                f"  out of order: {unit.describe()} of {group_word(group)} {string_label(group, names)} "
                 f"at ({unit.centre[0]:.3f}, {unit.centre[1]:.3f})"
             )
         notes.extend(f"  {note}" for note in group_notes)

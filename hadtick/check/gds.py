@@ -1,4 +1,4 @@
-"""Poly resistor units and their nets, read from a GDS."""
+"""Poly resistor and MIM capacitor units and their nets, read from a GDS."""
 
 from pathlib import Path
 
@@ -8,24 +8,37 @@ from hadtick.check import CheckError
 from hadtick.check.arrays import Unit
 
 # Layers that connect where they touch, conductors through their cuts. The heads are poly
-# without polyres, so the body keeps the two ends of a unit apart.
+# without polyres, so the body keeps the two ends of a unit apart. A via3 on capm lands on the
+# top plate and one off it on met3, so capm and met3 meet only through the capacitor.
 stacks = {
     "sky130": {
+        "derived": {
+            "heads": ("poly", "not", "polyres"),
+            "via3.top": ("via3", "and", "capm"),
+            "via3.bottom": ("via3", "not", "capm"),
+        },
         "connections": [
             ("heads", "licon"), ("tap", "licon"), ("licon", "li1"), ("li1", "mcon"),
             ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+            ("met3", "via3.bottom"), ("capm", "via3.top"), ("via3.top", "met4"), ("via3.bottom", "met4"),
+            ("met4", "via4"), ("via4", "met5"),
         ],
         "texts": {
             "li1": ("li1.label", "li1.pin"),
             "met1": ("met1.label", "met1.pin"),
             "met2": ("met2.label", "met2.pin"),
             "met3": ("met3.label", "met3.pin"),
+            "met4": ("met4.label", "met4.pin"),
+            "met5": ("met5.label", "met5.pin"),
         },
         "contact": "licon",
         "ring": "tap",
         # The first implant that covers a body names its kind
         "implants": (("urpm", "res_xhigh_po"), ("rpm", "res_high_po")),
         "bare": "res_generic_po",
+        "plate": "capm",
+        "plate_contact": "via3.top",
+        "bottom": "met3",
     },
 }
 
@@ -47,7 +60,8 @@ def load(path, cell):
 
 
 def read_units(path, cell, kit):
-    """The poly resistor units of a cell, with their head nets, and the text names of each net."""
+    """The poly resistor and MIM units of a cell, with their terminal nets, and the text names
+    of each net."""
     if kit.name not in stacks:
         raise CheckError(f"no layer stack for kit {kit.name}")
     stack = stacks[kit.name]
@@ -67,13 +81,20 @@ def read_units(path, cell, kit):
     # Connectivity
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     regions = {}
-    names = {name for pair in stack["connections"] for name in pair} | {"poly", "polyres"}
-    for name in sorted(names - {"heads"}):
+    derived = stack["derived"]
+    conductors = {name for pair in stack["connections"] for name in pair}
+    operands = {name for first, _, second in derived.values() for name in (first, second)}
+    drawn = (conductors - set(derived)) | operands
+    for name in sorted(drawn):
         found = index(name)
         regions[name] = extractor.make_layer(found, name) if found is not None else extractor.make_layer(name)
-    regions["heads"] = regions["poly"] - regions["polyres"]
-    extractor.register(regions["heads"], "heads")
-    for name in names - {"poly", "polyres"}:
+    for name, (first, operation, second) in derived.items():
+        if operation == "and":
+            regions[name] = regions[first] & regions[second]
+        else:
+            regions[name] = regions[first] - regions[second]
+        extractor.register(regions[name], name)
+    for name in conductors:
         extractor.connect(regions[name])
     for first, second in stack["connections"]:
         extractor.connect(regions[first], regions[second])
@@ -89,6 +110,10 @@ def read_units(path, cell, kit):
         box = polygon.bbox()
         kind = next((kind for boxes, kind in covered if box in boxes), stack["bare"])
         units.append(read_unit(box, kind, extractor, regions, heads, stack, dbu))
+
+    bottoms = flat(stack["bottom"])
+    for polygon in flat(stack["plate"]).each():
+        units.append(read_capacitor(polygon, kit.mim["device"], bottoms, extractor, regions, stack, dbu))
 
     # Net names from texts over their drawing layer
     net_names = {}
@@ -156,6 +181,42 @@ def read_unit(box, kind, extractor, regions, heads, stack, dbu):
         centre=centre,
         outline=(outline.left * dbu, outline.bottom * dbu, outline.right * dbu, outline.top * dbu),
         tied=tied,
+    )
+
+
+def read_capacitor(polygon, kind, bottoms, extractor, regions, stack, dbu):
+    box = polygon.bbox()
+    centre = ((box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu)
+    where = f"MIM unit at ({centre[0]:.3f}, {centre[1]:.3f})"
+    if not polygon.is_box():
+        raise CheckError(f"{where}: the {stack['plate']} shape is not a rectangle")
+    plate = db.Region(polygon)
+    if not (plate - bottoms).is_empty():
+        raise CheckError(f"{where}: the {stack['plate']} shape is not wholly over {stack['bottom']}")
+
+    # Plate nets
+    middle = box.center().to_dtype(dbu)
+    top = extractor.probe_net(regions[stack["plate"]], middle)
+    bottom = extractor.probe_net(regions[stack["bottom"]], middle)
+    if top is None or bottom is None:
+        raise CheckError(f"{where}: a plate has no net")
+    if extractor.shapes_of_net(top, regions[stack["plate_contact"]], True).is_empty():
+        raise CheckError(f"{where}: the top plate is not contacted")
+
+    # Both plates on one net make a dummy only when that net reaches the ring
+    ring = extractor.shapes_of_net(top, regions[stack["ring"]], True)
+    tied = top.cluster_id == bottom.cluster_id and not ring.is_empty()
+
+    # The width is taken along x, as Magic extracts w even for a unit turned by 90 degrees
+    return Unit(
+        kind,
+        box.width() * dbu,
+        box.height() * dbu,
+        (top.cluster_id, bottom.cluster_id),
+        centre=centre,
+        outline=(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu),
+        tied=tied,
+        capacitor=True,
     )
 
 

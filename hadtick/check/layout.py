@@ -15,7 +15,8 @@ def parse(argv):
     parser.add_argument("--cell", required=True, help="top cell in the GDS and in the schematic")
     parser.add_argument("--schematic", required=True, help="SPICE netlist written by xschem")
     parser.add_argument("--extracted", default=None,
-                        help="netlist extracted from the same GDS, whose poly resistors must match the units read")
+                        help="netlist extracted from the same GDS, whose poly resistors and MIM capacitors "
+                        "must match the units read")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--spacing", type=float, default=20.0,
                         help="units closer than this, edge to edge in um, form one array")
@@ -38,25 +39,53 @@ def run(args):
 
 
 def cross_check(units, path, kit):
-    """The extractor's poly resistors, by model and length, must be the units this check read.
+    """The extractor's poly resistors, by model and length, and its MIM capacitors, by model,
+    w and l, must be the units this check read.
 
-    Returns the count of each (model, length) matched.
+    Returns the count of each (model, length) and (model, w, l) matched.
     """
     try:
         text = open(path, encoding="utf-8").read()
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"can't read the extracted netlist {path}: {error}") from None
+    capacitor = kit.mim["device"]
     found = Counter()
     for number, line in enumerate(text.splitlines(), start=1):
+        if line.startswith("*"):
+            continue
         match = re.match(r"^[xX]\S*\s.*?\s(sky130_fd_pr__res_(?:x?high)_po_(\d+p\d+))\s+l=([\d.]+)", line)
         if match:
             found[(match[1], round(float(match[3]), 3))] += 1
-        elif not line.startswith("*") and re.search(r"sky130_fd_pr__res_\w*po", line):
+        elif re.search(r"sky130_fd_pr__res_\w*po", line):
             raise CheckError(f"{path}:{number}: cannot read the poly resistor in {line.strip()[:80]!r}")
-    read = Counter((kit.resistor_device(unit.kind, unit.width), round(unit.length, 3)) for unit in units)
+        elif re.search(r"cap_mim", line):
+            size = mim_size(line, capacitor)
+            if size is None:
+                raise CheckError(f"{path}:{number}: cannot read the MIM capacitor in {line.strip()[:80]!r}")
+            found[(capacitor, *size)] += 1
+    read = Counter()
+    for unit in units:
+        if unit.capacitor:
+            read[(unit.kind, round(unit.width, 3), round(unit.length, 3))] += 1
+        else:
+            read[(kit.resistor_device(unit.kind, unit.width), round(unit.length, 3))] += 1
     if found != read:
-        raise CheckError(f"the GDS reads as {dict(read)} poly resistors but {path} holds {dict(found)}")
+        raise CheckError(f"the GDS reads as {dict(read)} devices but {path} holds {dict(found)}")
     return found
+
+
+def mim_size(line, model):
+    """(w, l) of a MIM as Magic writes it (X0 TOP BOTTOM model l=12 w=8), or None."""
+    words = line.split()
+    if len(words) != 6 or words[0][0] not in "xX" or words[3] != model:
+        return None
+    values = {}
+    for word in words[4:]:
+        match = re.fullmatch(r"([wl])=(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", word)
+        if match is None or match[1] in values:
+            return None
+        values[match[1]] = round(float(match[2]), 3)
+    return values["w"], values["l"]
 
 
 def main(argv=None):

@@ -24,6 +24,8 @@ class Instance:
     model: str
     params: dict
     line: int
+    # The word after the two nodes of a device card without the X prefix
+    device: str = ""
 
 
 @dataclass
@@ -197,7 +199,8 @@ def parse_instance(words, path, number):
         return Instance(name, positional[:-1], positional[-1], parse_params(words, path, number), number)
     if len(words) < 3:
         raise CheckError(f"{path}:{number}: device {name} has too few nodes")
-    return Instance(name, words[1:3], "", {}, number)
+    device = words[3] if len(words) > 3 and "=" not in words[3] else ""
+    return Instance(name, words[1:3], "", {}, number, device)
 
 
 # Parameter expressions
@@ -252,8 +255,10 @@ def resistor_models(kit):
 
 
 def declared_arrays(netlist, cell, kit, path="schematic"):
-    """Every subcircuit instance holding two or more poly resistors, from the top cell down."""
+    """Every subcircuit instance holding two or more poly resistors or two or more MIM
+    capacitors, from the top cell down. A subcircuit holding both declares two arrays."""
     fixed, generic = resistor_models(kit)
+    capacitor = kit.mim["device"].lower()
     subckts = {name.lower(): subckt for name, subckt in netlist.subckts.items()}
     top = subckts.get(cell.lower())
     if top is None:
@@ -268,8 +273,16 @@ def declared_arrays(netlist, cell, kit, path="schematic"):
         for instance in subckt.instances:
             model = instance.model.lower()
             local = f"{path}:{instance.line}"
+
+            # The kit's resistors and MIMs are subcircuits, so a bare R or C card naming one
+            # would drop out of the array unseen
+            device = instance.device.lower()
+            if device in fixed or device in generic or device == capacitor:
+                raise CheckError(f"{local}: {instance.name} names {instance.device} without an X prefix")
             if model in fixed or model in generic:
                 units.extend(resistor_units(instance, model, fixed, generic, scope, local))
+            elif model == capacitor:
+                units.extend(capacitor_units(instance, kit.mim["device"], subckt.pins, scope, local))
             elif model in subckts:
                 child = subckts[model]
                 if model in stack:
@@ -281,8 +294,10 @@ def declared_arrays(netlist, cell, kit, path="schematic"):
                     )
                 values = {name: evaluate(text, scope, local) for name, text in instance.params.items()}
                 visit(child, values, f"{where}{instance.name}/", stack | {model})
-        if len(units) >= 2:
-            found.append(DeclaredArray(where or "/", subckt.name or cell, list(subckt.pins), units))
+        for kind in (False, True):
+            members = [unit for unit in units if unit.capacitor == kind]
+            if len(members) >= 2:
+                found.append(DeclaredArray(where or "/", subckt.name or cell, list(subckt.pins), members))
 
     visit(top, {}, "", {top.name.lower()})
     return found
@@ -316,3 +331,35 @@ def resistor_units(instance, model, fixed, generic, scope, where):
     terminals = tuple(instance.nets[:2])
     tied = instance.nets[0] == instance.nets[1] == instance.nets[2]
     return [Unit(kind, width, length, terminals, name=instance.name, tied=tied) for _ in range(int(count))]
+
+
+def capacitor_units(instance, kind, pins, scope, where):
+    if len(instance.nets) != 2:
+        raise CheckError(f"{where}: capacitor {instance.name} has {len(instance.nets)} pins, expected 2")
+    params = instance.params
+    for name in ("w", "l"):
+        if name not in params:
+            raise CheckError(f"{where}: capacitor {instance.name} has no {name.upper()}")
+    width = evaluate(params["w"], scope, where)
+    length = evaluate(params["l"], scope, where)
+    if length <= 0 or width <= 0:
+        raise CheckError(f"{where}: capacitor {instance.name} has a size of {width:g} by {length:g}")
+
+    # xschem writes MF and m alike, and a hand-written line that gives two different
+    # multipliers is refused rather than guessed at
+    counts = {name: evaluate(params[name], scope, where) for name in ("mult", "mf", "m") if name in params}
+    if len(set(counts.values())) > 1:
+        raise CheckError(f"{where}: capacitor {instance.name} has the multipliers {counts}, which differ")
+    count = next(iter(counts.values()), 1.0)
+    if count < 1 or count != int(count):
+        raise CheckError(f"{where}: capacitor {instance.name} has a multiplier of {count:g}")
+
+    # The top plate comes first. A MIM has no body pin, so a dummy is one with both plates on
+    # a pin of its subcircuit, which the level above ties to the ring. Both plates on an
+    # inner net make a shorted unit that is no dummy.
+    terminals = tuple(instance.nets)
+    tied = terminals[0] == terminals[1] and terminals[0] in pins
+    return [
+        Unit(kind, width, length, terminals, name=instance.name, tied=tied, capacitor=True)
+        for _ in range(int(count))
+    ]

@@ -1,7 +1,7 @@
 # Hadtick build: make setup netlist layout test signoff (KIT=sky130)
 KIT ?= sky130
 PYTHON ?= python3
-CELLS_sky130 := resarray_timing
+CELLS_sky130 := resarray_timing switch_twin switch_swap
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*_$(KIT).toml))
 
 .PHONY: all setup netlist layout test signoff sizing kitlib clean
@@ -15,6 +15,7 @@ include mk/netlist.mk
 
 layout:
 	$(PYTHON) -m hadtick.prim.resarray --kit $(KIT) --out build/gds/$(KIT)
+	$(PYTHON) -m hadtick.prim.switch --kit $(KIT) --out build/gds/$(KIT)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -7,9 +7,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtick import kit as kits
+from hadtick.prim import switch
 
 root = Path(__file__).resolve().parent.parent
-cells = ("resarray_timing",)
+cells = ("resarray_timing", *switch.cells)
 ports = ("RP", "RN", "TP", "TN", "VSS")
 xschem_version = "3.4.7"
 
@@ -320,12 +321,132 @@ def generate(kit_name, cell, sizing_path=None, folder=None):
     if cell not in cells:
         raise ValueError(f"no generator for cell {cell!r}; known cells are {', '.join(cells)}")
     kits.load(kit_name)
+    if cell in switch.cells:
+        return write_switch(kit_name, cell, sizing_path, folder)
     sizing_path = Path(sizing_path or root / "hadtick" / "sizing" / f"{kit_name}_resmix.toml")
     folder = Path(folder or root / "xschem" / kit_name)
 
     sheet = resarray_timing(kit_name, read_sizing(sizing_path))
     schematic = schematic_text(kit_name, cell, sheet)
     symbol = symbol_text(kit_name, cell)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell}.sch").write_text(schematic)
+    (folder / f"{cell}.sym").write_text(symbol)
+    return sheet
+
+
+# Switch cells
+
+device_pitch = 200
+switch_symbol_sides = {
+    "switch_twin": {"D": "left", "G": "left", "DT": "right", "VDD": "right", "VSS": "bottom"},
+    "switch_swap": {"A": "left", "B": "left", "P": "right", "N": "right", "S": "top", "SB": "top",
+                    "VSS": "bottom"},
+}
+
+
+def mos_symbol(kit_name, model):
+    """Library symbol of a transistor model, checked against the kit's xschem library."""
+    library = libraries[kit_name]
+    if not model.startswith(library["model_prefix"]):
+        raise ValueError(f"{model} is not a {kit_name} device")
+    name = model.removeprefix(library["model_prefix"])
+    symbol = f"{library['folder']}/{name}.sym"
+    kit = kits.load(kit_name)
+    if not (kit.xschemrc.parent / symbol).is_file():
+        raise ValueError(f"{kit_name} has no xschem symbol {symbol} under {kit.xschemrc.parent}")
+    return symbol, name
+
+
+def mos_pins(instance):
+    """Where the D, G, S and B pins of an unrotated kit transistor land on the sheet."""
+    x, y = instance.x, instance.y
+    return {"D": (x + 20, y - 30), "G": (x - 20, y), "S": (x + 20, y + 30), "B": (x + 20, y)}
+
+
+def switch_sheet(kit_name, cell, params):
+    """The switches of a switch cell in layout order, with a tied dummy at each end."""
+    if kit_name not in libraries:
+        raise ValueError(f"no xschem device library is known for kit {kit_name!r}")
+    params.check(kits.load(kit_name))
+    symbol, model = mos_symbol(kit_name, params.model)
+
+    sheet = Sheet()
+    for index, port in enumerate(switch.ports[cell]):
+        name = f"p{index + 1}"
+        sheet.instances.append(Instance(name, "iopin.sym", {"name": name, "lab": port}, -device_pitch,
+                                        40 * index, 0, 1))
+
+    tied = ("VSS", "VSS", "VSS")
+    row = [("Mdummy1", tied), *[(f"M{index + 1}", nets) for index, nets in enumerate(switch.slots[cell])],
+           ("Mdummy2", tied)]
+    for index, (name, (left, gate, right)) in enumerate(row):
+        attributes = {"name": name, "L": f"{params.l:g}", "W": f"{params.w:g}", "nf": params.nf, "mult": 1,
+                      "model": model, "spiceprefix": "X"}
+        instance = Instance(name, symbol, attributes, index * device_pitch, 0)
+        instance.nets = {"D": right, "G": gate, "S": left, "B": "VSS"}
+        sheet.instances.append(instance)
+        for pin, (x, y) in mos_pins(instance).items():
+            sheet.label(instance.nets[pin], x, y, 0, 0 if pin == "G" else 1)
+
+    note = generated_note(kit_name, cell)
+    sheet.texts.append(f"T {{{note}}} {-device_pitch} -190 0 0 0.4 0.4 {{}}")
+    summary = (f"{len(row) - 2} switches and 2 tied dummies, each {model} W = {params.w:g} um, "
+               f"L = {params.l:g} um, nf = {params.nf}, in layout order")
+    sheet.texts.append(f"T {{{summary}}} {-device_pitch} -140 0 0 0.3 0.3 {{}}")
+    return sheet
+
+
+def box_symbol(kit_name, cell, sides):
+    """A box with each port on the side given, in port order."""
+    on = {side: [port for port in sides if sides[port] == side] for side in ("left", "right", "top", "bottom")}
+    half_height = 20 * max(len(on["left"]), len(on["right"]), 2)
+    half_width = 40 * max(len(on["top"]), len(on["bottom"]), 2)
+    spots = {}
+    for side, names in on.items():
+        for index, port in enumerate(names):
+            if side in ("left", "right"):
+                along = int(40 * (index - (len(names) - 1) / 2))
+                spots[port] = (side, -half_width - 20 if side == "left" else half_width + 20, along)
+            else:
+                along = int(80 * (index - (len(names) - 1) / 2))
+                spots[port] = (side, along, -half_height - 20 if side == "top" else half_height + 20)
+
+    lines = [f"v {{xschem version={xschem_version} file_version=1.2",
+             f"* {generated_note(kit_name, cell)}",
+             "}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+             "V {}", "S {}", "E {}",
+             f"P 4 5 {-half_width} {-half_height} {half_width} {-half_height} {half_width} {half_height} "
+             f"{-half_width} {half_height} {-half_width} {-half_height} {{}}"]
+    for port, (side, x, y) in spots.items():
+        if side in ("left", "right"):
+            lines.append(f"L 4 {x} {y} {-half_width if side == 'left' else half_width} {y} {{}}")
+        else:
+            lines.append(f"L 4 {x} {y} {x} {-half_height if side == 'top' else half_height} {{}}")
+    for port, (side, x, y) in spots.items():
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir=inout}}")
+    for port, (side, x, y) in spots.items():
+        if side == "left":
+            lines.append(f"T {{{port}}} {x + 25} {y - 6} 0 0 0.2 0.2 {{}}")
+        elif side == "right":
+            lines.append(f"T {{{port}}} {x - 25} {y - 6} 0 1 0.2 0.2 {{}}")
+        elif side == "top":
+            lines.append(f"T {{{port}}} {x - 8} {y + 25} 0 0 0.2 0.2 {{}}")
+        else:
+            lines.append(f"T {{{port}}} {x - 12} {y - 40} 0 0 0.2 0.2 {{}}")
+    lines.append(f"T {{@symname}} {-half_width} {-half_height - 50} 0 0 0.3 0.3 {{}}")
+    lines.append(f"T {{@name}} {-half_width} {-half_height - 70} 0 0 0.2 0.2 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def write_switch(kit_name, cell, sizing_path=None, folder=None):
+    sizing_path = Path(sizing_path or switch.default_table(kit_name))
+    folder = Path(folder or root / "xschem" / kit_name)
+    sheet = switch_sheet(kit_name, cell, switch.read_params(sizing_path))
+    schematic = schematic_text(kit_name, cell, sheet)
+    symbol = box_symbol(kit_name, cell, switch_symbol_sides[cell])
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.sch").write_text(schematic)
@@ -346,7 +467,7 @@ def main(argv=None):
         print(f"hadtick.schematic: {error}", file=sys.stderr)
         return 1
     folder = arguments.output or f"xschem/{arguments.kit}"
-    print(f"{folder}/{arguments.cell}.sch: {len(sheet.devices())} resistors")
+    print(f"{folder}/{arguments.cell}.sch: {len(sheet.devices())} devices")
     return 0
 
 

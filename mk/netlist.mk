@@ -1,6 +1,6 @@
 # Schematic netlists, the LVS references
 XSCHEM ?= xschem
-NETLIST_CELLS ?= resarray_timing
+NETLIST_CELLS ?= resarray_timing switch_twin switch_swap
 
 .PHONY: netlist
 netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
@@ -8,6 +8,13 @@ netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
 # Generated from the resistor mix
 xschem/$(KIT)/resarray_timing.sch xschem/$(KIT)/resarray_timing.sym &: hadtick/sizing/$(KIT)_resmix.toml hadtick/schematic.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) resarray_timing
+
+# Generated from the switch device table
+xschem/$(KIT)/switch_twin.sch xschem/$(KIT)/switch_twin.sym &: hadtick/sizing/$(KIT)_switch.toml hadtick/schematic.py hadtick/prim/switch.py
+	$(PYTHON) -m hadtick.schematic --kit $(KIT) switch_twin
+
+xschem/$(KIT)/switch_swap.sch xschem/$(KIT)/switch_swap.sym &: hadtick/sizing/$(KIT)_switch.toml hadtick/schematic.py hadtick/prim/switch.py
+	$(PYTHON) -m hadtick.schematic --kit $(KIT) switch_swap
 
 # xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.
 # It reports a missing symbol only as a comment in the netlist, so the netlist is checked before

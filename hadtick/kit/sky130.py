@@ -69,6 +69,7 @@ rules = {
     "met1.mcon.enclosure": 0.06,
     "met1.width": 0.14,
     "met1.space": 0.14,
+    "met1.area": 0.083,
     "via.size": 0.15,
     "via.space": 0.17,
     "met1.via.enclosure": 0.085,

@@ -1,0 +1,327 @@
+"""The integrators' reset switch with its twin, and the comparator's input-swap switches.
+
+Every switch is the same nfet, drawn by Magic's generator with its own guard ring. The devices sit
+in one row in the same orientation at the pitch where neighbouring rings share a side, with a
+dummy at each end, so every switch has the same neighbours. Each slot carries the same met1: a
+wire from the left diffusion, one from the right diffusion and one from the gate, and only the
+direction they leave in differs between the two cells.
+"""
+
+import argparse
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from hadtick.device.magic import Device, generate
+from hadtick.kit import load
+from hadtick.layout.canvas import Canvas
+
+cells = ("switch_twin", "switch_swap")
+ports = {
+    "switch_twin": ("D", "G", "DT", "VDD", "VSS"),
+    "switch_swap": ("A", "B", "P", "N", "S", "SB", "VSS"),
+}
+
+# Nets of the switches between the end dummies, left to right: left diffusion, gate, right diffusion
+slots = {
+    "switch_twin": (("VSS", "G", "D"), ("VSS", "VDD", "DT")),
+    "switch_swap": (("A", "S", "P"), ("A", "SB", "N"), ("B", "SB", "P"), ("B", "S", "N")),
+}
+
+
+@dataclass(frozen=True)
+class Params:
+    kit: str
+    model: str
+    w: float
+    l: float
+    nf: int
+
+    def check(self, kit):
+        if self.kit != kit.name:
+            raise ValueError(f"the switch table is for kit {self.kit!r}, not {kit.name!r}")
+        if self.model != kit.nmos["device"]:
+            raise ValueError(f"model {self.model!r} is not the kit's core nfet {kit.nmos['device']}")
+        for key, least in (("w", kit.nmos["wmin"]), ("l", kit.nmos["lmin"])):
+            value = getattr(self, key)
+            if value < least - 1e-9:
+                raise ValueError(f"{key} = {value} um is below the kit's {least} um")
+            steps = value / kit.rules["grid"]
+            if abs(steps - round(steps)) > 1e-6:
+                raise ValueError(f"{key} = {value} um is off the {kit.rules['grid']} um grid")
+        if self.nf != 1:
+            raise ValueError(f"the switch cells are wired for one finger, not nf = {self.nf}")
+
+    def device(self):
+        name = f"nfet_w{self.w:g}_l{self.l:g}".replace(".", "p")
+        return Device(name, self.model, {"w": self.w, "l": self.l, "nf": self.nf, "guard": 1})
+
+
+def read_params(path):
+    try:
+        table = tomllib.loads(Path(path).read_text())
+        device = table["device"]
+        kit, model = table["kit"], device["model"]
+        w, l, nf = device["w"], device["l"], device["nf"]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"can't read the switch parameters from {path}: {error}") from error
+    for key, value in (("kit", kit), ("model", model)):
+        if not isinstance(value, str):
+            raise ValueError(f"{path}: {key} must be a name, not {value!r}")
+    for key, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"{path}: device.{key} must be a positive length in um, not {value!r}")
+    if isinstance(nf, bool) or not isinstance(nf, int):
+        raise ValueError(f"{path}: device.nf must be a whole number, not {nf!r}")
+    return Params(kit, model, float(w), float(l), nf)
+
+
+def default_table(kit_name):
+    return Path(__file__).parent.parent / "sizing" / f"{kit_name}_switch.toml"
+
+
+@dataclass
+class Footprint:
+    """Where the generated device keeps its ring and its met1 and li1 pads, in um about its centre."""
+
+    ring: db.DBox
+    tap: float
+    metal: dict
+    local: dict
+
+    @property
+    def pitch(self):
+        return self.ring.width() - self.tap
+
+
+def sides(boxes, what):
+    """Name four pads by where they sit: left and right diffusion, gate above and below."""
+    named = {}
+    for box in boxes:
+        centre = box.center()
+        if abs(centre.x) < 1e-3:
+            side = "top" if centre.y > 0 else "bottom"
+        else:
+            side = "right" if centre.x > 0 else "left"
+        if side in named:
+            raise ValueError(f"the generated device has two {what} pads on its {side}")
+        named[side] = box
+    if len(named) != 4:
+        raise ValueError(f"the generated device has {what} pads on {sorted(named)}, not on four sides")
+    return named
+
+
+def measure(kit, layout, cell):
+    def region(name):
+        number, datatype = kit.layers[name]
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            raise ValueError(f"the generated device has no {name}")
+        return db.Region(cell.begin_shapes_rec(index)).merged()
+
+    dbu = layout.dbu
+    tap = region("tap")
+    outer = tap.bbox()
+    holes = db.Region(outer) - tap
+    if tap.count() != 1 or holes.count() != 1:
+        raise ValueError("the generated device has no closed guard ring")
+    inner = holes.bbox()
+    ring = outer.to_dtype(dbu)
+    local = region("li1")
+    local_pads = [polygon.bbox().to_dtype(dbu) for polygon in local.each()
+                  if polygon.bbox().inside(inner)]
+    metal = [polygon.bbox().to_dtype(dbu) for polygon in region("met1").each()]
+    return Footprint(ring, (inner.left - outer.left) * dbu, sides(metal, "met1"), sides(local_pads, "li1"))
+
+
+class Row:
+    """A row of device slots and the wires every slot gets."""
+
+    track_pitch = 0.62
+
+    def __init__(self, canvas, cell, footprint, count):
+        self.canvas = canvas
+        self.footprint = footprint
+        rules = canvas.kit.rules
+        self.land = rules["via.size"] + 2 * rules["met1.via.enclosure"]
+        self.xs = [index * footprint.pitch for index in range(count)]
+        for x in self.xs:
+            canvas.place(cell, x, 0.0)
+
+        ring = footprint.ring
+        metal = footprint.metal
+        inner = ring.right - footprint.tap
+        self.reach = canvas.kit.snap((metal["right"].right + inner) / 2)
+        space = rules["met1.space"]
+        if self.reach - self.land / 2 - metal["top"].right < space or \
+                footprint.pitch - 2 * self.reach - self.land < space:
+            raise ValueError("the generated device leaves no room for the wires beside its gate")
+        self.top = ring.top
+        self.bottom = ring.bottom
+
+    def column(self, x, part):
+        return x + {"left": -self.reach, "gate": 0.0, "right": self.reach}[part]
+
+    def wire(self, x, part, end):
+        """A met1 wire from one of the slot's pads, straight up or down to height end."""
+        canvas = self.canvas
+        half = self.land / 2
+        column = self.column(x, part)
+        if part == "gate":
+            pad = self.footprint.metal["top" if end > 0 else "bottom"]
+            start = pad.bottom if end > 0 else pad.top
+            canvas.rect("met1", column - half, start, column + half, end)
+            self.grow(x, self.footprint.metal["bottom" if end > 0 else "top"])
+            return
+        pad = self.footprint.metal[part]
+        near = pad.left if part == "right" else pad.right
+        canvas.rect("met1", x + near, pad.bottom, column + (half if part == "right" else -half), pad.top)
+        canvas.rect("met1", column - half, pad.top if end < 0 else pad.bottom, column + half, end)
+
+    def grow(self, x, pad):
+        """Lengthen the gate pad that no wire leaves, away from the channel, to the least met1 area."""
+        kit = self.canvas.kit
+        height = kit.snap(kit.rules["met1.area"] / pad.width() + kit.rules["grid"])
+        if height <= pad.height():
+            return
+        if pad.center().y > 0:
+            self.canvas.rect("met1", x + pad.left, pad.bottom, x + pad.right, pad.bottom + height)
+        else:
+            self.canvas.rect("met1", x + pad.left, pad.top - height, x + pad.right, pad.top)
+
+    def tie(self, x):
+        """Short a dummy's diffusions and gate to its own ring in li1."""
+        canvas = self.canvas
+        local = self.footprint.local
+        ring = self.footprint.ring
+        half = canvas.kit.rules["li1.width"] / 2
+        tap = self.footprint.tap
+        for part, edge in (("left", ring.left + tap), ("right", ring.right - tap)):
+            middle = local[part].center()
+            canvas.rect("li1", x + edge, middle.y - half, x + middle.x, middle.y + half)
+        gate = local["top"]
+        canvas.rect("li1", x - half, gate.top, x + half, ring.top - tap)
+
+    def track(self, net, xs, y, label=True):
+        canvas = self.canvas
+        half = self.land / 2
+        for x in xs:
+            canvas.via1(x, y)
+        box = (min(xs) - half, y - half, max(xs) + half, y + half)
+        if label:
+            canvas.label(net, "met2", *box)
+        else:
+            canvas.rect("met2", *box)
+
+
+def draw_twin(canvas, cell, footprint):
+    """Dummy, switch, twin, dummy. Sources go down to a VSS rail on the rings, drains and gates up."""
+    kit = canvas.kit
+    rules = kit.rules
+    nets = [("VSS", "VSS", "VSS"), *slots["switch_twin"], ("VSS", "VSS", "VSS")]
+    row = Row(canvas, cell, footprint, len(nets))
+    ring = footprint.ring
+    tap = footprint.tap
+    top = row.top + 1.0
+    enclosure = rules["met1.mcon.enclosure"]
+    rail_top = row.bottom + tap + enclosure
+    rail_bottom = row.bottom - 0.5
+
+    for index, (x, (left, gate, right)) in enumerate(zip(row.xs, nets)):
+        row.wire(x, "left", rail_bottom)
+        row.wire(x, "gate", top)
+        row.wire(x, "right", top)
+        if index in (0, len(nets) - 1):
+            row.tie(x)
+            continue
+        for part, net in (("gate", gate), ("right", right)):
+            column = row.column(x, part)
+            canvas.label(net, "met1", column - row.land / 2, top - 0.5, column + row.land / 2, top)
+
+    # VSS rail over the rings' bottom sides
+    left = row.xs[0] + ring.left
+    right = row.xs[-1] + ring.right
+    canvas.rect("met1", left, rail_bottom, right, rail_top)
+    widen = rules["li1.licon.enclosure"]
+    canvas.rect("li1", left, row.bottom - widen, right, row.bottom + tap + widen)
+    middle = row.bottom + tap / 2
+    size = rules["mcon.size"]
+    canvas.cuts("mcon", left + tap, middle - size / 2, right - tap, middle + size / 2, size, rules["mcon.space"])
+    canvas.label("VSS", "met1", left, rail_bottom, left + 1.0, rail_top)
+
+
+def draw_swap(canvas, cell, footprint):
+    """Four switches between two dummies. Diffusions go up to met2 tracks, gates down to theirs.
+
+    A and B share the first track and have the same shape one pair of slots apart, as do P and N
+    one slot apart. P's wires reach as high as N's, past P's own track, so that both are equally
+    long and each crosses the other's track once.
+    """
+    nets = [("VSS", "VSS", "VSS"), *slots["switch_swap"], ("VSS", "VSS", "VSS")]
+    row = Row(canvas, cell, footprint, len(nets))
+    above = [row.top + 0.6 + index * Row.track_pitch for index in range(3)]
+    below = [row.bottom - 0.6 - index * Row.track_pitch for index in range(2)]
+    half = row.land / 2
+    up = {"A": above[0], "B": above[0], "P": above[1], "N": above[2], "VSS": above[0]}
+    down = {"SB": below[0], "S": below[1], "VSS": below[0]}
+
+    pins = {}
+    for index, (x, (left, gate, right)) in enumerate(zip(row.xs, nets)):
+        row.wire(x, "left", up[left] + half)
+        row.wire(x, "right", (above[2] if right in ("P", "N") else up[right]) + half)
+        row.wire(x, "gate", down[gate] - half)
+        if index in (0, len(nets) - 1):
+            row.tie(x)
+            continue
+        for part, net in (("left", left), ("gate", gate), ("right", right)):
+            pins.setdefault(net, []).append(row.column(x, part))
+
+    for net in ("A", "B", "P", "N"):
+        row.track(net, pins[net], up[net])
+    for net in ("SB", "S"):
+        row.track(net, pins[net], down[net])
+    column = row.column(row.xs[0], "left")
+    canvas.label("VSS", "met1", column - half, up["VSS"] - 0.5 + half, column + half, up["VSS"] + half)
+
+
+def build(kit, params, folder, names=cells):
+    """Generate the device with Magic, then draw each cell into folder/NAME.gds."""
+    params.check(kit)
+    unknown = [name for name in names if name not in cells]
+    if unknown:
+        raise ValueError(f"no switch cell {', '.join(unknown)}; the cells are {', '.join(cells)}")
+    folder = Path(folder)
+    device_gds = generate(kit, params.device(), folder / "devices")
+    paths = []
+    for name in names:
+        canvas = Canvas(kit, name)
+        cell = canvas.import_cell(device_gds)
+        footprint = measure(kit, canvas.layout, cell)
+        (draw_twin if name == "switch_twin" else draw_swap)(canvas, cell, footprint)
+        paths.append(canvas.write(folder / f"{name}.gds"))
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the reset switch with its twin, and the input-swap switches.")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--params", default=None, help="device table, default hadtick/sizing/KIT_switch.toml")
+    parser.add_argument("--out", default=None, help="output folder, default build/gds/KIT")
+    args = parser.parse_args(argv)
+    try:
+        kit = load(args.kit)
+        params = read_params(args.params or default_table(args.kit))
+        paths = build(kit, params, args.out or f"build/gds/{args.kit}")
+    except (ValueError, RuntimeError) as error:
+        print(f"switch: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

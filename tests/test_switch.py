@@ -205,9 +205,50 @@ def test_track_spans_its_pins_in_either_order():
         canvas = Canvas(kit, "tracks")
         row = switch.Row.__new__(switch.Row)
         row.canvas, row.land = canvas, 0.32
-        row.track("A", xs, 2.0, label=False)
-        boxes.append(canvas.top.dbbox_per_layer(canvas.layer("met2")))
+        row.track("A", xs, 2.0)
+        boxes.append(canvas.top.dbbox_per_layer(canvas.layer("met2.pin")))
     assert boxes[0] == boxes[1] == db.DBox(0.84, 1.84, 3.16, 2.16)
+
+
+def footprint(gate_half_width=0.145, pitch_trim=0.0):
+    """The generated minimum nfet's figures, with the top gate pad or the ring changed."""
+    trim = pitch_trim / 2
+    ring = db.DBox(-0.875 + trim, -1.08, 0.875 - trim, 1.08)
+    metal = {"left": db.DBox(-0.335, -0.21, -0.105, 0.21), "right": db.DBox(0.105, -0.21, 0.335, 0.21),
+             "top": db.DBox(-gate_half_width, 0.37, gate_half_width, 0.6),
+             "bottom": db.DBox(-0.145, -0.6, 0.145, -0.37)}
+    return switch.Footprint(ring, 0.17, metal, {})
+
+
+@pytest.mark.parametrize("shape, fits", [
+    ({}, True),
+    ({"gate_half_width": 0.22}, True),
+    ({"gate_half_width": 0.225}, False),
+    ({"pitch_trim": 0.16}, True),
+    ({"pitch_trim": 0.17}, False),
+])
+def test_row_refuses_a_device_without_room_for_its_wires(shape, fits):
+    canvas = Canvas(load("sky130"), "row")
+    cell = canvas.layout.create_cell("device")
+    if fits:
+        switch.Row(canvas, cell, footprint(**shape), 2)
+    else:
+        with pytest.raises(ValueError, match="no room"):
+            switch.Row(canvas, cell, footprint(**shape), 2)
+
+
+def test_twin_vss_port_is_halfway_between_the_sources(built):
+    folder, _ = built
+    layout = db.Layout()
+    layout.read(str(folder / "switch_twin.gds"))
+    kit = load("sky130")
+    top = layout.top_cell()
+    xs = sorted(instance.dcplx_trans.disp.x for instance in top.each_inst())
+    device = next(top.each_inst()).cell
+    row = switch.Row(Canvas(kit, "probe"), device, switch.measure(kit, layout, device), 0)
+    sources = [row.column(x, "left") for x in xs[1:3]]
+    box = label_boxes(layout, "met1")["VSS"]
+    assert box.center().x * layout.dbu == pytest.approx(sum(sources) / 2)
 
 
 # Schematics

@@ -1,11 +1,4 @@
-"""The integrators' reset switch with its twin, and the comparator's input-swap switches.
-
-Every switch is the same nfet, drawn by Magic's generator with its own guard ring. The devices sit
-in one row in the same orientation at the pitch where neighbouring rings share a side, with a
-dummy at each end, so every switch has the same neighbours. Each slot carries the same met1: a
-wire from the left diffusion, one from the right diffusion and one from the gate, and only the
-direction they leave in differs between the two cells.
-"""
+"""The integrators' reset switch with its twin, and the comparator's input-swap switches."""
 
 import argparse
 import sys
@@ -138,7 +131,11 @@ def measure(kit, layout, cell):
 
 
 class Row:
-    """A row of device slots and the wires every slot gets."""
+    """Copies of one generated device in one orientation, at the pitch where neighbouring guard
+    rings share a side, and the wires a slot can get.
+
+    The row starts and ends with a dummy, so that every switch has a device on both sides.
+    """
 
     track_pitch = 0.62
 
@@ -155,7 +152,7 @@ class Row:
         metal = footprint.metal
         inner = ring.right - footprint.tap
         self.reach = canvas.kit.snap((metal["right"].right + inner) / 2)
-        space = rules["met1.space"]
+        space = rules["met1.space"] - 1e-6
         if self.reach - self.land / 2 - metal["top"].right < space or \
                 footprint.pitch - 2 * self.reach - self.land < space:
             raise ValueError("the generated device leaves no room for the wires beside its gate")
@@ -205,22 +202,31 @@ class Row:
         gate = local["top"]
         canvas.rect("li1", x - half, gate.top, x + half, ring.top - tap)
 
-    def track(self, net, xs, y, label=True):
+    def strap(self, x):
+        """met1 over a ring side that starts at x and runs up the row's height."""
         canvas = self.canvas
+        rules = canvas.kit.rules
+        tap = self.footprint.tap
+        widen = rules["li1.licon.enclosure"]
+        enclosure = rules["met1.mcon.enclosure"]
+        canvas.rect("li1", x - widen, self.bottom, x + tap + widen, self.top)
+        canvas.rect("met1", x - enclosure, self.bottom, x + tap + enclosure, self.top)
+        size = rules["mcon.size"]
+        middle = x + tap / 2
+        canvas.cuts("mcon", middle - size / 2, self.bottom + tap, middle + size / 2, self.top - tap,
+                    size, rules["mcon.space"])
+
+    def track(self, net, xs, y):
+        """A labelled met2 track at height y over the wires at xs."""
         half = self.land / 2
         for x in xs:
-            canvas.via1(x, y)
-        box = (min(xs) - half, y - half, max(xs) + half, y + half)
-        if label:
-            canvas.label(net, "met2", *box)
-        else:
-            canvas.rect("met2", *box)
+            self.canvas.via1(x, y)
+        self.canvas.label(net, "met2", min(xs) - half, y - half, max(xs) + half, y + half)
 
 
 def draw_twin(canvas, cell, footprint):
     """Dummy, switch, twin, dummy. Sources go down to a VSS rail on the rings, drains and gates up."""
-    kit = canvas.kit
-    rules = kit.rules
+    rules = canvas.kit.rules
     nets = [("VSS", "VSS", "VSS"), *slots["switch_twin"], ("VSS", "VSS", "VSS")]
     row = Row(canvas, cell, footprint, len(nets))
     ring = footprint.ring
@@ -230,7 +236,9 @@ def draw_twin(canvas, cell, footprint):
     rail_top = row.bottom + tap + enclosure
     rail_bottom = row.bottom - 0.5
 
-    for index, (x, (left, gate, right)) in enumerate(zip(row.xs, nets)):
+    # The dummies get the switches' wires too, so that D and DT both have a quiet neighbour on
+    # each side (VDD or VSS).
+    for index, (x, (_, gate, right)) in enumerate(zip(row.xs, nets)):
         row.wire(x, "left", rail_bottom)
         row.wire(x, "gate", top)
         row.wire(x, "right", top)
@@ -250,41 +258,47 @@ def draw_twin(canvas, cell, footprint):
     middle = row.bottom + tap / 2
     size = rules["mcon.size"]
     canvas.cuts("mcon", left + tap, middle - size / 2, right - tap, middle + size / 2, size, rules["mcon.space"])
-    canvas.label("VSS", "met1", left, rail_bottom, left + 1.0, rail_top)
+    # The port sits halfway between the two sources' wires, so that both currents see the same
+    # length of rail.
+    centre = (row.column(row.xs[1], "left") + row.column(row.xs[2], "left")) / 2
+    canvas.label("VSS", "met1", centre - 0.5, rail_bottom, centre + 0.5, rail_top)
 
 
 def draw_swap(canvas, cell, footprint):
     """Four switches between two dummies. Diffusions go up to met2 tracks, gates down to theirs.
 
-    A and B share the first track and have the same shape one pair of slots apart, as do P and N
-    one slot apart. P's wires reach as high as N's, past P's own track, so that both are equally
-    long and each crosses the other's track once.
+    A and B share the first track and have the same shape two slots apart, as do P and N one
+    slot apart. P's wires reach as high as N's, past P's own track, so that both are equally
+    long and each crosses the other's track once. The gates have the channel below to
+    themselves, which keeps their coupling into A, B, P and N small.
     """
-    nets = [("VSS", "VSS", "VSS"), *slots["switch_swap"], ("VSS", "VSS", "VSS")]
-    row = Row(canvas, cell, footprint, len(nets))
+    row = Row(canvas, cell, footprint, len(slots["switch_swap"]) + 2)
     above = [row.top + 0.6 + index * Row.track_pitch for index in range(3)]
     below = [row.bottom - 0.6 - index * Row.track_pitch for index in range(2)]
+    track_y = {"A": above[0], "B": above[0], "P": above[1], "N": above[2], "SB": below[0], "S": below[1]}
     half = row.land / 2
-    up = {"A": above[0], "B": above[0], "P": above[1], "N": above[2], "VSS": above[0]}
-    down = {"SB": below[0], "S": below[1], "VSS": below[0]}
 
     pins = {}
-    for index, (x, (left, gate, right)) in enumerate(zip(row.xs, nets)):
-        row.wire(x, "left", up[left] + half)
-        row.wire(x, "right", (above[2] if right in ("P", "N") else up[right]) + half)
-        row.wire(x, "gate", down[gate] - half)
-        if index in (0, len(nets) - 1):
-            row.tie(x)
-            continue
+    for x, (left, gate, right) in zip(row.xs[1:-1], slots["switch_swap"]):
+        row.wire(x, "left", track_y[left] + half)
+        row.wire(x, "right", track_y["N"] + half)
+        row.wire(x, "gate", track_y[gate] - half)
         for part, net in (("left", left), ("gate", gate), ("right", right)):
             pins.setdefault(net, []).append(row.column(x, part))
+    for net in ("A", "B", "P", "N", "SB", "S"):
+        row.track(net, pins[net], track_y[net])
 
-    for net in ("A", "B", "P", "N"):
-        row.track(net, pins[net], up[net])
-    for net in ("SB", "S"):
-        row.track(net, pins[net], down[net])
-    column = row.column(row.xs[0], "left")
-    canvas.label("VSS", "met1", column - half, up["VSS"] - 0.5 + half, column + half, up["VSS"] + half)
+    # Unlike the twin's, these dummies get no wires: a VSS wire at the row's ends would load A
+    # and N alone.
+    for x in (row.xs[0], row.xs[-1]):
+        row.tie(x)
+        for side in ("top", "bottom"):
+            row.grow(x, footprint.metal[side])
+    for x, edge in ((row.xs[0], footprint.ring.left), (row.xs[-1], footprint.ring.right - footprint.tap)):
+        row.strap(x + edge)
+    edge = row.xs[0] + footprint.ring.left
+    enclosure = canvas.kit.rules["met1.mcon.enclosure"]
+    canvas.label("VSS", "met1", edge - enclosure, row.bottom, edge + footprint.tap + enclosure, row.top)
 
 
 def build(kit, params, folder, names=cells):

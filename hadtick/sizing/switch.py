@@ -83,7 +83,11 @@ def read_switch(path):
 
 
 def deck(kit, switch, corner, temp):
-    size = f"w={switch.w:g} l={switch.l:g} nf={switch.nf}"
+    # Junction areas as Magic's generator draws one finger, 0.29 um of diffusion beyond the gate
+    area = switch.w * 0.29 / switch.nf
+    perimeter = 2 * (switch.w / switch.nf + 0.29)
+    size = (f"w={switch.w:g} l={switch.l:g} nf={switch.nf} ad={area:g} as={area:g}"
+            f" pd={perimeter:g} ps={perimeter:g}")
     probe = f"@m.xstep.m{switch.device}"
     return f"""* reset switch at {corner}, {temp} C
 .lib {kit.library_combined} {corner}

@@ -15,6 +15,7 @@ include mk/netlist.mk
 
 layout:
 	$(PYTHON) -m hadtick.prim.resarray --kit $(KIT) --out build/gds/$(KIT)
+	$(PYTHON) -m hadtick.prim.caparray --kit $(KIT) --out build/gds/$(KIT)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -9,7 +9,7 @@ from pathlib import Path
 from hadtick import kit as kits
 
 root = Path(__file__).resolve().parent.parent
-cells = ("resarray_timing",)
+cells = ("resarray_timing", "caparray_timing")
 ports = ("RP", "RN", "TP", "TN", "VSS")
 xschem_version = "3.4.7"
 
@@ -320,6 +320,8 @@ def generate(kit_name, cell, sizing_path=None, folder=None):
     if cell not in cells:
         raise ValueError(f"no generator for cell {cell!r}; known cells are {', '.join(cells)}")
     kits.load(kit_name)
+    if cell == "caparray_timing":
+        return caparray_files(kit_name, sizing_path, folder)
     sizing_path = Path(sizing_path or root / "hadtick" / "sizing" / f"{kit_name}_resmix.toml")
     folder = Path(folder or root / "xschem" / kit_name)
 
@@ -330,6 +332,100 @@ def generate(kit_name, cell, sizing_path=None, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.sch").write_text(schematic)
     (folder / f"{cell}.sym").write_text(symbol)
+    return sheet
+
+
+# Timing capacitor array
+
+capacitor_ports = ("CA", "CB", "VSS")
+capacitor_pitch = 80
+
+
+def capacitor_symbol(kit_name):
+    """The kit's MIM unit symbol and model, checked against its xschem library."""
+    library = libraries[kit_name]
+    kit = kits.load(kit_name)
+    model = kit.mim["device"].removeprefix(library["model_prefix"])
+    symbol = f"{library['folder']}/{model}.sym"
+    if not (kit.xschemrc.parent / symbol).is_file():
+        raise ValueError(f"{kit_name} has no xschem symbol {symbol} under {kit.xschemrc.parent}")
+    return symbol, model
+
+
+def capacitor_row(sheet, prefix, count, top_net, symbol, model, params, y):
+    """Units side by side, top plates (c0) on a rail above and bottom plates (c1) on VSS below."""
+    above, below = y - 30 - route_offset, y + 30 + route_offset
+    attributes = {"model": model, "W": f"{params.w:g}", "L": f"{params.l:g}", "MF": 1, "spiceprefix": "X"}
+    for index in range(count):
+        x = index * capacitor_pitch
+        name = f"{prefix}{index + 1}"
+        instance = Instance(name, symbol, {"name": name, **attributes}, x, y)
+        instance.nets = {"c0": top_net, "c1": "VSS"}
+        sheet.instances.append(instance)
+        sheet.wire(x, y - 30, x, above)
+        sheet.wire(x, y + 30, x, below)
+    last = (count - 1) * capacitor_pitch
+    sheet.wire(-route_offset, above, last, above)
+    sheet.wire(-route_offset, below, last, below)
+    sheet.label(top_net, -route_offset, above)
+    sheet.label("VSS", -route_offset, below)
+
+
+def caparray_timing(kit_name, params):
+    """The sheet of caparray_timing: the units of C_A and C_B, and the dummies shorted on VSS."""
+    if kit_name not in libraries:
+        raise ValueError(f"no xschem device library is known for kit {kit_name!r}")
+    symbol, model = capacitor_symbol(kit_name)
+    sheet = Sheet()
+    for index, port in enumerate(capacitor_ports):
+        name = f"p{index + 1}"
+        sheet.instances.append(Instance(name, "iopin.sym", {"name": name, "lab": port},
+                                        -column_pitch, 40 * index, 0, 1))
+    capacitor_row(sheet, "CA", params.units, "CA", symbol, model, params, 0)
+    capacitor_row(sheet, "CB", params.units, "CB", symbol, model, params, 200)
+    capacitor_row(sheet, "CD", params.dummies, "VSS", symbol, model, params, 400)
+
+    note = generated_note(kit_name, "caparray_timing")
+    sheet.texts.append(f"T {{{note}}} {-column_pitch} -190 0 0 0.4 0.4 {{}}")
+    summary = (f"C_A and C_B: {params.units} {model} each, {params.w:g} x {params.l:g} um\n"
+               f"Dummies: {params.dummies}, both plates on VSS")
+    sheet.texts.append(f"T {{{summary}}} {-column_pitch} -140 0 0 0.3 0.3 {{}}")
+    return sheet
+
+
+def caparray_symbol_text(kit_name):
+    """A box with CA on the left, CB on the right and VSS below."""
+    pins = {"CA": (-100, 0), "CB": (100, 0), "VSS": (0, 80)}
+    lines = [f"v {{xschem version={xschem_version} file_version=1.2",
+             f"* {generated_note(kit_name, 'caparray_timing')}",
+             "}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+             "V {}", "S {}", "E {}",
+             "P 4 5 -80 -60 80 -60 80 60 -80 60 -80 -60 {}",
+             "L 4 -100 0 -80 0 {}", "L 4 100 0 80 0 {}", "L 4 0 60 0 80 {}"]
+    for port in capacitor_ports:
+        x, y = pins[port]
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir=inout}}")
+    lines += ["T {CA} -75 -6 0 0 0.2 0.2 {}", "T {CB} 75 -6 0 1 0.2 0.2 {}", "T {VSS} -12 40 0 0 0.2 0.2 {}",
+              "T {@symname} -60 -90 0 0 0.3 0.3 {}", "T {@name} -60 -110 0 0 0.2 0.2 {}"]
+    return "\n".join(lines) + "\n"
+
+
+def caparray_files(kit_name, sizing_path=None, folder=None):
+    from hadtick.prim import caparray
+
+    kit = kits.load(kit_name)
+    sizing_path = Path(sizing_path or root / "hadtick" / "sizing" / f"{kit_name}_caparray.toml")
+    folder = Path(folder or root / "xschem" / kit_name)
+    params = caparray.read_params(sizing_path, kit_name)
+    params.check(kit)
+    sheet = caparray_timing(kit_name, params)
+    schematic = schematic_text(kit_name, "caparray_timing", sheet)
+    symbol = caparray_symbol_text(kit_name)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "caparray_timing.sch").write_text(schematic)
+    (folder / "caparray_timing.sym").write_text(symbol)
     return sheet
 
 
@@ -346,7 +442,7 @@ def main(argv=None):
         print(f"hadtick.schematic: {error}", file=sys.stderr)
         return 1
     folder = arguments.output or f"xschem/{arguments.kit}"
-    print(f"{folder}/{arguments.cell}.sch: {len(sheet.devices())} resistors")
+    print(f"{folder}/{arguments.cell}.sch: {len(sheet.devices())} devices")
     return 0
 
 

@@ -1,6 +1,6 @@
 # Schematic netlists, the LVS references
 XSCHEM ?= xschem
-NETLIST_CELLS ?= resarray_timing
+NETLIST_CELLS ?= resarray_timing caparray_timing
 
 .PHONY: netlist
 netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
@@ -8,6 +8,10 @@ netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
 # Generated from the resistor mix
 xschem/$(KIT)/resarray_timing.sch xschem/$(KIT)/resarray_timing.sym &: hadtick/sizing/$(KIT)_resmix.toml hadtick/schematic.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) resarray_timing
+
+# Generated from the capacitor array's sizing
+xschem/$(KIT)/caparray_timing.sch xschem/$(KIT)/caparray_timing.sym &: hadtick/sizing/$(KIT)_caparray.toml hadtick/schematic.py hadtick/prim/caparray.py
+	$(PYTHON) -m hadtick.schematic --kit $(KIT) caparray_timing
 
 # xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.
 # It reports a missing symbol only as a comment in the netlist, so the netlist is checked before

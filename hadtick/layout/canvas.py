@@ -42,9 +42,12 @@ class Canvas:
         self.imported[path] = cell
         return cell
 
-    def place(self, cell, x, y, mirror_x=False):
-        """Place a cell with its origin at (x, y); mirror_x flips it about the x axis."""
-        transform = db.DCplxTrans(1.0, 0.0, mirror_x, self.kit.snap(x), self.kit.snap(y))
+    def place(self, cell, x, y, mirror_x=False, angle=0):
+        """Place a cell with its origin at (x, y); mirror_x flips it about the x axis, and then it is
+        turned counter-clockwise by angle, a multiple of 90 degrees."""
+        if angle % 90:
+            raise ValueError(f"a cell is placed at a multiple of 90 degrees, not {angle}")
+        transform = db.DCplxTrans(1.0, angle % 360, mirror_x, self.kit.snap(x), self.kit.snap(y))
         return self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
 
     def via1(self, x, y):

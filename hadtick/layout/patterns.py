@@ -1,0 +1,47 @@
+"""Placement orders for matched pairs of unit arrays."""
+
+
+def turn(place, side):
+    """A grid place (row, column) turned a quarter clockwise about the centre of a side x side grid."""
+    row, column = place
+    return column, side - 1 - row
+
+
+def pinwheel(count, side):
+    """A side x side grid of "A", "B" and None (a dummy) holding count units of each capacitor.
+
+    Each capacitor is point-symmetric about the grid's centre, and a quarter turn maps every A
+    onto a B and every B onto an A, so the two can be wired alike. The places come in sets of
+    four that a quarter turn cycles through, two of each capacitor. The sets nearest the centre
+    are used first, and in each set the pair that goes to A is picked to keep the second moments
+    of A and B (x² - y² and xy) equal, largest sets first.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+        raise ValueError(f"a pinwheel needs an even number of units per capacitor, at least 2, not {count!r}")
+    if isinstance(side, bool) or not isinstance(side, int) or side < 2 or side % 2:
+        raise ValueError(f"a pinwheel grid needs an even side, at least 2, not {side!r}")
+    if 2 * count > side * side:
+        raise ValueError(f"{count} units of each capacitor don't fit in a {side} x {side} grid")
+
+    half = side // 2
+    middle = (side - 1) / 2
+
+    def moment(place):
+        row, column = place
+        return complex(column - middle, middle - row) ** 2
+
+    # one place of every set lies in the top-left quarter
+    quarter = [(row, column) for row in range(half) for column in range(half)]
+    used = sorted(quarter, key=lambda place: (abs(moment(place)), place))[:count // 2]
+
+    grid = [[None] * side for _ in range(side)]
+    balance = 0
+    for place in sorted(used, key=lambda place: (-abs(moment(place)), place)):
+        sign = 1 if abs(balance + moment(place)) <= abs(balance - moment(place)) else -1
+        balance += sign * moment(place)
+        first, second = ("A", "B") if sign > 0 else ("B", "A")
+        for step in range(4):
+            row, column = place
+            grid[row][column] = first if step % 2 == 0 else second
+            place = turn(place, side)
+    return grid

@@ -1,6 +1,6 @@
 # Schematic netlists, the LVS references
 XSCHEM ?= xschem
-NETLIST_CELLS ?= resarray_timing switch_twin switch_swap
+NETLIST_CELLS ?= resarray_timing caparray_timing switch_twin switch_swap
 
 .PHONY: netlist
 netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
@@ -15,6 +15,10 @@ xschem/$(KIT)/switch_twin.sch xschem/$(KIT)/switch_twin.sym &: hadtick/sizing/$(
 
 xschem/$(KIT)/switch_swap.sch xschem/$(KIT)/switch_swap.sym &: hadtick/sizing/$(KIT)_switch.toml hadtick/schematic.py hadtick/prim/switch.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) switch_swap
+
+# Generated from the capacitor array's sizing
+xschem/$(KIT)/caparray_timing.sch xschem/$(KIT)/caparray_timing.sym &: hadtick/sizing/$(KIT)_caparray.toml hadtick/schematic.py hadtick/prim/caparray.py
+	$(PYTHON) -m hadtick.schematic --kit $(KIT) caparray_timing
 
 # xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.
 # It reports a missing symbol only as a comment in the netlist, so the netlist is checked before

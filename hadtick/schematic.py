@@ -453,6 +453,8 @@ def write_switch(kit_name, cell, sizing_path=None, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.sch").write_text(schematic)
     (folder / f"{cell}.sym").write_text(symbol)
+    return sheet
+
 
 # Timing capacitor array
 

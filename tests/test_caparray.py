@@ -222,12 +222,25 @@ def test_ports_are_labelled_on_metal(drawn):
 
 
 def test_no_wire_crosses_a_top_plate(drawn):
-    """Metal 4 of the top cell only reaches the rim of a MIM body, where a stub or a tie meets its plate."""
+    """Over each MIM body, metal 4 of the top cell is one stub or tie that meets the unit's own contact."""
     layout, _, _ = drawn
     wiring = db.Region(layout.top_cell().shapes(layout.layer(*load("sky130").layers["met4"])))
-    inner = region(layout, "capm").sized(-500)
+    contacts = region(layout, "met4") - wiring
     assert not wiring.is_empty()
-    assert (wiring & inner).is_empty()
+    for body in region(layout, "capm").sized(-500).each():
+        pieces = (wiring & db.Region(body)).merged()
+        assert pieces.count() == 1
+        assert not pieces.interacting(contacts & db.Region(body)).is_empty()
+
+
+def test_contact_is_small(drawn):
+    """The top plate's metal 4 covers about 1 % of the body, so the extraction's overlap term stays small."""
+    layout, _, params = drawn
+    wiring = db.Region(layout.top_cell().shapes(layout.layer(*load("sky130").layers["met4"])))
+    contacts = region(layout, "met4") - wiring
+    bodies = region(layout, "capm")
+    assert (contacts & bodies).area() < 0.02 * bodies.area()
+    assert region(layout, "via3").interacting(bodies).count() == 9 * params.places ** 2
 
 
 # Schematic

@@ -28,7 +28,7 @@ def write_table(folder, **values):
 
 def test_committed_table():
     params = switch.read_params(table)
-    assert params == switch.Params("sky130", "sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1)
+    assert params == switch.Params("sky130", "sky130_fd_pr__nfet_01v8", 0.84, 0.15, 1)
     params.check(load("sky130"))
 
 
@@ -266,7 +266,7 @@ def test_twin_schematic(tmp_path):
     assert set(devices["Mdummy1"].values()) == set(devices["Mdummy2"].values()) == {"VSS"}
     sizes = {(instance.attributes["W"], instance.attributes["L"], instance.attributes["nf"])
              for instance in sheet.devices()}
-    assert sizes == {("0.42", "0.15", 1)}
+    assert sizes == {("0.84", "0.15", 1)}
 
 
 def test_swap_schematic_connects_by_phase(tmp_path):

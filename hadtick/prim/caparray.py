@@ -25,6 +25,7 @@ angles = {"right": 0, "top": 90, "left": 180, "bottom": 270}
 
 wire_width = 0.5
 stub_width = 1.0
+contact_cuts = 3
 # Clearance from anything to a top plate, which is wide metal (m4.5ab)
 wide_space = 0.4
 # Via 4 pads sit this far from the wire they hop over, centre to centre
@@ -158,11 +159,41 @@ class Unit:
         strips = [box for box in boxes("met4") if not overlaps(box, self.body)]
         if len(plates) != 1 or len(strips) != 1 or strips[0][0] <= self.body[2]:
             raise ValueError(f"{path}: expected a top plate and a bottom-plate contact on the right in metal 4")
-        self.plate = plates[0]
+        self.plate = self.trim_plate(canvas)
         self.strip = strips[0]
         if self.plate != spin(self.plate, 90):
             raise ValueError(f"{path}: the top plate is not centred on the MIM body")
         self.reach = self.strip[2] - self.body[2]
+
+
+    def trim_plate(self, canvas):
+        """Replace the generator's full top plate and its via 3 field with a small centred contact.
+
+        Magic's sky130A extraction counts metal 4 over the MIM body as overlap to the metal 3
+        bottom plate, although the MIM's own top plate shields it, so a full plate adds about
+        10 fF a unit that the model already holds. A contact of cuts x cuts via 3 keeps that
+        term small and the plate square, so the quarter turns still map it onto itself.
+        """
+        rules = canvas.kit.rules
+        body = db.DBox(*self.body)
+        for name in ("met4", "via3"):
+            shapes = self.cell.shapes(canvas.layer(name))
+            inside = [shape for shape in shapes.each() if shape.dbox.overlaps(body)]
+            for shape in inside:
+                shapes.erase(shape)
+
+        size, space = rules["via3.size"], rules["via3.space"]
+        span = contact_cuts * size + (contact_cuts - 1) * space
+        for row in range(contact_cuts):
+            for column in range(contact_cuts):
+                x = -span / 2 + size / 2 + column * (size + space)
+                y = -span / 2 + size / 2 + row * (size + space)
+                canvas.square("via3", x, y, size, self.cell)
+        half = math.ceil((span / 2 + rules["met4.via3.enclosure"]) / rules["grid"] - 1e-9) * rules["grid"]
+        half = max(half, stub_width / 2 + 0.1)
+        plate = (-half, -half, half, half)
+        canvas.rect("met4", *plate, cell=self.cell)
+        return plate
 
 
 class Drawing:

@@ -2,7 +2,8 @@
 * Xon carries the current in both switches. Xoff holds its drain at the top of the ramp with its
 * gate low, so the current into D is what the timing capacitor loses, and its capacitance there is
 * what the open switch adds to the ramp node. Xstep gives the closed switch's resistance from
-* a 1 mV step, for V0 = k·I·Ron.
+* a 1 mV step, for V0 = k·I·Ron. The open switch's capacitance crosses analyses by plot name,
+* because a variable would keep only six digits.
 
 Xon d g dt vdd vss switch_twin
 Xoff doff 0 dtoff vdd vss switch_twin
@@ -36,11 +37,11 @@ echo "ron_ohm = $&ron_ohm"
 echo "v0_ron_error_pct = $&v0_ron_error_pct"
 ac lin 1 100k 100k
 let c_off = imag(-i(Vdoff)) / (2 * pi * 100e3)
-set c_off = $&c_off
+set run = $curplot
 option temp=27
 ac lin 1 100k 100k
-let c_off_ff = $c_off * 1e15
-let c_off_change_ff = ($c_off - imag(-i(Vdoff)) / (2 * pi * 100e3)) * 1e15
+let c_off_ff = {$run}.c_off * 1e15
+let c_off_change_ff = ({$run}.c_off - imag(-i(Vdoff)) / (2 * pi * 100e3)) * 1e15
 echo "c_off_ff = $&c_off_ff"
 echo "c_off_change_ff = $&c_off_change_ff"
 .endc

@@ -2,7 +2,7 @@ Design review
 =============
 
 A review of the plan before any design work found nine faults, and later readings of the plan and
-of the landed array added seven more. These tables keep every finding with the test or run that
+of the landed cells added nine more. These tables keep every finding with the test or run that
 now covers it. A finding whose part is not built yet says so and names the part. It is covered
 when that part lands.
 
@@ -51,8 +51,12 @@ First review
      - The reset switch carries k·I while its integrator waits, so the ramp starts at
        V0 = k·I·Ron, and a dummy source and dummy switch reproduce V0 under the threshold
        resistor (thesis figure 3.23b).
-     - Not yet covered. The switch with its dummy twin (hadtick:switch_sky130) and the tswitch
-       bench are not built yet.
+     - Covered for the SKY130 switch pair. The switch_twin bench of prims_sky130 gives V0 of the
+       reset switch and of its twin, each carrying 1.05 uA, at -40, 27 and 125 C on the extracted
+       cell, and the rows switch_v0_match and switch_v0_mismatch hold their difference within
+       0.26 mV (0.1 % of Vth - V0) without mismatch and in each of 40 samples. The tswitch bench
+       (tswitch_sky130), which gives Vth - V0 against h·Vref with the threshold resistor on the
+       twin, is not built yet, and neither is SG13G2's pair (hadtick:switch_sg13g2).
    * - 4
      - CI was allowed 120 minutes, against 60 in the specification, with about 300 extracted
        transients per kit.
@@ -94,14 +98,17 @@ First review
      - low
      - A leakage line of 0.1 % of k·I per capacitor, with switch sizes and off-state bias chosen
        against it.
-     - Not yet covered. The switch (hadtick:switch_sky130, hadtick:switch_sg13g2) and its
-       leakage figure are not built yet.
+     - Covered on SKY130, where the plan's line is 0.02 % of k·I. The row switch_leakage of
+       prims_sky130 takes the open reset switch's current at ff and 125 C with its drain at the
+       ramp's top (0.27 V), and the switch survey in ``make sizing`` prints it at every corner.
+       The SG13G2 switch (hadtick:switch_sg13g2), where the finding was made, is not built yet.
 
 Later findings
 --------------
 
 Findings 10 and 11 came from a second reading of the plan, and 12 to 15 from a reading of the
-landed array in clean clones. Finding 16 came from two comparator studies.
+landed array in clean clones. Finding 16 came from two comparator studies, and 17 and 18 from
+the first runs of the capacitor array and the switch twin.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +187,20 @@ landed array in clean clones. Finding 16 came from two comparator studies.
      - The plan sets the delay, capacitance and offset lines, names the follower front end and
        the remedies, and the comparator bench prints td, the ramp capacitance and the offset.
      - Not yet covered. The comparator (comparator_sky130) and its bench are not built yet.
+   * - 17
+     - Magic's sky130A extraction counts metal 4 over a MIM body as overlap to the bottom plate,
+       though the MIM's top plate shields it. With the generator's full top plate, one unit
+       extracts 10.63 fF between its plates beside the device, so an array sized on the
+       extraction would be about 4 % small in silicon.
+     - high
+     - Each unit's top plate is a 3 x 3 via 3 contact in the centre of the body, and the units
+       are sized for 2.000 pF in silicon, with the remaining overlap (about 12 fF) estimated.
+     - ``tests/test_caparray.py`` (the contact covers under 2 % of the bodies, one stub per body),
+       the caparray rows of prims_sky130, and the capacitor section of the sizing notes.
+   * - 18
+     - The smallest nfet (0.42/0.15 um) as the reset switch and its twin gave a V0 difference of up
+       to 0.50 mV over 40 mismatch samples at 125 C, against 0.26 mV.
+     - high
+     - The switches are 0.84 um wide (sigma 0.049 mV at tt and 125 C), which doubles the injected
+       charge and keeps its change over temperature at 0.009 % of Vth - V0.
+     - The row switch_v0_mismatch of prims_sky130.

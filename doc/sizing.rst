@@ -250,3 +250,109 @@ sizing target (242.5 kohm and 323.3 kohm), the share the nominal frequency row a
 fault resarray_long_units draws both unit lengths 30 % long, which puts T near 311 kohm, and the
 row fails. The fault resarray_quarter_moved moves a quarter of each string to res_xhigh_po, and
 the T drift in ``make kitlib`` then fails at all six points.
+
+Timing capacitor array on SKY130
+--------------------------------
+
+C_A and C_B are 2 pF each, the plan's figure, made of sky130_fd_pr__cap_mim_m3_1 units from
+Magic's generator. The combined library gives a unit ca·(w + dw)(l + dw), with ca = 2.0 fF/um²
+and dw = 0.15 um at the typical corner (2.23 fF/um² and 0.245 um at the high corner, 1.78 fF/um²
+and 0.055 um at the low one), so the perimeter term is ca·dw for every um of w + l. Mismatch is
+0.47 % over the square root of the grown area in um², one draw a unit. hadtick.sizing.capacitance
+evaluates both from the library's parameter files, and ``tests/test_capacitance.py`` holds them
+to the hand figures below.
+
+Each capacitor has 8 units of 10.89 x 10.89 um in a 4 x 4 core, ringed by 20 dummies whose plates
+are both tied to the tap ring. The order is a pinwheel: each capacitor is point-symmetric about the
+centre, and a quarter turn maps every unit, wire and via of C_A onto C_B, so both top plates see the
+same wiring. The bottom plates share one sheet of metal 3 on VSS.
+
+.. list-table:: One capacitor at the typical corner, by hand and from runs
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - 8 units, model
+     - 8 · 2.0 fF/um² · 11.04² um² = 1950.1 fF, of which 8 · 2.0 · 0.15 · 21.78 = 52.3 fF is the
+       perimeter term
+     - ``make sizing`` (hadtick.sizing.period)
+   * - C_A, C_B on the extracted array
+     - 2010.45 fF each, C_A/C_B - 1 below 1e-10
+     - caparray bench, ``signoff run signoff/prims_sky130.toml``
+   * - C_A/C_B mismatch sigma
+     - 0.0213 % estimated, against the row's 0.1 %
+     - hadtick.sizing.capacitance
+
+Magic's sky130A extraction counts metal 4 over a MIM body as overlap to the metal 3 bottom plate,
+although the MIM's own top plate lies between them and at the same potential as the metal 4, and
+the model's capacitance already holds that area. One unit as the generator draws it, with metal 4
+over its whole body, extracts with 10.63 fF between its plates beside the device, which would put
+about 85 fF, or 4.2 %, on each capacitor that silicon does not have. The array therefore replaces
+the generator's top plate by a contact of 3 x 3 via 3 in the centre of each body, and a 1 um stub
+of metal 4 runs from it to the capacitor's wire. A trimmed unit extracted alone shows 0.45 fF, and
+the stub adds about 1 fF more, so about 12 fF of the 60.3 fF of wiring in the extraction is
+shielded in silicon. The units are sized so that silicon has 2.000 pF, which makes the extracted
+figure 2.010 pF. This is an estimate from one unit and the stub's area, and no run measures it.
+
+The period module reads these sizes. With the wiring as silicon has it (60.34 - 12 fF), C is
+1.9984 pF, and T/2 = h·R·C/k + td = 242,542 ohm · 1.9984 pF + 15 ns = 499.71 ns, which is
+1.00059 MHz at the typical corner (``make sizing``). ``tests/test_period.py`` compares the module
+with the hand calculation. On the extracted resistor array T reads 245.2 kohm, which alone puts the
+frequency 1.1 % lower, until the mix is solved again on the extracted oscillator.
+
+Reset switch and its twin on SKY130
+-----------------------------------
+
+Each integrator's reset switch is an nMOS from the timing node to ground. While its integrator
+waits, the switch carries the charging current k·I = 1.05 uA, so the ramp starts from
+V0 = k·I·Ron instead of from ground. A second switch of the same size, the twin, has its gate tied
+on and carries a copy of k·I from the dummy source, and the threshold resistor is stacked on it.
+Vth - V0 is then h·Vref whatever Ron does with temperature and corner, as long as the two switches
+match (thesis figure 3.23b).
+
+The switch is an nfet_01v8 of 0.84/0.15 um with one finger. V0 cancels, so the width only has to
+make the two switches match, and the channel charge that the switch leaves on C when it opens grows
+with W·L. The smallest device, 0.42 um wide, does not match well enough. Its V0 difference has a
+sigma of 0.27 mV at tt and 125 C over 40 samples of the combined library's mismatch, and the
+switch_v0_mismatch row (0.26 mV in every sample) failed on it with 27 of 120 values outside. At
+0.84 um the sigma is 0.049 mV, and at 1.26 um 0.020 mV (the same study).
+
+``make sizing`` (hadtick.sizing.switch) simulates one device in libs.tech/combined and prints:
+
+.. list-table:: Reset switch, 0.84/0.15 um, one device with the junctions Magic draws
+   :header-rows: 1
+
+   * - Corner
+     - Ron at -40 / 27 / 125 C
+     - V0 at -40 / 27 / 125 C
+     - Leakage at 125 C, drain at 0.27 V
+   * - tt
+     - 807 / 1011 / 1323 ohm
+     - 0.85 / 1.06 / 1.39 mV
+     - 18.2 pA
+   * - ss
+     - 924 / 1167 / 1538 ohm
+     - 0.97 / 1.23 / 1.62 mV
+     - 13.7 pA
+   * - ff
+     - 707 / 876 / 1139 ohm
+     - 0.74 / 0.92 / 1.20 mV
+     - 35.4 pA
+
+Ron comes from a 1 mV step and V0 from 1.05 uA in separate instances, and V0 agrees with k·I·Ron
+within 0.05 % at every point (``tests/test_switch_sizing.py`` holds it within 1 % at tt and 27 C).
+Note that ngspice's gds at the operating point gives a Ron 19 % low, because with rdsmod = 0 the
+kit's source and drain resistance is not in it. The worst leakage is 0.0034 % of k·I, against the
+plan's line of 0.02 % for each timing capacitor.
+
+The twin does not cancel the charge that the opening switch injects. Half the channel charge on
+2 pF is about 0.22 mV, which is a constant offset of the ramp's start, and what matters for the
+drift row is its change over temperature: 0.21 to 0.24 mV from -40 to 125 C, or 0.009 % of
+Vth - V0 at every corner, against the plan's line of ±0.02 % for the switches. This is an estimate
+from the device's gate capacitance and threshold, and the tswitch bench will measure it.
+
+The comparator's input-swap switches (cell switch_swap) are four of the same device. With S high
+A connects to P and B to N, and with SB high A connects to N and B to P. The switch_swap bench
+measures the load each phase puts on the two ramps, and the rows hold the difference within the
+plan's 0.1 % line for C.

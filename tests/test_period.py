@@ -29,6 +29,29 @@ def test_period_by_hand(tmp_path):
     assert "1.00512 MHz, +0.512 % against 1 MHz" in text
 
 
+def test_wiring_adds_to_the_model(tmp_path):
+    # 60.34 fF extracted less 12 fF shielded puts 48.34 fF on 1.98916 pF, so 2.03750 pF and
+    # 242,542.2 · 2.03750 pF + 15 ns = 509.18 ns
+    mix, array = inputs(tmp_path)
+    array.write_text(array.read_text() + "[wiring]\nextracted_ff = 60.34\nshielded_ff = 12.0\n")
+    text, result = period.report(kit, mix, array)
+    assert result.capacitance_farad == pytest.approx(2.0375e-12, rel=1e-6)
+    assert result.half == pytest.approx(509.180e-9, rel=1e-5)
+    assert "+48.34 fF" in text
+
+
+@pytest.mark.parametrize("wiring, message", [
+    ("[wiring]\nextracted_ff = 60.34\n", "shielded_ff"),
+    ("[wiring]\nextracted_ff = -1\nshielded_ff = 0\n", "extracted_ff must be"),
+    ("[wiring]\nextracted_ff = 10\nshielded_ff = 12\n", "exceeds"),
+])
+def test_bad_wiring(tmp_path, wiring, message):
+    mix, array = inputs(tmp_path)
+    array.write_text(array.read_text() + wiring)
+    with pytest.raises(ValueError, match=message):
+        period.report(kit, mix, array)
+
+
 def test_double_capacitance_halves_the_ramp():
     single = period.half_period(250e3, 2e-12, 1.0, 0.0)
     double = period.half_period(250e3, 4e-12, 1.0, 0.0)

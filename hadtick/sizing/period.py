@@ -88,6 +88,23 @@ def read_array(path):
     return float(width), float(length), count
 
 
+def read_wiring(path):
+    """The array's wiring in F as silicon has it, or None where the parameters give none yet."""
+    table = load_toml(path)
+    if "wiring" not in table:
+        return None
+    try:
+        extracted, shielded = table["wiring"]["extracted_ff"], table["wiring"]["shielded_ff"]
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no wiring.{error.args[0]}") from None
+    for name, value in (("extracted_ff", extracted), ("shielded_ff", shielded)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+            raise ValueError(f"{path}: wiring.{name} must be a capacitance of at least 0 fF, not {value!r}")
+    if shielded > extracted:
+        raise ValueError(f"{path}: wiring.shielded_ff ({shielded:g}) exceeds wiring.extracted_ff ({extracted:g})")
+    return (extracted - shielded) * 1e-15
+
+
 def report(kit, mix_path, array_path):
     t_ohm, h = read_mix(mix_path)
     width, length, count = read_array(array_path)
@@ -106,12 +123,19 @@ def report(kit, mix_path, array_path):
     lines.append(f"C_A over C_B mismatch sigma {capacitance.ratio_sigma_pct(width, length, count, mim):.4f} %,"
                  f" each C {capacitance.capacitor_sigma_pct(width, length, count, mim):.4f} %")
 
-    period = half_period(t_ohm, figures["nom"])
+    wiring = read_wiring(array_path)
+    capacitor = figures["nom"]
+    if wiring is None:
+        lines.append("The array's parameters give no wiring yet, so C is the model's alone.")
+    else:
+        capacitor += wiring
+        lines.append(f"C with the array's wiring as silicon has it (+{wiring * 1e15:.2f} fF): {capacitor * 1e12:.4f} pF")
+
+    period = half_period(t_ohm, capacitor)
     lines.append(f"Typical corner: ramp {period.ramp * 1e9:.2f} ns + td {period.delay * 1e9:g} ns"
                  f" = T/2 {period.half * 1e9:.2f} ns, period {2 * period.half * 1e9:.2f} ns,"
                  f" {period.hertz / 1e6:.5f} MHz, {period.error_pct:+.3f} % against {nominal_hz / 1e6:g} MHz"
                  f" (row ±{nominal_tolerance_pct:g} %)")
-    lines.append("C here is the model's alone; the array's wiring adds to it after extraction.")
     return "\n".join(lines), period
 
 

@@ -8,30 +8,46 @@ Integrated CMOS Highly Temperature Stable Frequency Reference" (section 3.5 onwa
 repository also holds the Python library of layout primitives the oscillator is built from, for
 SKY130 (sky130A, 1.8 V) and IHP SG13G2 (1.2 V).
 
-So far the SKY130 timing resistor array is built: two series strings, R and the threshold
-string h·R, each a mix of res_xhigh_po and res_high_po units in a common-centroid order with tied
-dummies. Everything else the specification names is listed in `signoff/pending`.
+So far three SKY130 primitives are built. The timing resistor array holds two series strings, R
+and the threshold string h·R, each a mix of res_xhigh_po and res_high_po units in a
+common-centroid order with tied dummies. The timing capacitor array holds C_A and C_B, 8 MIM
+units each in a pinwheel order inside a ring of tied dummies. The reset switch and its dummy twin
+(switch_twin) and the comparator's input-swap switches (switch_swap) are nfet_01v8 devices placed
+alike. Everything else the specification names is listed in `signoff/pending`.
 
 ## Datasheet
 
-Only the timing resistor array (cell resarray_timing, SKY130) is built. Each figure names the run
-that made it.
+SKY130 only. Each figure names the run that made it. "signoff run" is
+`signoff run signoff/prims_sky130.toml`, whose last line is SIGNOFF OPEN with only the two 'tool:'
+drift rows of the resistor array open.
 
 | figure | value | run |
 |---|---|---|
-| units | T 6 res_xhigh_po 5.73 x 30.05 um + 54 res_high_po 1.41 x 13.17 um, R 8 + 72, 6 dummies | `python3 -m hadtick.sizing.resmix --kit sky130 --write` |
+| resistor units | T 6 res_xhigh_po 5.73 x 30.05 um + 54 res_high_po 1.41 x 13.17 um, R 8 + 72, 6 dummies | `python3 -m hadtick.sizing.resmix --kit sky130 --write` |
 | R string at 27 C, tt | 323.4 kohm (libs.tech/combined), 321.7 kohm (libs.tech/ngspice), 323.7 kohm (model formulas) | the same resmix run |
 | T string (h·R) at 27 C, tt | 242.5 kohm (libs.tech/combined), 241.3 kohm (libs.tech/ngspice), 242.8 kohm (model formulas) | the same resmix run |
-| T and R on the extracted array, tt, 27 C | 245.2 and 326.7 kohm, rows ±2 % of 242.5 and 323.3 kohm | `signoff run signoff/prims_sky130.toml` |
+| T and R on the extracted array, tt, 27 C | 245.2 and 326.7 kohm, rows ±2 % of 242.5 and 323.3 kohm | signoff run |
 | h | 0.75, from unit counts | the same resmix run |
 | drift of T over -40 to 125 C, worst corner | +1.31 % (ss, 125 C), libs.tech/ngspice, against the budget line of ±1.33 % | `make kitlib` |
 | drift of h over -40 to 125 C | below 0.001 % | `make kitlib` |
-| mismatch of the T string, sigma over mean | 0.0686 % over 40 samples, tt (Pelgrom estimate 0.0685 %) | `signoff run signoff/prims_sky130.toml` |
-| area | 26,266 um² | `signoff run signoff/prims_sky130.toml` |
-| DRC, LVS, PEX | clean, 146 devices and 5 ports matched | `signoff run signoff/prims_sky130.toml` |
+| mismatch of the T string, sigma over mean | 0.0686 % over 40 samples, tt (Pelgrom estimate 0.0685 %) | signoff run |
+| capacitor units | C_A and C_B 8 sky130_fd_pr__cap_mim_m3_1 10.89 x 10.89 um each, 20 dummies | hadtick/sizing/sky130_caparray.toml |
+| C_A and C_B on the extracted array, 27 C | 2.0105 pF each at tt (row ±2 % of 2 pF), 2.2723 pF at ss, 1.7662 pF at ff | signoff run |
+| C_A over C_B less one, no mismatch | below 1e-10 at every corner (row ±0.1 %) | signoff run |
+| mismatch sigma, 40 samples, tt | C_A/C_B 0.0225 % (estimate 0.0213 %), C_A 0.0136 % (rows 0.1 %) | signoff run |
+| drift of C over -40 to 125 C | 0.000 % | signoff run |
+| half period from the sizing, tt | 499.71 ns, 1.00059 MHz (C 1.9984 pF with the wiring as silicon has it) | `make sizing` |
+| reset switch and twin | nfet_01v8 0.84/0.15 um, one finger each, dummies at the row's ends | hadtick/sizing/sky130_switch.toml |
+| V0 of switch and twin at 1.05 uA, tt, -40 / 27 / 125 C | 1.128 / 1.341 / 1.670 mV, both alike to 1e-6 mV | signoff run |
+| V0 difference over mismatch, 40 samples at 3 temperatures | -0.097 to +0.091 mV (row ±0.26 mV in every sample) | signoff run |
+| closed switch resistance on the extracted cell, tt, 27 C | 1277 ohm, and V0 = 1.05 uA · 1277 ohm within 0.02 % | signoff run |
+| open switch leakage at ff, 125 C, drain at 0.27 V | 0.0034 % of k·I (row 0.02 %) | signoff run |
+| ramp load difference of the swap switches | -0.0015 % (S high) and +0.0168 % (SB high) of 2 pF (rows ±0.1 %) | signoff run |
+| area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um² | signoff run |
+| DRC, LVS, PEX | clean on all four cells | signoff run |
 
 The sizing notes in doc/sizing.rst give the temperature coefficients of both kit libraries, the
-residual curves and the mismatch estimate.
+residual curves, the mismatch estimates, the capacitor's extraction and the switch survey.
 
 ## Tools
 
@@ -51,8 +67,8 @@ and the tests are
 
     make setup test
 
-`make sizing` prints the resistor temperature coefficients of both kit libraries and the
-resistor mix. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library
+`make sizing` prints the resistor temperature coefficients of both kit libraries, the
+resistor mix, the period from the resistor mix and the capacitor array, and the switch survey. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library
 and judges it by the rows of prims_sky130; it stands in for the rows that signoff/pending holds
 with a 'tool:' reason.
 `.ci/run` does all of this in order and prints the sign-off times and the pending list.
@@ -64,8 +80,8 @@ with a 'tool:' reason.
 | hadtick/kit | layers, rules and device names of each kit |
 | hadtick/device | Tcl for Magic's device generators |
 | hadtick/layout | klayout.db placement, wiring and port labels |
-| hadtick/prim | the primitives (resistor array so far) |
-| hadtick/sizing | temperature coefficients, the resistor mix and the mismatch estimate |
+| hadtick/prim | the primitives (resistor array, capacitor array, switches) |
+| hadtick/sizing | temperature coefficients, the resistor mix, the mismatch estimates, the period and the switch survey |
 | hadtick/check | layout checks that read the GDS |
 | xschem/sky130 | schematics and symbols |
 | benches/sky130 | ngspice testbenches |

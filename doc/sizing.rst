@@ -267,7 +267,7 @@ are both tied to the tap ring. The order is a pinwheel: each capacitor is point-
 centre, and a quarter turn maps every unit, wire and via of C_A onto C_B, so both top plates see the
 same wiring. The bottom plates share one sheet of metal 3 on VSS.
 
-.. list-table:: One capacitor at the typical corner, by hand and from runs
+.. list-table:: One capacitor at the typical corner, from the model formulas and from runs
    :header-rows: 1
 
    * - Figure

@@ -299,6 +299,15 @@ def test_garbled_schematic(capsys, tmp_path, damage):
     failed(capsys, gds, schematic)
 
 
+def test_schematic_multipliers_that_differ(capsys, tmp_path):
+    gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
+    text = schematic.read_text().replace("XR3 TP T1 VSS sky130_fd_pr__res_high_po_1p41 L=10 mult=1 m=1",
+                                         "XR3 TP T1 VSS sky130_fd_pr__res_high_po_1p41 L=10 mult=1 m=2")
+    assert "m=2" in text
+    schematic.write_text(text)
+    assert "which differ" in failed(capsys, gds, schematic)
+
+
 def test_empty_schematic(capsys, tmp_path):
     gds, schematic = build(tmp_path, [cases.Array(cases.clean)], [cases.clean])
     schematic.write_text("** sch_path: /hadtick/xschem/sky130/resarray_timing.sch\n.end\n")

@@ -317,13 +317,7 @@ def resistor_units(instance, model, fixed, generic, scope, where):
             raise CheckError(f"{where}: resistor {instance.name} has no W")
         kind, width = generic[model], evaluate(params["w"], scope, where)
 
-    # xschem writes the same value to mult and m, and m is the one ngspice multiplies by
-    count = 1.0
-    for name in ("mult", "m"):
-        if name in params:
-            count = evaluate(params[name], scope, where)
-    if count < 1 or count != int(count):
-        raise CheckError(f"{where}: resistor {instance.name} has a multiplier of {count:g}")
+    count = multiplier(instance, "resistor", scope, where)
     if length <= 0 or width <= 0:
         raise CheckError(f"{where}: resistor {instance.name} has a size of {width:g} by {length:g}")
 
@@ -345,14 +339,7 @@ def capacitor_units(instance, kind, pins, scope, where):
     if length <= 0 or width <= 0:
         raise CheckError(f"{where}: capacitor {instance.name} has a size of {width:g} by {length:g}")
 
-    # xschem writes MF and m alike, and a hand-written line that gives two different
-    # multipliers is refused rather than guessed at
-    counts = {name: evaluate(params[name], scope, where) for name in ("mult", "mf", "m") if name in params}
-    if len(set(counts.values())) > 1:
-        raise CheckError(f"{where}: capacitor {instance.name} has the multipliers {counts}, which differ")
-    count = next(iter(counts.values()), 1.0)
-    if count < 1 or count != int(count):
-        raise CheckError(f"{where}: capacitor {instance.name} has a multiplier of {count:g}")
+    count = multiplier(instance, "capacitor", scope, where)
 
     # The top plate comes first. A MIM has no body pin, so a dummy is one with both plates on
     # a pin of its subcircuit, which the level above ties to the ring. Both plates on an
@@ -363,3 +350,19 @@ def capacitor_units(instance, kind, pins, scope, where):
         Unit(kind, width, length, terminals, name=instance.name, tied=tied, capacitor=True)
         for _ in range(int(count))
     ]
+
+
+def multiplier(instance, word, scope, where):
+    """How many units one instance stands for.
+
+    xschem writes the same value to mult, MF and m, and ngspice multiplies by m. A line that
+    gives two different values is refused rather than guessed at.
+    """
+    counts = {name: evaluate(instance.params[name], scope, where)
+              for name in ("mult", "mf", "m") if name in instance.params}
+    if len(set(counts.values())) > 1:
+        raise CheckError(f"{where}: {word} {instance.name} has the multipliers {counts}, which differ")
+    count = next(iter(counts.values()), 1.0)
+    if count < 1 or count != int(count):
+        raise CheckError(f"{where}: {word} {instance.name} has a multiplier of {count:g}")
+    return int(count)

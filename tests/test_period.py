@@ -14,7 +14,8 @@ def write(tmp_path, name, text):
 
 def inputs(tmp_path, t_ohm=242542.2, width=11.0, units=8):
     mix = write(tmp_path, "mix.toml", f"h = 0.75\n[result]\nt_ohm = {t_ohm}\n")
-    array = write(tmp_path, "array.toml", f"[unit]\nw = {width}\nl = {width}\n[array]\nunits = {units}\n")
+    array = write(tmp_path, "array.toml",
+                  f"[unit]\nw = {width}\nl = {width}\n[array]\nunits = {units}\ndummy_rings = 1\n")
     return mix, array
 
 
@@ -74,8 +75,9 @@ def test_bad_values(t_ohm, capacitance, ratio, delay):
     ("h = 0.75\n[result]\nt_ohm = -5\n", None, "t_ohm must be"),
     ("h = 0.75\n[result\n", None, "mix.toml"),
     (None, "[unit]\nw = 11\nl = 11\n", "array"),
-    (None, "[unit]\nw = 11\nl = 0\n[array]\nunits = 8\n", "unit.l"),
-    (None, "[unit]\nw = 11\nl = 11\n[array]\nunits = 7.5\n", "array.units"),
+    (None, "[unit]\nw = 11\nl = 0\n[array]\nunits = 8\ndummy_rings = 1\n", "unit l = 0"),
+    (None, "[unit]\nw = 11\nl = 11\n[array]\nunits = 7.5\ndummy_rings = 1\n", "array.units"),
+    (None, "[unit]\nw = 11\nl = 11\n[array]\nunits = 7\ndummy_rings = 1\n", "even number"),
 ])
 def test_bad_inputs(tmp_path, mix, array, message):
     mix_path, array_path = inputs(tmp_path)

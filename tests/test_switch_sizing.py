@@ -14,25 +14,27 @@ def write(tmp_path, text):
 
 
 def test_reads_the_size(tmp_path):
-    path = write(tmp_path, '[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 1\n')
-    assert switch.read_switch(path) == minimum
+    path = write(tmp_path, 'kit = "sky130"\n[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 1\n')
+    assert switch.read_switch(path, kit) == minimum
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[device]\nw = 0.42\nl = 0.15\n', "model"),
-    ('[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0\nl = 0.15\n', "w must be"),
-    ('[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = "long"\n', "l must be"),
-    ('[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 0\n', "nf must be"),
+    ('kit = "sky130"\n[device]\nw = 0.42\nl = 0.15\nnf = 1\n', "model"),
+    ('kit = "sky130"\n[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0\nl = 0.15\nnf = 1\n', "w must be"),
+    ('kit = "sky130"\n[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = "long"\nnf = 1\n', "l must be"),
+    ('kit = "sky130"\n[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 2\n', "one finger"),
+    ('kit = "sky130"\n[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.40\nl = 0.15\nnf = 1\n', "below"),
+    ('kit = "nokit"\n[device]\nmodel = "sky130_fd_pr__nfet_01v8"\nw = 0.42\nl = 0.15\nnf = 1\n', "nokit"),
     ('[device\nmodel = 1\n', "switch.toml"),
 ])
 def test_bad_parameters(tmp_path, text, message):
     with pytest.raises(ValueError, match=message):
-        switch.read_switch(write(tmp_path, text))
+        switch.read_switch(write(tmp_path, text), kit)
 
 
 def test_missing_parameters(tmp_path):
     with pytest.raises(ValueError, match="can't read"):
-        switch.read_switch(tmp_path / "absent.toml")
+        switch.read_switch(tmp_path / "absent.toml", kit)
 
 
 def test_v0_against_the_on_resistance(tmp_path):

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hadtick import kit as kits
+from hadtick.prim import caparray
 from hadtick.sizing import capacitance, resmix
 
 folder = Path(__file__).resolve().parent
@@ -72,20 +73,11 @@ def read_mix(path):
     return float(t_ohm), float(h)
 
 
-def read_array(path):
-    """Unit width and length in um and the units of one capacitor, from the array's parameters."""
-    table = load_toml(path)
-    try:
-        width, length = table["unit"]["w"], table["unit"]["l"]
-        count = table["array"]["units"]
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"{path}: no {error}") from None
-    for name, value in (("unit.w", width), ("unit.l", length)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise ValueError(f"{path}: {name} must be a positive length, not {value!r}")
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise ValueError(f"{path}: array.units must be a whole number of at least 1, not {count!r}")
-    return float(width), float(length), count
+def read_array(path, kit):
+    """Unit width and length in um and the units of one capacitor, from the table the array is drawn from."""
+    params = caparray.read_params(path, kit.name)
+    params.check(kit)
+    return params.w, params.l, params.units
 
 
 def read_wiring(path):
@@ -107,7 +99,7 @@ def read_wiring(path):
 
 def report(kit, mix_path, array_path):
     t_ohm, h = read_mix(mix_path)
-    width, length, count = read_array(array_path)
+    width, length, count = read_array(array_path, kit)
     lines = [f"Period on {kit.name}: T/2 = h R C / k + td, with h R the T string and k = {resmix.mirror_ratio:g}"]
     lines.append(f"T string {t_ohm:.1f} ohm (h = {h:g}) at tt and 27 C in libs.tech/combined, from the resistor mix")
 

@@ -5,12 +5,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from hadtick import kit as kits
+from hadtick.prim import switch as cell_table
 from hadtick.sizing import rtc
 
 folder = Path(__file__).resolve().parent
@@ -60,26 +60,11 @@ class Point:
         return self.gate_farad * (vdd - self.vth) / 2 / timing_capacitance
 
 
-def read_switch(path):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise ValueError(f"can't read {path}: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
-    try:
-        section = table["device"]
-        device, w, l, nf = section["model"], section["w"], section["l"], section.get("nf", 1)
-    except (KeyError, TypeError) as error:
-        raise ValueError(f"{path}: no {error}") from None
-    if not isinstance(device, str) or not device:
-        raise ValueError(f"{path}: device.model must be a model name, not {device!r}")
-    for name, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise ValueError(f"{path}: {name} must be a positive length, not {value!r}")
-    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
-        raise ValueError(f"{path}: nf must be a whole number of at least 1, not {nf!r}")
-    return Switch(device, float(w), float(l), nf)
+def read_switch(path, kit):
+    """The switch size from the table the cells are drawn from, checked against the kit."""
+    params = cell_table.read_params(path)
+    params.check(kit)
+    return Switch(params.model, params.w, params.l, params.nf)
 
 
 def deck(kit, switch, corner, temp):
@@ -176,7 +161,7 @@ def main(argv=None):
         kit = kits.load(args.kit)
         if kit.name != "sky130":
             raise ValueError(f"no switch survey is set up for kit {kit.name}")
-        switch = read_switch(args.params or folder / f"{kit.name}_switch.toml")
+        switch = read_switch(args.params or folder / f"{kit.name}_switch.toml", kit)
         points = survey(kit, switch, args.out, args.jobs)
     except (ValueError, rtc.SimulationError) as error:
         print(f"switch: error: {error}", file=sys.stderr)

@@ -128,3 +128,4 @@ mim = {"device": "sky130_fd_pr__cap_mim_m3_1", "wmin": 2.0, "wmax": 30.0}
 # Core transistors: model, the smallest drawn width and length in um
 nmos = {"device": "sky130_fd_pr__nfet_01v8", "wmin": 0.42, "lmin": 0.15}
 pmos = {"device": "sky130_fd_pr__pfet_01v8", "wmin": 0.42, "lmin": 0.15}
+pmos_lvt = {"device": "sky130_fd_pr__pfet_01v8_lvt", "wmin": 0.42, "lmin": 0.35}

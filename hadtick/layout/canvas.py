@@ -98,26 +98,6 @@ class Canvas:
         """A closed substrate tap ring with li1 and met1 on top, its outer edge on the box given.
 
         Returns the inner box of the ring's met1."""
-        rules = self.kit.rules
-        cut = rules["licon.size"]
-        tap = cut + 2 * rules["tap.licon.enclosure"]
-        implant = rules["psdm.tap.enclosure"]
-        inset = implant
-        outer = (x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-        ox1, oy1, ox2, oy2 = outer
-        sides = [(ox1, oy1, ox2, oy1 + tap), (ox1, oy2 - tap, ox2, oy2),
-                 (ox1, oy1, ox1 + tap, oy2), (ox2 - tap, oy1, ox2, oy2)]
-        for sx1, sy1, sx2, sy2 in sides:
-            self.rect("tap", sx1, sy1, sx2, sy2)
-            self.rect("psdm", sx1 - implant, sy1 - implant, sx2 + implant, sy2 + implant)
-            self.rect("li1", sx1, sy1, sx2, sy2)
-            self.rect("met1", sx1, sy1, sx2, sy2)
-        margin = tap + 0.2
-        for index, (sx1, sy1, sx2, sy2) in enumerate(sides):
-            if index < 2:
-                sx1, sx2 = sx1 + margin, sx2 - margin
-            else:
-                sy1, sy2 = sy1 + margin, sy2 - margin
-            self.cuts("licon", sx1, sy1, sx2, sy2, cut, rules["licon.space"])
-            self.cuts("mcon", sx1, sy1, sx2, sy2, rules["mcon.size"], rules["mcon.space"])
-        return (ox1 + tap, oy1 + tap, ox2 - tap, oy2 - tap)
+        from hadtick.prim import guardring
+
+        return guardring.draw(self, (x1, y1, x2, y2), "ptap").hole

@@ -7,10 +7,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.prim import switch
+from hadtick.prim import diffpair, switch
 
 root = Path(__file__).resolve().parent.parent
-cells = ("resarray_timing", "caparray_timing", *switch.cells)
+cells = ("resarray_timing", "caparray_timing", *switch.cells, diffpair.cell_name)
 ports = ("RP", "RN", "TP", "TN", "VSS")
 xschem_version = "3.4.7"
 
@@ -325,6 +325,8 @@ def generate(kit_name, cell, sizing_path=None, folder=None):
         return write_switch(kit_name, cell, sizing_path, folder)
     if cell == "caparray_timing":
         return caparray_files(kit_name, sizing_path, folder)
+    if cell == diffpair.cell_name:
+        return write_diffpair(kit_name, sizing_path, folder)
     sizing_path = Path(sizing_path or root / "hadtick" / "sizing" / f"{kit_name}_resmix.toml")
     folder = Path(folder or root / "xschem" / kit_name)
 
@@ -547,6 +549,86 @@ def caparray_files(kit_name, sizing_path=None, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "caparray_timing.sch").write_text(schematic)
     (folder / "caparray_timing.sym").write_text(symbol)
+    return sheet
+
+
+# Comparator input pair
+
+diffpair_symbol_sides = {"INP": "left", "INN": "left", "DP": "right", "DN": "right", "S": "top", "B": "bottom"}
+
+
+def symbol_pins(kit_name, symbol):
+    """Where each pin of a kit symbol sits about its origin, read from the symbol's pin boxes."""
+    path = kits.load(kit_name).xschemrc.parent / symbol
+    pins = {}
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"can't read the symbol {symbol}: {error}") from None
+    for line in lines:
+        fields = line.split(maxsplit=6)
+        if len(fields) == 7 and fields[:2] == ["B", "5"] and "name=" in fields[6]:
+            name = fields[6].split("name=")[1].split()[0].rstrip("}")
+            x1, y1, x2, y2 = (float(value) for value in fields[2:6])
+            pins[name] = (round((x1 + x2) / 2), round((y1 + y2) / 2))
+    if sorted(pins) != ["B", "D", "G", "S"]:
+        raise ValueError(f"the symbol {symbol} has pins {', '.join(sorted(pins)) or 'none'}, not B, D, G and S")
+    return pins
+
+
+def diffpair_sheet(kit_name, params):
+    """The pair's units in layout order, with the dummies' terminals all on B."""
+    if kit_name not in libraries:
+        raise ValueError(f"no xschem device library is known for kit {kit_name!r}")
+    params.check(kits.load(kit_name))
+    symbol, model = mos_symbol(kit_name, params.model)
+    offsets = symbol_pins(kit_name, symbol)
+
+    sheet = Sheet()
+    for index, port in enumerate(diffpair.ports):
+        name = f"p{index + 1}"
+        sheet.instances.append(Instance(name, "iopin.sym", {"name": name, "lab": port}, -device_pitch,
+                                        40 * index, 0, 1))
+
+    units = 0
+    dummies = 0
+    for index, kind in enumerate(params.row()):
+        if kind == "dummy":
+            dummies += 1
+            name = f"Mdummy{dummies}"
+            nets = {"D": "B", "G": "B", "S": "B", "B": "B"}
+        else:
+            units += 1
+            name = f"M{units}"
+            gate, drain = diffpair.groups[kind]
+            nets = {"D": drain, "G": gate, "S": "S", "B": "B"}
+        attributes = {"name": name, "L": f"{params.l:g}", "W": f"{params.w:g}", "nf": params.nf, "mult": 1,
+                      "model": model, "spiceprefix": "X"}
+        instance = Instance(name, symbol, attributes, index * device_pitch, 0)
+        instance.nets = nets
+        sheet.instances.append(instance)
+        for pin, (x, y) in offsets.items():
+            sheet.label(nets[pin], instance.x + x, instance.y + y, 0, 0 if pin == "G" else 1)
+
+    note = generated_note(kit_name, diffpair.cell_name)
+    sheet.texts.append(f"T {{{note}}} {-device_pitch} -190 0 0 0.4 0.4 {{}}")
+    order = "".join(kind if kind != "dummy" else "d" for kind in params.row())
+    summary = (f"{units} units with gates on INP (A) and INN (B) in the order {order}, and {dummies} dummies, "
+               f"each {model} W = {params.w:g} um, L = {params.l:g} um, nf = {params.nf}, in layout order")
+    sheet.texts.append(f"T {{{summary}}} {-device_pitch} -140 0 0 0.3 0.3 {{}}")
+    return sheet
+
+
+def write_diffpair(kit_name, sizing_path=None, folder=None):
+    sizing_path = Path(sizing_path or diffpair.default_table(kit_name))
+    folder = Path(folder or root / "xschem" / kit_name)
+    sheet = diffpair_sheet(kit_name, diffpair.read_params(sizing_path))
+    schematic = schematic_text(kit_name, diffpair.cell_name, sheet)
+    symbol = box_symbol(kit_name, diffpair.cell_name, diffpair_symbol_sides)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{diffpair.cell_name}.sch").write_text(schematic)
+    (folder / f"{diffpair.cell_name}.sym").write_text(symbol)
     return sheet
 
 

@@ -1,6 +1,6 @@
 # Schematic netlists, the LVS references
 XSCHEM ?= xschem
-NETLIST_CELLS ?= resarray_timing caparray_timing switch_twin switch_swap
+NETLIST_CELLS ?= resarray_timing caparray_timing switch_twin switch_swap diffpair_cmp
 
 .PHONY: netlist
 netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
@@ -19,6 +19,10 @@ xschem/$(KIT)/switch_swap.sch xschem/$(KIT)/switch_swap.sym &: hadtick/sizing/$(
 # Generated from the capacitor array's sizing
 xschem/$(KIT)/caparray_timing.sch xschem/$(KIT)/caparray_timing.sym &: hadtick/sizing/$(KIT)_caparray.toml hadtick/schematic.py hadtick/prim/caparray.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) caparray_timing
+
+# Generated from the comparator pair's device table
+xschem/$(KIT)/diffpair_cmp.sch xschem/$(KIT)/diffpair_cmp.sym &: hadtick/sizing/$(KIT)_diffpair.toml hadtick/schematic.py hadtick/prim/diffpair.py
+	$(PYTHON) -m hadtick.schematic --kit $(KIT) diffpair_cmp
 
 # xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.
 # It reports a missing symbol only as a comment in the netlist, so the netlist is checked before

@@ -45,3 +45,15 @@ def pinwheel(count, side):
             grid[row][column] = first if step % 2 == 0 else second
             place = turn(place, side)
     return grid
+
+
+def common_centroid(count):
+    """A row of count "A" and count "B" units whose two centroids coincide, as ABBA blocks.
+
+    A row of two groups can only share its centroid when count is even, because each group's
+    places must add up to count * (2 * count - 1) / 2.
+    """
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
+        raise ValueError(f"a common-centroid row needs an even number of units per group, at least 2, "
+                         f"not {count!r}")
+    return ["A", "B", "B", "A"] * (count // 2)

@@ -141,7 +141,6 @@ class Row:
         self.pitch = kit.snap(max(wires, diffusions) + rules["grid"] / 2)
         offset = (len(kinds) - 1) / 2
         self.xs = [kit.snap((index - offset) * self.pitch) for index in range(len(kinds))]
-        self.kinds = kinds
         self.heights = {
             "below": [self.pads["bottom"].bottom - track_gap - index * track_pitch for index in range(3)],
             "above": [self.pads["top"].top + track_gap + index * track_pitch for index in range(3)],
@@ -161,7 +160,8 @@ def draw(canvas, cell, footprint, kinds):
     for x in row.xs:
         canvas.place(cell, x, 0.0)
 
-    # One implant over the whole row, because the gaps between the units' own are under its space
+    # One implant over the whole row, because the gaps between the units' own implants are narrower
+    # than the implant spacing rule
     implant = footprint.implant
     canvas.rect("psdm", row.xs[0] + implant.left, implant.bottom, row.xs[-1] + implant.right, implant.top)
 

@@ -114,3 +114,13 @@ def test_room_inside_one_grid_step_passes_and_none_fails(kind):
     with pytest.raises(ValueError, match="no room"):
         guardring.draw(Canvas(kit, "top"), (0.0, 0.0, side + 1.0, side - step), kind)
 
+
+
+@pytest.mark.parametrize("kind", guardring.kinds)
+def test_off_grid_box_is_kept_clear(kind):
+    canvas = Canvas(kit, "top")
+    awkward = (0.0013, -0.0024, 7.0012, 3.0026)
+    free = guardring.ring(canvas, awkward, kind)
+    assert free[0] <= awkward[0] and free[1] <= awkward[1] and free[2] >= awkward[2] and free[3] >= awkward[3]
+    inside = db.Region(db.Box(*(nm(value) for value in awkward)))
+    assert region(canvas, "tap").separation_check(inside, nm(rules["tap.diff.space"]) - 1).is_empty()

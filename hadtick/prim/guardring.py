@@ -1,5 +1,6 @@
 """Closed guard rings of substrate taps (ptap) or n-well taps (ntap), contacted up to met1."""
 
+import math
 from dataclasses import dataclass
 
 kinds = ("ptap", "ntap")
@@ -61,8 +62,12 @@ def outline(kit, outer, kind):
 
 
 def around(kit, box, kind):
-    """The outer edge of a ring that leaves box free for devices."""
-    return tuple(kit.snap(value) for value in shrink(box, -thickness(kit, kind)))
+    """The outer edge of a ring that leaves box free for devices, put on the grid outwards."""
+    step = kit.rules["grid"]
+    x1, y1, x2, y2 = shrink(box, -thickness(kit, kind))
+    lower = [kit.snap(math.floor(value / step + 1e-6) * step) for value in (x1, y1)]
+    upper = [kit.snap(math.ceil(value / step - 1e-6) * step) for value in (x2, y2)]
+    return (lower[0], lower[1], upper[0], upper[1])
 
 
 def draw(canvas, outer, kind="ntap", net=None):
@@ -105,6 +110,6 @@ def draw(canvas, outer, kind="ntap", net=None):
 
 def ring(canvas, box, kind="ntap", net=None):
     """Draw a ring around box, which must hold every shape of the devices inside, and return the
-    inner box that is free for devices (box itself, on the grid)."""
+    inner box that is free for devices (box itself, or a little more where box is off the grid)."""
     kit = canvas.kit
     return tuple(kit.snap(value) for value in draw(canvas, around(kit, box, kind), kind, net).free)

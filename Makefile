@@ -17,6 +17,7 @@ layout:
 	$(PYTHON) -m hadtick.prim.resarray --kit $(KIT) --out build/gds/$(KIT)
 	$(PYTHON) -m hadtick.prim.switch --kit $(KIT) --out build/gds/$(KIT)
 	$(PYTHON) -m hadtick.prim.caparray --kit $(KIT) --out build/gds/$(KIT)
+	$(PYTHON) -m hadtick.prim.mirror --kit $(KIT) --out build/gds/$(KIT)
 
 test:
 	$(PYTHON) -m pytest -q

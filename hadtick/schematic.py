@@ -7,10 +7,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.prim import switch
+from hadtick.prim import mirror, switch
 
 root = Path(__file__).resolve().parent.parent
-cells = ("resarray_timing", "caparray_timing", *switch.cells)
+cells = ("resarray_timing", "caparray_timing", *switch.cells, *mirror.cells)
 ports = ("RP", "RN", "TP", "TN", "VSS")
 xschem_version = "3.4.7"
 
@@ -325,6 +325,8 @@ def generate(kit_name, cell, sizing_path=None, folder=None):
         return write_switch(kit_name, cell, sizing_path, folder)
     if cell == "caparray_timing":
         return caparray_files(kit_name, sizing_path, folder)
+    if cell in mirror.cells:
+        return write_mirror(kit_name, cell, sizing_path, folder)
     sizing_path = Path(sizing_path or root / "hadtick" / "sizing" / f"{kit_name}_resmix.toml")
     folder = Path(folder or root / "xschem" / kit_name)
 
@@ -414,6 +416,8 @@ def box_symbol(kit_name, cell, sides):
             else:
                 along = int(80 * (index - (len(names) - 1) / 2))
                 spots[port] = (side, along, -half_height - 20 if side == "top" else half_height + 20)
+    # Pins in port order, which the netlist's subcircuit line follows
+    spots = {port: spots[port] for port in sides}
 
     lines = [f"v {{xschem version={xschem_version} file_version=1.2",
              f"* {generated_note(kit_name, cell)}",
@@ -547,6 +551,73 @@ def caparray_files(kit_name, sizing_path=None, folder=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "caparray_timing.sch").write_text(schematic)
     (folder / "caparray_timing.sym").write_text(symbol)
+    return sheet
+
+
+# Bias mirror tree
+
+stack_pitch = 80
+
+
+def mirror_sheet(kit_name, params):
+    """Each unit as a column of series devices, source end on top, in layout order with the dummies."""
+    if kit_name not in libraries:
+        raise ValueError(f"no xschem device library is known for kit {kit_name!r}")
+    params.check(kits.load(kit_name))
+    symbol, model = mos_symbol(kit_name, params.model)
+
+    sheet = Sheet()
+    for index, port in enumerate(params.ports()):
+        name = f"p{index + 1}"
+        sheet.instances.append(Instance(name, "iopin.sym", {"name": name, "lab": port}, -device_pitch,
+                                        40 * index, 0, 1))
+
+    gates = ["G"] * params.stack + (["VC"] if params.cascode else [])
+    slots = ["dummy"] * params.dummies + params.order() + ["dummy"] * params.dummies
+    numbers = {}
+    for column, slot in enumerate(slots):
+        numbers[slot] = numbers.get(slot, 0) + 1
+        prefix = f"{slot}{numbers[slot]}"
+        if slot == "dummy":
+            nets = ["VDD"] * (len(gates) + 1)
+        else:
+            nets = ["VDD", *(f"{prefix.lower()}_{k}" for k in range(1, len(gates))), slot]
+        for finger, gate in enumerate(gates):
+            name = f"M{prefix}_{finger + 1}"
+            attributes = {"name": name, "L": f"{params.l:g}", "W": f"{params.w:g}", "nf": 1, "mult": 1,
+                          "model": model, "spiceprefix": "X"}
+            instance = Instance(name, symbol, attributes, column * device_pitch, finger * stack_pitch)
+            instance.nets = {"S": nets[finger], "G": "VDD" if slot == "dummy" else gate,
+                             "D": nets[finger + 1], "B": "VDD"}
+            sheet.instances.append(instance)
+            pins = mos_pins(instance)
+            # The kit's pMOS symbols have the source on top
+            pins["S"], pins["D"] = pins["D"], pins["S"]
+            for pin, (x, y) in pins.items():
+                sheet.label(instance.nets[pin], x, y, 0, 0 if pin == "G" else 1)
+
+    note = generated_note(kit_name, "mirror_tree")
+    sheet.texts.append(f"T {{{note}}} {-device_pitch} -190 0 0 0.4 0.4 {{}}")
+    ratios = ", ".join(f"{name} {ratio}" for name, ratio in params.outputs)
+    summary = (f"Units of {len(gates)} {model} in series, each W = {params.w:g} um, L = {params.l:g} um, "
+               f"{'the last on VC, ' if params.cascode else ''}{params.copies} units per ratio unit\n"
+               f"Ratios: {ratios}, in layout order with {params.dummies} tied dummy at each end")
+    sheet.texts.append(f"T {{{summary}}} {-device_pitch} -140 0 0 0.3 0.3 {{}}")
+    return sheet
+
+
+def write_mirror(kit_name, cell, sizing_path=None, folder=None):
+    sizing_path = Path(sizing_path or mirror.default_table(kit_name))
+    folder = Path(folder or root / "xschem" / kit_name)
+    params = mirror.read_params(sizing_path)
+    sheet = mirror_sheet(kit_name, params)
+    schematic = schematic_text(kit_name, cell, sheet)
+    sides = {"VDD": "top", "G": "left", "VC": "left"}
+    symbol = box_symbol(kit_name, cell, {port: sides.get(port, "right") for port in params.ports()})
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{cell}.sch").write_text(schematic)
+    (folder / f"{cell}.sym").write_text(symbol)
     return sheet
 
 

@@ -1,6 +1,6 @@
 # Schematic netlists, the LVS references
 XSCHEM ?= xschem
-NETLIST_CELLS ?= resarray_timing caparray_timing switch_twin switch_swap
+NETLIST_CELLS ?= resarray_timing caparray_timing switch_twin switch_swap mirror_tree
 
 .PHONY: netlist
 netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
@@ -19,6 +19,10 @@ xschem/$(KIT)/switch_swap.sch xschem/$(KIT)/switch_swap.sym &: hadtick/sizing/$(
 # Generated from the capacitor array's sizing
 xschem/$(KIT)/caparray_timing.sch xschem/$(KIT)/caparray_timing.sym &: hadtick/sizing/$(KIT)_caparray.toml hadtick/schematic.py hadtick/prim/caparray.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) caparray_timing
+
+# Generated from the mirror table
+xschem/$(KIT)/mirror_tree.sch xschem/$(KIT)/mirror_tree.sym &: hadtick/sizing/$(KIT)_mirror.toml hadtick/schematic.py hadtick/prim/mirror.py hadtick/layout/patterns.py
+	$(PYTHON) -m hadtick.schematic --kit $(KIT) mirror_tree
 
 # xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.
 # It reports a missing symbol only as a comment in the netlist, so the netlist is checked before

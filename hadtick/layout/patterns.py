@@ -45,3 +45,38 @@ def pinwheel(count, side):
             grid[row][column] = first if step % 2 == 0 else second
             place = turn(place, side)
     return grid
+
+
+def mirror_row(counts):
+    """One row of named groups, each mirror-symmetric about the row's centre.
+
+    counts maps each group to its unit count, in the order that breaks ties: an earlier group
+    goes nearer the row's ends. Each half of the row is filled slot by slot, outside in, with the
+    group furthest behind its share so far, so a group's units spread over the half. A group with
+    an odd count puts its odd unit in the middle, and only one group can.
+    """
+    if not isinstance(counts, dict) or not counts:
+        raise ValueError(f"a mirror row needs at least one group and its count, not {counts!r}")
+    for name, count in counts.items():
+        if not isinstance(name, str) or not name:
+            raise ValueError(f"group names must be non-empty strings, not {name!r}")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise ValueError(f"group {name} needs a whole count of at least 1, not {count!r}")
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"groups {', '.join(odd)} have odd counts, and only one can take the middle of the row")
+
+    half = {name: count // 2 for name, count in counts.items()}
+    size = sum(half.values())
+    order = list(counts)
+    placed = dict.fromkeys(order, 0)
+    row = []
+    for slot in range(size):
+        def behind(name):
+            return (slot + 1) * half[name] / size - placed[name]
+
+        waiting = [name for name in order if placed[name] < half[name]]
+        name = max(waiting, key=lambda name: (round(behind(name), 9), half[name], -order.index(name)))
+        placed[name] += 1
+        row.append(name)
+    return row + odd + row[::-1]

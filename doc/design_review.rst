@@ -78,7 +78,8 @@ First review
        copied SKY130's 0.5 ns.
      - high
      - A pMOS pass device, a mirror line of 0.3 %/V, and 0.25 ns for td on SG13G2.
-     - Not yet covered. The mirror tree and its bench (hadtick:mirror_sky130) are not built yet.
+     - Not yet covered. The mirror tree is drawn, but its bench (hadtick:mirror_sky130) is not
+       written yet.
    * - 7
      - A 10 % capacitor fault moved the duty only 0.3 points past its limit, the duty row ran
        without mismatch, and a 3 sigma comparator offset already reached the limit.

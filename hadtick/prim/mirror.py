@@ -13,6 +13,7 @@ from hadtick.device.magic import Device, generate
 from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import mirror_row
+from hadtick.prim import guardring
 
 cells = ("mirror_tree",)
 reference = "P"
@@ -169,7 +170,6 @@ class Unit:
                 box = turned(cell.dbbox_per_layer(index))
                 half = max(half, -box.left, box.right)
         self.half = half
-        self.extent = turned(cell.dbbox())
 
 
 class Row:
@@ -179,7 +179,7 @@ class Row:
         self.unit = unit
         rules = canvas.kit.rules
         self.land = rules["via.size"] + 2 * rules["met1.via.enclosure"]
-        self.tap = rules["licon.size"] + 2 * rules["tap.licon.enclosure"]
+        self.tap = guardring.tap_width(canvas.kit)
         self.pitch = canvas.kit.snap(2 * (unit.half + strip_space) + self.tap)
         self.slots = ["dummy"] * params.dummies + params.order() + ["dummy"] * params.dummies
         count = len(self.slots)
@@ -192,8 +192,10 @@ class Row:
         top = unit.contacts[-1].top + track_clearance
         bottom = unit.contacts[0].bottom - track_clearance
         self.above = {"G": top, "VDD": top + track_pitch}
+        # VDD shields on both sides of the drain tracks give each track two like neighbours
         below = (["VC"] if params.cascode else []) + [name for name, _ in params.outputs]
-        self.below = {name: bottom - index * track_pitch for index, name in enumerate(below)}
+        self.below = {name: bottom - (index + 1) * track_pitch for index, name in enumerate(below)}
+        self.shields = [bottom, bottom - (len(below) + 1) * track_pitch]
 
     def draw(self):
         canvas = self.canvas
@@ -210,6 +212,26 @@ class Row:
 
         for net, y in {**self.above, **self.below}.items():
             self.track(net, y, self.left, self.right)
+        self.enclose()
+
+    def enclose(self):
+        """The ntap ring on VDD, whose sides take the place of the outermost strips."""
+        canvas = self.canvas
+        kit = canvas.kit
+        edge = guardring.edge(kit, "ntap") + self.tap / 2
+        margin = track_pitch + self.tap
+        bottom = min(self.shields) - margin
+        top = max(self.above.values()) + margin
+        ring = guardring.draw(canvas, (self.left - edge, bottom, self.right + edge, top), "ntap")
+        for x in self.strips[1:-1]:
+            self.strip(x, ring.hole[1], ring.hole[3])
+        half = track_width / 2
+        for y in self.shields:
+            canvas.rect("met2", self.left, y - half, self.right, y + half)
+        for x in (self.left, self.right):
+            for y in (self.above["VDD"], *self.shields):
+                canvas.via1(x, y)
+        self.ring = ring
 
     def strip(self, x, bottom, top):
         """An ntap column centred on x between the ring's inner edges, contacted in li1 all along.
@@ -218,7 +240,7 @@ class Row:
         canvas = self.canvas
         rules = canvas.kit.rules
         half = self.tap / 2
-        implant = rules["psdm.tap.enclosure"]
+        implant = rules["nsdm.tap.enclosure"]
         y1, y2 = bottom - self.tap, top + self.tap
         canvas.rect("tap", x - half, y1, x + half, y2)
         canvas.rect("nsdm", x - half - implant, y1 - implant, x + half + implant, y2 + implant)

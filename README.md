@@ -8,12 +8,14 @@ Integrated CMOS Highly Temperature Stable Frequency Reference" (section 3.5 onwa
 repository also holds the Python library of layout primitives the oscillator is built from, for
 SKY130 (sky130A, 1.8 V) and IHP SG13G2 (1.2 V).
 
-So far three SKY130 primitives are built. The timing resistor array holds two series strings, R
+So far four SKY130 primitives are built. The timing resistor array holds two series strings, R
 and the threshold string h·R, each a mix of res_xhigh_po and res_high_po units in a
 common-centroid order with tied dummies. The timing capacitor array holds C_A and C_B, 8 MIM
 units each in a pinwheel order inside a ring of tied dummies. The reset switch and its dummy twin
 (switch_twin) and the comparator's input-swap switches (switch_swap) are nfet_01v8 devices placed
-alike. Everything else the specification names is listed in `signoff/pending`.
+alike. The bias mirror tree (mirror_tree) copies the reference P into A, B, T and C, with units
+of three 8/20 um pfet_01v8_lvt gates in series placed in one mirror-symmetric row inside an ntap
+ring. Everything else the specification names is listed in `signoff/pending`.
 
 ## Datasheet
 
@@ -43,8 +45,8 @@ drift rows of the resistor array open.
 | closed switch resistance on the extracted cell, tt, 27 C | 1277 ohm, and V0 = 1.05 uA · 1277 ohm within 0.02 % | signoff run |
 | open switch leakage at ff, 125 C, drain at 0.27 V | 0.0034 % of k·I (row 0.02 %) | signoff run |
 | ramp load difference of the swap switches | -0.0015 % (S high) and +0.0168 % (SB high) of 2 pF (rows ±0.1 %) | signoff run |
-| area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um² | signoff run |
-| DRC, LVS, PEX | clean on all four cells | signoff run |
+| area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², mirror_tree 9,957 um² | signoff run |
+| DRC, LVS, PEX | clean on all five cells | signoff run |
 
 The sizing notes in doc/sizing.rst give the temperature coefficients of both kit libraries, the
 residual curves, the mismatch estimates, the capacitor's extraction and the switch survey.
@@ -80,7 +82,7 @@ with a 'tool:' reason.
 | hadtick/kit | layers, rules and device names of each kit |
 | hadtick/device | Tcl for Magic's device generators |
 | hadtick/layout | klayout.db placement, wiring and port labels |
-| hadtick/prim | the primitives (resistor array, capacitor array, switches) |
+| hadtick/prim | the primitives (resistor array, capacitor array, switches, mirror) |
 | hadtick/sizing | temperature coefficients, the resistor mix, the mismatch estimates, the period and the switch survey |
 | hadtick/check | layout checks that read the GDS |
 | xschem/sky130 | schematics and symbols |

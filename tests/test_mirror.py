@@ -314,6 +314,16 @@ def test_ring_and_strips_enclose_every_unit_in_one_well(built):
         assert region(layout, name).bbox().inside(well[0].bbox())
 
 
+@pytest.mark.parametrize("cascode", ["false", "true"])
+def test_shortest_gates_keep_the_least_metal_area(tmp_path, cascode):
+    params = read_and_check(write_table(tmp_path, w="0.42", l="0.35", stack="2", cascode=cascode))
+    path, _ = mirror.build(load("sky130"), params, tmp_path / "out")
+    layout = read(path)
+    least = load("sky130").rules["met1.area"]
+    areas = [polygon.area() * layout.dbu ** 2 for polygon in region(layout, "met1").each()]
+    assert min(areas) >= least - 1e-9
+
+
 # Cascode
 
 @pytest.fixture(scope="module")

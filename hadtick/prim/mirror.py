@@ -199,8 +199,9 @@ class Row:
 
     def draw(self):
         canvas = self.canvas
+        unit = self.unit
         for x, slot in zip(self.xs, self.slots):
-            canvas.place(self.unit.cell, x, 0.0, angle=90)
+            canvas.place(unit.cell, x, 0.0, angle=90)
             self.supply(x)
             if slot == "dummy":
                 self.tie(x)
@@ -209,6 +210,9 @@ class Row:
                 self.drain(x, slot)
                 if self.params.cascode:
                     self.cascode(x)
+                    self.grow(x, unit.left[0], -1)
+            for pad in unit.right[1:] if self.params.cascode and slot != "dummy" else unit.right:
+                self.grow(x, pad, 1)
 
         for net, y in {**self.above, **self.below}.items():
             self.track(net, y, self.left, self.right)
@@ -232,6 +236,19 @@ class Row:
             for y in (self.above["VDD"], *self.shields):
                 canvas.via1(x, y)
         self.ring = ring
+
+    def grow(self, x, pad, outward):
+        """Widen a gate contact that no wire leaves, away from the unit, to the least met1 area.
+
+        Only short gates need it."""
+        kit = self.canvas.kit
+        width = kit.snap(kit.rules["met1.area"] / pad.height() + kit.rules["grid"])
+        if width <= pad.width():
+            return
+        if outward > 0:
+            self.canvas.rect("met1", x + pad.left, pad.bottom, x + pad.left + width, pad.top)
+        else:
+            self.canvas.rect("met1", x + pad.right - width, pad.bottom, x + pad.right, pad.top)
 
     def strip(self, x, bottom, top):
         """An ntap column centred on x between the ring's inner edges, contacted in li1 all along.

@@ -1,6 +1,7 @@
 """Ratioed pMOS mirror: stacked units in one common-centroid row inside an ntap ring on VDD."""
 
 import argparse
+import math
 import re
 import sys
 import tomllib
@@ -180,7 +181,9 @@ class Row:
         rules = canvas.kit.rules
         self.land = rules["via.size"] + 2 * rules["met1.via.enclosure"]
         self.tap = guardring.tap_width(canvas.kit)
-        self.pitch = canvas.kit.snap(2 * (unit.half + strip_space) + self.tap)
+        # Two grid steps, so that the strips halfway between units stay on the grid
+        step = 2 * rules["grid"]
+        self.pitch = canvas.kit.snap(math.ceil((2 * (unit.half + strip_space) + self.tap) / step - 1e-6) * step)
         self.slots = ["dummy"] * params.dummies + params.order() + ["dummy"] * params.dummies
         count = len(self.slots)
         self.xs = [(index - (count - 1) / 2) * self.pitch for index in range(count)]

@@ -683,7 +683,8 @@ def mirror_sheet(kit_name, params):
     ratios = ", ".join(f"{name} {ratio}" for name, ratio in params.outputs)
     summary = (f"Units of {len(gates)} {model} in series, each W = {params.w:g} um, L = {params.l:g} um, "
                f"{'the last on VC, ' if params.cascode else ''}{params.copies} units per ratio unit\n"
-               f"Ratios: {ratios}, in layout order with {params.dummies} tied dummy at each end")
+               f"Ratios: {ratios}\nColumns follow the layout's row, with tied dummy units at the ends "
+               f"({params.dummies} each)")
     sheet.texts.append(f"T {{{summary}}} {-device_pitch} -140 0 0 0.3 0.3 {{}}")
     return sheet
 

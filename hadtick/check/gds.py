@@ -1,5 +1,6 @@
 """Poly resistor and MIM capacitor units and their nets, read from a GDS."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -9,17 +10,24 @@ from hadtick.check.arrays import Unit
 
 # Layers that connect where they touch, conductors through their cuts. The heads are poly
 # without polyres, so the body keeps the two ends of a unit apart. A via3 on capm lands on the
-# top plate and one off it on met3, so capm and met3 meet only through the capacitor.
+# top plate and one off it on met3, so capm and met3 meet only through the capacitor. The bulk
+# is a box over the whole cell, so the substrate is what the n-wells leave of it.
 stacks = {
     "sky130": {
         "derived": {
             "heads": ("poly", "not", "polyres"),
             "via3.top": ("via3", "and", "capm"),
             "via3.bottom": ("via3", "not", "capm"),
+            "gate": ("heads", "and", "diff"),
+            "sd": ("diff", "not", "poly"),
+            "ntap": ("tap", "and", "nsdm"),
+            "ptap": ("tap", "and", "psdm"),
+            "substrate": ("bulk", "not", "nwell"),
         },
         "connections": [
-            ("heads", "licon"), ("tap", "licon"), ("licon", "li1"), ("li1", "mcon"),
-            ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+            ("heads", "licon"), ("tap", "licon"), ("sd", "licon"), ("tap", "ntap"), ("tap", "ptap"),
+            ("ntap", "nwell"), ("ptap", "substrate"),
+            ("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
             ("met3", "via3.bottom"), ("capm", "via3.top"), ("via3.top", "met4"), ("via3.bottom", "met4"),
             ("met4", "via4"), ("via4", "met5"),
         ],
@@ -33,6 +41,7 @@ stacks = {
         },
         "contact": "licon",
         "ring": "tap",
+        "source_drain": "sd",
         # The first implant that covers a body names its kind
         "implants": (("urpm", "res_xhigh_po"), ("rpm", "res_high_po")),
         "bare": "res_generic_po",
@@ -59,24 +68,45 @@ def load(path, cell):
     return layout, top
 
 
-def read_units(path, cell, kit):
-    """The poly resistor and MIM units of a cell, with their terminal nets, and the text names
-    of each net."""
+@dataclass
+class Reading:
+    """A flattened cell with its connectivity, its transistors and the text names of its nets."""
+
+    kit: object
+    stack: dict
+    layout: object
+    top: object
+    extractor: object
+    regions: dict
+    names: dict
+
+    @property
+    def dbu(self):
+        return self.layout.dbu
+
+    def flat(self, name):
+        number, datatype = self.kit.layers[name]
+        found = self.layout.find_layer(number, datatype)
+        if found is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(found)).merged()
+
+
+def read(path, cell, kit):
+    """Flatten a cell, extract its nets and transistors, and name the nets from their labels."""
     if kit.name not in stacks:
         raise CheckError(f"no layer stack for kit {kit.name}")
     stack = stacks[kit.name]
     layout, top = load(path, cell)
-    dbu = layout.dbu
+    bulk = layout.insert_layer(db.LayerInfo("bulk"))
+    if not top.bbox().empty():
+        top.shapes(bulk).insert(top.bbox().enlarged(1, 1))
 
     def index(name):
+        if name == "bulk":
+            return bulk
         number, datatype = kit.layers[name]
         return layout.find_layer(number, datatype)
-
-    def flat(name):
-        found = index(name)
-        if found is None:
-            return db.Region()
-        return db.Region(top.begin_shapes_rec(found)).merged()
 
     # Connectivity
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
@@ -84,7 +114,7 @@ def read_units(path, cell, kit):
     derived = stack["derived"]
     conductors = {name for pair in stack["connections"] for name in pair}
     operands = {name for first, _, second in derived.values() for name in (first, second)}
-    drawn = (conductors - set(derived)) | operands
+    drawn = ((conductors | operands) - set(derived)) | {"psdm", "nsdm", "nwell", *kit.gate_markers}
     for name in sorted(drawn):
         found = index(name)
         regions[name] = extractor.make_layer(found, name) if found is not None else extractor.make_layer(name)
@@ -94,12 +124,81 @@ def read_units(path, cell, kit):
         else:
             regions[name] = regions[first] - regions[second]
         extractor.register(regions[name], name)
+    extract_transistors(extractor, regions, kit, stack, layout.dbu)
     for name in conductors:
         extractor.connect(regions[name])
     for first, second in stack["connections"]:
         extractor.connect(regions[first], regions[second])
     extractor.extract_netlist()
 
+    # Net names from texts over their drawing layer
+    names = {}
+    for drawing, text_layers in stack["texts"].items():
+        for text_layer in text_layers:
+            found = index(text_layer)
+            if found is None:
+                continue
+            for shape in top.shapes(found).each():
+                if not shape.is_text():
+                    continue
+                net = extractor.probe_net(regions[drawing], shape.text.trans.disp.to_dtype(layout.dbu))
+                if net is not None:
+                    names.setdefault(net.cluster_id, set()).add(shape.text.string)
+    return Reading(kit, stack, layout, top, extractor, regions, names)
+
+
+def extract_transistors(extractor, regions, kit, stack, dbu):
+    """One device class per transistor model, each on the gates of its polarity and markers.
+
+    A gate of no model, or one that a well, an implant or a marker covers only in part, is an
+    error rather than a device left out.
+    """
+    gates = regions["gate"]
+    polarity = {
+        "p": gates & regions["psdm"] & regions["nwell"],
+        "n": (gates & regions["nsdm"]) - regions["nwell"],
+    }
+    for name in ("nwell", "psdm", "nsdm", *kit.gate_markers):
+        split = gates.overlapping(regions[name]) - gates.inside(regions[name])
+        if not split.is_empty():
+            raise CheckError(f"the gate at {place(split, dbu)} is only partly under {name}")
+    both = polarity["p"] & regions["nsdm"]
+    if not both.is_empty():
+        raise CheckError(f"the gate at {place(both, dbu)} is under both implants")
+
+    wells = {"p": regions["nwell"], "n": regions["substrate"]}
+    claimed = db.Region()
+    for model, (kind, markers) in kit.transistors.items():
+        region = polarity[kind]
+        for marker in kit.gate_markers:
+            region = region & regions[marker] if marker in markers else region - regions[marker]
+        claimed += region
+        extractor.register(region, model)
+        device = db.DeviceExtractorMOS4Transistor(model)
+        extractor.extract_devices(device, {"SD": regions[stack["source_drain"]], "G": region,
+                                           "P": regions["heads"], "W": wells[kind]})
+    left = gates - claimed
+    if not left.is_empty():
+        raise CheckError(f"the gate at {place(left, dbu)} is no transistor that the check reads "
+                         f"({', '.join(kit.transistors)})")
+
+
+def place(region, dbu):
+    box = next(region.each()).bbox() if not region.is_empty() else db.Box()
+    return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})"
+
+
+def read_units(path, cell, kit):
+    """The poly resistor and MIM units of a cell, with their terminal nets, and the text names
+    of each net."""
+    reading = read(path, cell, kit)
+    return units_of(reading), reading.names
+
+
+def units_of(reading):
+    stack = reading.stack
+    extractor, regions, dbu = reading.extractor, reading.regions, reading.dbu
+    flat = reading.flat
     heads = flat("poly") - flat("polyres")
     bodies = flat("polyres")
     kinds = [(bodies.inside(flat(implant)), kind) for implant, kind in stack["implants"]]
@@ -113,22 +212,8 @@ def read_units(path, cell, kit):
 
     bottoms = flat(stack["bottom"])
     for polygon in flat(stack["plate"]).each():
-        units.append(read_capacitor(polygon, kit.mim["device"], bottoms, extractor, regions, stack, dbu))
-
-    # Net names from texts over their drawing layer
-    net_names = {}
-    for drawing, text_layers in stack["texts"].items():
-        for text_layer in text_layers:
-            found = index(text_layer)
-            if found is None:
-                continue
-            for shape in top.shapes(found).each():
-                if not shape.is_text():
-                    continue
-                net = extractor.probe_net(regions[drawing], shape.text.trans.disp.to_dtype(dbu))
-                if net is not None:
-                    net_names.setdefault(net.cluster_id, set()).add(shape.text.string)
-    return units, net_names
+        units.append(read_capacitor(polygon, reading.kit.mim["device"], bottoms, extractor, regions, stack, dbu))
+    return units
 
 
 def read_unit(box, kind, extractor, regions, heads, stack, dbu):

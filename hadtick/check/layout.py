@@ -5,7 +5,7 @@ import re
 import sys
 from collections import Counter
 
-from hadtick.check import CheckError, arrays, gds, netlist
+from hadtick.check import CheckError, arrays, gds, netlist, pairs
 from hadtick.kit import load
 
 
@@ -15,13 +15,15 @@ def parse(argv):
     parser.add_argument("--cell", required=True, help="top cell in the GDS and in the schematic")
     parser.add_argument("--schematic", required=True, help="SPICE netlist written by xschem")
     parser.add_argument("--extracted", default=None,
-                        help="netlist extracted from the same GDS, whose poly resistors and MIM capacitors "
-                        "must match the units read")
+                        help="netlist extracted from the same GDS, whose poly resistors, MIM capacitors and "
+                        "transistors must match the devices read")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--spacing", type=float, default=20.0,
                         help="units closer than this, edge to edge in um, form one array")
     parser.add_argument("--tolerance", type=float, default=0.01,
                         help="distance in um within which a reflected unit lands on its partner")
+    parser.add_argument("--ring-reach", type=float, default=10.0,
+                        help="distance in um from a pair's units within which tap shapes can form an open ring")
     return parser.parse_args(argv)
 
 
@@ -32,15 +34,28 @@ def run(args):
         raise CheckError(str(error)) from None
     schematic = netlist.read(args.schematic)
     declared = netlist.declared_arrays(schematic, args.cell, kit, path=args.schematic)
-    units, names = gds.read_units(args.gds, args.cell, kit)
+    declared_transistors = netlist.declared_transistors(schematic, args.cell, kit, path=args.schematic)
+    reading = gds.read(args.gds, args.cell, kit)
+    units = gds.units_of(reading)
+    transistors = pairs.transistors_of(reading)
     if args.extracted is not None:
-        cross_check(units, args.extracted, kit)
-    return arrays.check(units, names, declared, spacing=args.spacing, tolerance=args.tolerance)
+        cross_check(units, args.extracted, kit, transistors)
+    figures, notes = arrays.check(units, reading.names, declared, spacing=args.spacing, tolerance=args.tolerance)
+
+    # Cells without transistors keep the array figures alone
+    if transistors or declared_transistors:
+        taps = pairs.Taps(reading, args.ring_reach)
+        found, found_notes = pairs.check(transistors, reading.names, declared_transistors, taps,
+                                         spacing=args.spacing, tolerance=args.tolerance)
+        for name, value in found.items():
+            figures[name] = figures.get(name, 0) + value
+        notes += found_notes
+    return figures, notes
 
 
-def cross_check(units, path, kit):
-    """The extractor's poly resistors, by model and length, and its MIM capacitors, by model,
-    w and l, must be the units this check read.
+def cross_check(units, path, kit, transistors=()):
+    """The extractor's poly resistors, by model and length, and its MIM capacitors and
+    transistors, by model, w and l, must be the devices this check read.
 
     Returns the count of each (model, length) and (model, w, l) matched.
     """
@@ -49,6 +64,8 @@ def cross_check(units, path, kit):
     except (OSError, UnicodeDecodeError) as error:
         raise CheckError(f"can't read the extracted netlist {path}: {error}") from None
     capacitor = kit.mim["device"]
+    models = set(getattr(kit, "transistors", {}))
+    pattern = getattr(kit, "transistor_pattern", None)
     found = Counter()
     for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("*"):
@@ -63,12 +80,19 @@ def cross_check(units, path, kit):
             if size is None:
                 raise CheckError(f"{path}:{number}: cannot read the MIM capacitor in {line.strip()[:80]!r}")
             found[(capacitor, *size)] += 1
+        elif pattern and re.search(pattern, line):
+            size = transistor_size(line, models)
+            if size is None:
+                raise CheckError(f"{path}:{number}: cannot read the transistor in {line.strip()[:80]!r}")
+            found[size] += 1
     read = Counter()
     for unit in units:
         if unit.capacitor:
             read[(unit.kind, round(unit.width, 3), round(unit.length, 3))] += 1
         else:
             read[(kit.resistor_device(unit.kind, unit.width), round(unit.length, 3))] += 1
+    for transistor in transistors:
+        read[transistor.size] += 1
     if found != read:
         raise CheckError(f"the GDS reads as {dict(read)} devices but {path} holds {dict(found)}")
     return found
@@ -86,6 +110,23 @@ def mim_size(line, model):
             return None
         values[match[1]] = round(float(match[2]), 3)
     return values["w"], values["l"]
+
+
+def transistor_size(line, models):
+    """(model, w, l) of a transistor as Magic writes it (X0 D G S B model ad=.. pd=.. as=.. ps=..
+    w=8 l=5), or None."""
+    words = line.split()
+    if len(words) < 8 or words[0][0] not in "xX" or words[5] not in models:
+        return None
+    values = {}
+    for word in words[6:]:
+        match = re.fullmatch(r"(ad|pd|as|ps|w|l)=(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", word)
+        if match is None or match[1] in values:
+            return None
+        values[match[1]] = round(float(match[2]), 3)
+    if "w" not in values or "l" not in values:
+        return None
+    return words[5], values["w"], values["l"]
 
 
 def main(argv=None):

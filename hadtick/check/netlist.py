@@ -1,4 +1,4 @@
-"""Matched arrays as the schematic netlist (xschem SPICE) declares them."""
+"""Matched arrays and transistors as the schematic netlist (xschem SPICE) declares them."""
 
 import ast
 import operator
@@ -8,6 +8,7 @@ from pathlib import Path
 
 from hadtick.check import CheckError
 from hadtick.check.arrays import Unit
+from hadtick.check.pairs import Transistor
 
 # Dot cards we read, the rest are skipped
 skipped_cards = {
@@ -41,6 +42,7 @@ class Netlist:
     subckts: dict
     top: Subckt
     params: dict
+    globals: set = field(default_factory=set)
 
 
 @dataclass
@@ -65,6 +67,7 @@ def read(path):
     subckts = {}
     top = Subckt("", [])
     params = {}
+    global_nets = set()
     current = None
     in_control = False
     ended = False
@@ -117,6 +120,8 @@ def read(path):
             ended = True
         elif keyword == ".param":
             (current.params if current else params).update(parse_params(words[1:], path, number))
+        elif keyword == ".global":
+            global_nets.update(words[1:])
         elif keyword.startswith("."):
             if keyword not in skipped_cards:
                 raise CheckError(f"{path}:{number}: unknown card {words[0]}")
@@ -130,7 +135,7 @@ def read(path):
         raise CheckError(f"{path}: .subckt {current.name} has no .ends")
     if not subckts and not top.instances:
         raise CheckError(f"{path}: the netlist holds no devices")
-    return Netlist(subckts, top, params)
+    return Netlist(subckts, top, params, global_nets)
 
 
 def join_continuations(text, path):
@@ -197,10 +202,12 @@ def parse_instance(words, path, number):
         if any("=" not in word for word in words[1 + len(positional):]):
             raise CheckError(f"{path}:{number}: instance {name} mixes nets and parameters")
         return Instance(name, positional[:-1], positional[-1], parse_params(words, path, number), number)
-    if len(words) < 3:
+    # A MOS card has four nodes before its model, every other device two
+    nodes = 4 if name[0] in "mM" else 2
+    if len(words) < nodes + 1:
         raise CheckError(f"{path}:{number}: device {name} has too few nodes")
-    device = words[3] if len(words) > 3 and "=" not in words[3] else ""
-    return Instance(name, words[1:3], "", {}, number, device)
+    device = words[nodes + 1] if len(words) > nodes + 1 and "=" not in words[nodes + 1] else ""
+    return Instance(name, words[1:nodes + 1], "", {}, number, device)
 
 
 # Parameter expressions
@@ -259,12 +266,7 @@ def declared_arrays(netlist, cell, kit, path="schematic"):
     capacitors, from the top cell down. A subcircuit holding both declares two arrays."""
     fixed, generic = resistor_models(kit)
     capacitor = kit.mim["device"].lower()
-    subckts = {name.lower(): subckt for name, subckt in netlist.subckts.items()}
-    top = subckts.get(cell.lower())
-    if top is None:
-        if not netlist.top.instances:
-            raise CheckError(f"{path}: no .subckt {cell} and no devices at the top level")
-        top = netlist.top
+    subckts, top = top_subckt(netlist, cell, path)
     found = []
 
     def visit(subckt, overrides, where, stack):
@@ -301,6 +303,89 @@ def declared_arrays(netlist, cell, kit, path="schematic"):
 
     visit(top, {}, "", {top.name.lower()})
     return found
+
+
+def top_subckt(netlist, cell, path):
+    subckts = {name.lower(): subckt for name, subckt in netlist.subckts.items()}
+    top = subckts.get(cell.lower())
+    if top is None:
+        if not netlist.top.instances:
+            raise CheckError(f"{path}: no .subckt {cell} and no devices at the top level")
+        top = netlist.top
+    return subckts, top
+
+
+def declared_transistors(netlist, cell, kit, path="schematic"):
+    """Every MOS transistor of the kit from the top cell down, one for each finger and each
+    multiple, on net names as the top cell sees them (x1/n for an inner net of instance x1)."""
+    models = {name.lower(): name for name in getattr(kit, "transistors", {})}
+    pattern = getattr(kit, "transistor_pattern", None)
+    subckts, top = top_subckt(netlist, cell, path)
+    global_nets = {name.lower() for name in netlist.globals}
+    found = []
+
+    def visit(subckt, overrides, where, stack, outside):
+        scope = {**netlist.params, **subckt.params, **overrides}
+
+        def net(name):
+            if name in outside:
+                return outside[name]
+            if name.lower() in global_nets:
+                return name
+            return f"{where}{name}"
+
+        for instance in subckt.instances:
+            model = instance.model.lower()
+            device = instance.device.lower()
+            local = f"{path}:{instance.line}"
+            if device in models or (pattern and re.match(pattern, device, re.IGNORECASE)):
+                raise CheckError(f"{local}: {instance.name} names {instance.device} without an X prefix")
+            if model in models:
+                place = f"{subckt.name or cell} ({where or '/'})"
+                for unit in transistor_units(instance, models[model], scope, local, net, place):
+                    unit.name = f"{where}{instance.name}"
+                    found.append(unit)
+            elif pattern and re.match(pattern, model, re.IGNORECASE):
+                raise CheckError(f"{local}: {instance.name} is a {instance.model}, which the check cannot read")
+            elif model in subckts:
+                child = subckts[model]
+                if model in stack:
+                    raise CheckError(f"{local}: {child.name} instantiates itself")
+                if len(instance.nets) != len(child.pins):
+                    raise CheckError(
+                        f"{local}: {instance.name} has {len(instance.nets)} nets, "
+                        f"{child.name} has {len(child.pins)} pins"
+                    )
+                values = {name: evaluate(text, scope, local) for name, text in instance.params.items()}
+                pins = {pin: net(outer) for pin, outer in zip(child.pins, instance.nets)}
+                visit(child, values, f"{where}{instance.name}/", stack | {model}, pins)
+
+    visit(top, {}, "", {top.name.lower()}, {})
+    return found
+
+
+def transistor_units(instance, model, scope, where, net, place):
+    if len(instance.nets) != 4:
+        raise CheckError(f"{where}: transistor {instance.name} has {len(instance.nets)} nets, expected 4")
+    params = instance.params
+    for name in ("w", "l"):
+        if name not in params:
+            raise CheckError(f"{where}: transistor {instance.name} has no {name.upper()}")
+    width = evaluate(params["w"], scope, where)
+    length = evaluate(params["l"], scope, where)
+    if length <= 0 or width <= 0:
+        raise CheckError(f"{where}: transistor {instance.name} has a size of {width:g} by {length:g}")
+    fingers = evaluate(params.get("nf", "1"), scope, where)
+    if fingers < 1 or fingers != int(fingers):
+        raise CheckError(f"{where}: transistor {instance.name} has nf = {fingers:g}")
+    count = multiplier(instance, "transistor", scope, where)
+
+    # W is the total over the fingers, and each finger is drawn as a gate of its own
+    drain, gate, source, body = (net(name) for name in instance.nets)
+    return [
+        Transistor(model, width / fingers, length, gate, (source, drain), body, name=instance.name, where=place)
+        for _ in range(count * int(fingers))
+    ]
 
 
 def resistor_units(instance, model, fixed, generic, scope, where):

@@ -21,6 +21,9 @@ layers = {
     "tap": (65, 44),
     "psdm": (94, 20),
     "nsdm": (93, 44),
+    "lvtn": (125, 44),
+    "hvtp": (78, 44),
+    "hvi": (75, 20),
     "poly": (66, 20),
     "polyres": (66, 13),
     "rpm": (86, 20),
@@ -129,3 +132,15 @@ mim = {"device": "sky130_fd_pr__cap_mim_m3_1", "wmin": 2.0, "wmax": 30.0}
 nmos = {"device": "sky130_fd_pr__nfet_01v8", "wmin": 0.42, "lmin": 0.15}
 pmos = {"device": "sky130_fd_pr__pfet_01v8", "wmin": 0.42, "lmin": 0.15}
 pmos_lvt = {"device": "sky130_fd_pr__pfet_01v8_lvt", "wmin": 0.42, "lmin": 0.35}
+
+# Transistors by the gate's polarity and the markers over it (lvtn, hvtp, hvi), as the layout
+# checks tell them apart. A gate under any other combination of markers is none of these.
+transistors = {
+    "sky130_fd_pr__nfet_01v8": ("n", ()),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", ("lvtn",)),
+    "sky130_fd_pr__pfet_01v8": ("p", ()),
+    "sky130_fd_pr__pfet_01v8_lvt": ("p", ("lvtn",)),
+    "sky130_fd_pr__pfet_01v8_hvt": ("p", ("hvtp",)),
+}
+gate_markers = ("lvtn", "hvtp", "hvi")
+transistor_pattern = r"sky130_fd_pr__(?:special_)?[np]fet"

@@ -131,22 +131,28 @@ def declare(transistors):
 
 def claim_dummies(found, dummies, spacing):
     """Give each layout pair the dummies of its size and body that lie within spacing of it or
-    of a dummy it already holds, and return the rest."""
+    of a dummy it already holds, and return the rest. The closest dummy and pair of all go first,
+    so a dummy between two pairs joins the nearer one."""
     free = list(dummies)
-    for pair in sorted(found, key=lambda pair: min((unit.centre[1], unit.centre[0]) for unit in pair.units)):
-        members = list(pair.units)
-        grown = True
-        while grown:
-            grown = False
-            for dummy in list(free):
+    members = [list(pair.units) for pair in found]
+    while True:
+        best = None
+        for dummy in free:
+            for number, pair in enumerate(found):
                 if dummy.size != pair.size or dummy.body != pair.body:
                     continue
-                if any(gap(dummy.outline, member.outline) < spacing for member in members):
-                    pair.dummies.append(dummy)
-                    members.append(dummy)
-                    free.remove(dummy)
-                    grown = True
-    return free
+                distance = min(gap(dummy.outline, member.outline) for member in members[number])
+                if distance >= spacing:
+                    continue
+                key = (distance, dummy.centre[1], dummy.centre[0], number)
+                if best is None or key < best[0]:
+                    best = (key, dummy, number)
+        if best is None:
+            return free
+        _, dummy, number = best
+        found[number].dummies.append(dummy)
+        members[number].append(dummy)
+        free.remove(dummy)
 
 
 def out_of_order(pair, tolerance):

@@ -14,6 +14,7 @@ letters = {
     "B": (("INN", "S", "DN"), 8.0, 5.0, lvt),
     "a": (("INP", "S", "DP"), 6.0, 5.0, lvt),
     "s": (("INP", "S", "DP"), 8.0, 5.0, ()),
+    "t": (("INN", "S", "DN"), 8.0, 5.0, ()),
     "h": (("INP", "S", "DP"), 8.0, 5.0, ("hvtp",)),
     "x": (("INP", "S", "DP"), 8.0, 5.0, ("lvtn", "hvtp")),
     "D": (("B", "B", "B"), 8.0, 5.0, lvt),
@@ -107,13 +108,22 @@ def draw(layout, cell, pair):
     layer = {key: layout.layer(*sky130.layers[key]) for key in sky130.layers}
     units = placed(pair.rows)
     rows = len(pair.rows)
-    columns = max((len(row) for row in pair.rows), default=0)
     origin_x, origin_y = pair.origin
-    half_x = 5.0 / 2 + extension
-    left = origin_x - half_x
-    right = origin_x + (columns - 1) * column_pitch + half_x
-    bottom = origin_y - 4.0
-    top = origin_y + (rows - 1) * row_pitch + 4.0
+
+    def centre(row, column):
+        dx, dy = pair.offsets.get((row, column), (0.0, 0.0))
+        return origin_x + column * column_pitch + dx, origin_y + (rows - 1 - row) * row_pitch + dy
+
+    # The rings and the well go around the units' diffusion
+    edges = [(origin_x - 3.1, origin_y - 4.0, origin_x + 3.1, origin_y + 4.0)]
+    if units:
+        edges = []
+        for row, column, letter in units:
+            x, y = centre(row, column)
+            _, width, length, _ = letters[letter]
+            edges.append((x - length / 2 - extension, y - width / 2, x + length / 2 + extension, y + width / 2))
+    left, bottom = min(edge[0] for edge in edges), min(edge[1] for edge in edges)
+    right, top = max(edge[2] for edge in edges), max(edge[3] for edge in edges)
     widest = max((ring.margin for ring in pair.rings), default=0.0) + ring_width
 
     nets = sorted({net for *_, letter in units for net in letters[letter][0]} | {"B"})
@@ -130,9 +140,7 @@ def draw(layout, cell, pair):
     # right, so no track lands on a stub of the rows above it.
     for row, column, letter in units:
         (gate_net, source_net, drain_net), width, length, markers = letters[letter]
-        dx, dy = pair.offsets.get((row, column), (0.0, 0.0))
-        x = origin_x + column * column_pitch + dx
-        y = origin_y + (rows - 1 - row) * row_pitch + dy
+        x, y = centre(row, column)
         half_width, half_length = width / 2, length / 2
         box(cell, layer["diff"], x - half_length - extension, y - half_width, x + half_length + extension, y + half_width)
         box(cell, layer["psdm"], x - half_length - extension - 0.125, y - half_width - 0.125,

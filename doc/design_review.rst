@@ -137,8 +137,10 @@ the first runs of the capacitor array and the switch twin.
      - Arrays and pairs are matched against the schematic's list, a missing one is a centroid
        fault, and dummy differences add up in size.
      - Covered for arrays in ``tests/test_check_arrays.py`` (no array, two declared and one
-       drawn, a missing and an extra dummy in two arrays in both orders). Pairs are not built
-       yet, and the same rule goes into the pair check (hadtick:diffpair_sky130).
+       drawn, a missing and an extra dummy in two arrays in both orders), and for pairs in
+       ``tests/test_check_pair.py`` (a missing pair, two drawn and one declared in both orders, a
+       dropped, an extra and an off-size dummy). On diffpair_cmp the rows pair_centroid and
+       pair_dummies of prims_sky130 read 0, and the fault pair_swapped fails pair_centroid.
    * - 12
      - No row held the array's resistance. Both unit lengths 30 % long signed off like the clean
        array, with the frequency about 23 % low.

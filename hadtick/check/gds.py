@@ -1,4 +1,4 @@
-"""Poly resistor and MIM capacitor units and their nets, read from a GDS."""
+"""Poly resistor, MIM capacitor and MOS devices and their nets, read from a GDS."""
 
 from dataclasses import dataclass
 from pathlib import Path

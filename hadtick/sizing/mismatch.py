@@ -99,3 +99,31 @@ def string_sigma_pct(units, coefficients):
 def string_ohm(units, coefficients):
     """Resistance of a series string at the typical corner, units given as (kind, width, length, count)."""
     return sum(count * sum(unit_parts(kind, width, length, coefficients)) for kind, width, length, count in units)
+
+
+def mos_vth_coefficient(kit, model):
+    """The kit's Pelgrom coefficient of a MOS model's threshold in V·um, sw_mm_vth0_MODEL."""
+    if kit.name != "sky130":
+        raise ValueError(f"no MOS mismatch parameters are known for kit {kit.name}")
+    path = kit.library_combined.parent / "continuous" / "models_global.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"can't read {path}: {error}") from None
+    match = re.search(rf"\bsw_mm_vth0_{re.escape(model)}\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", text)
+    if match is None:
+        raise ValueError(f"{path} gives no sw_mm_vth0 for {model}")
+    return float(match[1])
+
+
+def pair_offset_sigma(coefficient, w, l, units):
+    """Sigma in V of a pair's input offset with `units` devices of w by l um on each side.
+
+    The model adds sw_mm AGAUSS / sqrt(l w mult) to each device's threshold, so a side of n
+    units has sw_mm / sqrt(n w l), and the difference of two sides sqrt(2) times that.
+    """
+    if w <= 0 or l <= 0:
+        raise ValueError(f"a device of {w:g} by {l:g} um has no area")
+    if units < 1 or units != int(units):
+        raise ValueError(f"{units} units per side can't be placed")
+    return math.sqrt(2) * coefficient / math.sqrt(units * w * l)

@@ -18,6 +18,7 @@ layout:
 	$(PYTHON) -m hadtick.prim.switch --kit $(KIT) --out build/gds/$(KIT)
 	$(PYTHON) -m hadtick.prim.caparray --kit $(KIT) --out build/gds/$(KIT)
 	$(PYTHON) -m hadtick.prim.diffpair --kit $(KIT) --out build/gds/$(KIT)
+	$(PYTHON) -m hadtick.prim.mirror --kit $(KIT) --out build/gds/$(KIT)
 
 test:
 	$(PYTHON) -m pytest -q

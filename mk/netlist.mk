@@ -1,6 +1,6 @@
 # Schematic netlists, the LVS references
 XSCHEM ?= xschem
-NETLIST_CELLS ?= resarray_timing caparray_timing switch_twin switch_swap diffpair_cmp
+NETLIST_CELLS ?= resarray_timing caparray_timing switch_twin switch_swap diffpair_cmp mirror_tree
 
 .PHONY: netlist
 netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
@@ -23,6 +23,10 @@ xschem/$(KIT)/caparray_timing.sch xschem/$(KIT)/caparray_timing.sym &: hadtick/s
 # Generated from the comparator pair's device table
 xschem/$(KIT)/diffpair_cmp.sch xschem/$(KIT)/diffpair_cmp.sym &: hadtick/sizing/$(KIT)_diffpair.toml hadtick/schematic.py hadtick/prim/diffpair.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) diffpair_cmp
+
+# Generated from the mirror table
+xschem/$(KIT)/mirror_tree.sch xschem/$(KIT)/mirror_tree.sym &: hadtick/sizing/$(KIT)_mirror.toml hadtick/schematic.py hadtick/prim/mirror.py hadtick/layout/patterns.py
+	$(PYTHON) -m hadtick.schematic --kit $(KIT) mirror_tree
 
 # xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.
 # It reports a missing symbol only as a comment in the netlist, so the netlist is checked before

@@ -31,11 +31,14 @@ signoff: netlist layout
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-sizing:
+sizing: netlist
 	$(PYTHON) -m hadtick.sizing.rtc --kit $(KIT)
 	$(PYTHON) -m hadtick.sizing.resmix --kit $(KIT)
 	$(PYTHON) -m hadtick.sizing.period --kit $(KIT)
 	$(PYTHON) -m hadtick.sizing.switch --kit $(KIT)
+	$(PYTHON) -m hadtick.sizing.diffpair --kit $(KIT)
+	$(PYTHON) -m hadtick.sizing.mirror --kit $(KIT)
+	$(PYTHON) -m hadtick.sizing.headroom --kit $(KIT)
 
 # The drift bench on the kit's libs.tech/ngspice library, which applies the stated coefficients
 kitlib: netlist layout

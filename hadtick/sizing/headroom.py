@@ -346,7 +346,8 @@ def main(argv=None):
             pair = args.pair or folder / "diffpair_cmp.spice"
             cell = read_cell(args.netlist, args.cell, kit)
             rows = simulate(cell, cell_netlists(args.cell, args.netlist, pair), head, args.out, kit)
-            print(table(cell, rows, "the run's corner"))
+            point = "the run's corner" if args.header else f"{args.corner}, {args.temp:g} C, {args.vdd:g} V"
+            print(table(cell, rows, point))
             print(f"least_margin_mv = {1e3 * least(rows).margin:.3f}")
             return 0
 

@@ -77,6 +77,13 @@ def test_missing_netlist_cell_or_devices(tmp_path):
         headroom.read_cell(empty, "diffpair_cmp", kit)
 
 
+def test_ports_out_of_order_fail(tmp_path):
+    # The bench connects by position, so INN first would swap the inputs unseen
+    text = ".subckt diffpair_cmp INN INP DP DN S B\nXM1 DP INP S B sky130_fd_pr__pfet_01v8_lvt L=5 W=8\n.ends\n"
+    with pytest.raises(headroom.HeadroomError, match="ports INN INP"):
+        headroom.read_cell(write(tmp_path, text), "diffpair_cmp", kit)
+
+
 def test_a_loop_of_series_gates_fails(tmp_path):
     text = (".subckt mirror_tree VDD G P A B T C\n"
             "X1 n1 G n2 VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=8\n"

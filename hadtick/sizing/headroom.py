@@ -19,8 +19,7 @@ ports = {
     "mirror_tree": ("VDD", "G", "P", "A", "B", "T", "C"),
 }
 
-# Bias of both cells: the pair's tail, inputs at the threshold and drains where its load holds
-# them; the mirror's reference at Vref and k·I, the integrators at mid-ramp, the threshold string
+# Bias of the pair and the mirror
 pair_tail = 2.1e-6
 pair_input = 0.27
 pair_drain = 0.5
@@ -35,7 +34,6 @@ temperature = -40
 supply = 1.62
 
 quantities = ("vds", "vgs", "vdsat")
-value_pattern = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class HeadroomError(RuntimeError):
@@ -126,6 +124,9 @@ def read_cell(path, cell, kit):
     if len({device.name.lower() for device in devices}) != len(devices):
         raise HeadroomError(f"{path}: {cell} names a device twice")
     pins = tuple(net(pin) for pin in subckt.pins)
+    expected = tuple(pin.lower() for pin in ports.get(cell, pins))
+    if pins != expected:
+        raise HeadroomError(f"{path}: {cell} has the ports {' '.join(subckt.pins)}, not {' '.join(ports[cell])}")
     return Cell(subckt.name, pins, tuple(devices), find_stacks(devices, pins))
 
 
@@ -256,7 +257,7 @@ def parse(text, cell, source="ngspice output"):
             raise HeadroomError(f"{source}:{number}: unexpected device {match[1]}")
         numbers = {}
         for quantity, word in zip(quantities, match.groups()[1:]):
-            if not re.fullmatch(value_pattern, word) or not math.isfinite(float(word)):
+            if not re.fullmatch(rtc.value_pattern, word) or not math.isfinite(float(word)):
                 raise HeadroomError(f"{source}:{number}: {quantity} of {name} is {word!r}")
             numbers[quantity] = float(word)
         values[name] = numbers

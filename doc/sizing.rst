@@ -356,3 +356,135 @@ The comparator's input-swap switches (cell switch_swap) are four of the same dev
 A connects to P and B to N, and with SB high A connects to N and B to P. The switch_swap bench
 measures the load each phase puts on the two ramps, and the rows hold the difference within the
 plan's 0.1 % line for C.
+
+Comparator pair and mirror tree on SKY130
+-----------------------------------------
+
+The comparator's input pair (diffpair_cmp) has four 8/5 um pfet_01v8_lvt units a side, and the
+bias mirror tree (mirror_tree) copies the V-to-I converter's current through stacks of three
+8/20 um pfet_01v8_lvt gates, two stacks per ratio unit. The benches and the sizing code hold both
+cells at the bias they will see in the oscillator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Bias
+   * - pair tail (S)
+     - 2.1 uA, ideal in the pair's own bench, from C in the mirror's
+   * - pair inputs INP, INN
+     - 0.27 V, the threshold
+   * - pair drains DP, DN
+     - 0.5 V
+   * - pair body B
+     - tied to S
+   * - mirror P
+     - 0.35 V (Vref) carrying 1.05 uA, with G driven by an ideal loop
+   * - mirror A, B
+     - 0.135 V, mid-ramp
+   * - mirror T
+     - 0.27 V
+
+Headroom
+~~~~~~~~
+
+The plan asks every device to keep its saturation margin, |vds| - |vdsat|, at ss, -40 C and
+1.62 V. ``hadtick.sizing.headroom`` reads a cell's netlist, writes the bias deck above around it,
+runs an operating point and reads vds, vgs and vdsat of each device by the name the netlist gives
+it, so it works on an extraction whose devices are renumbered and whose nets come in pieces. A
+netlist line it can't read, a device it can't read back or a failed operating point stops it.
+
+Dummies are off and are not judged. In a series stack the upper gates work in triode by design,
+so only the gate at the drain end is judged. We find stacks from the wiring (a net that joins
+only two devices on one gate, and no gate or port) and the drain end from the devices' own
+voltages, so the order in which Magic writes drain and source does not matter. ``make sizing``
+prints the table from the schematics:
+
+.. list-table:: Least margin per output at ss, -40 C and 1.62 V
+   :header-rows: 1
+
+   * - Device
+     - abs(vds)
+     - abs(vdsat)
+     - Margin
+   * - pair unit (all 8)
+     - 489.4 mV
+     - 69.8 mV
+     - 419.6 mV
+   * - mirror C, drain-end gate
+     - 514.2 mV
+     - 157.2 mV
+     - 357.0 mV
+   * - mirror P
+     - 1152.8 mV
+     - 156.7 mV
+     - 996.1 mV
+   * - mirror T
+     - 1232.8 mV
+     - 156.6 mV
+     - 1076.1 mV
+   * - mirror A and B
+     - 1367.6 mV
+     - 156.5 mV
+     - 1211.1 mV
+
+The two upper gates of each stack read -208 and -147 mV, as the source end of a long device does.
+The sign-off rows diffpair_headroom and mirror_headroom hold the least margin at 0 mV or more on
+the extracted cells. A command bench gets one cell's extraction, so there the mirror's C output
+feeds the pair's schematic netlist.
+
+Pair offset
+~~~~~~~~~~~
+
+The model adds sw_mm_vth0 · AGAUSS / sqrt(l · w · mult) to each device's threshold, and the kit
+gives pfet_01v8_lvt sw_mm_vth0 = 10.89 mV·um. A side of four 8 x 5 um units then has
+10.89 / sqrt(160) = 0.861 mV, and the pair's offset sqrt(2) times that, 1.218 mV. Three sigma is
+3.65 mV against the 5.2 mV (2 % of Vth - V0) that the plan allows.
+
+The offset is the differential input V(INP) - V(INN) at which DP and DN carry equal currents. The
+bench sweeps it over ±30 mV in 0.1 mV steps and reads the crossing. ``make sizing``
+(``hadtick.sizing.diffpair``) runs the schematic over seeds 1 to 40 of tt_mm and finds a sigma of
+1.249 mV, 1.03 times the estimate. ``tests/test_pair_offset.py`` holds the ratio between 0.7 and
+1.4, which a 40-sample sigma (about 11 % standard error) meets and a factor of 2 does not.
+
+Mirror supply sensitivity
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With P's current held, every output's |vds| follows the supply, and the gate moves just enough
+to cancel the reference's own output conductance. An output then moves by
+100 · (g_out / I_out - g_ref / I_ref) %/V. ``hadtick.sizing.mirror`` takes the conductances from a
+copy of the mirror on the same gate whose drains step by ±10 % of vnom, the span that the supply
+sweep covers, and compares the prediction with the sweep itself at ss and -40 C:
+
+.. list-table:: Mirror tree at ss, -40 C, 1.8 V (``make sizing``)
+   :header-rows: 1
+
+   * - Output
+     - Current
+     - g_out
+     - Simulated
+     - Predicted
+   * - P (reference)
+     - 1.0500 uA
+     - 5.52 nS
+     -
+     -
+   * - A and B
+     - 1.0512 uA
+     - 5.47 nS
+     - -0.0048 %/V
+     - -0.0050 %/V
+   * - T
+     - 1.0504 uA
+     - 5.50 nS
+     - -0.0020 %/V
+     - -0.0021 %/V
+   * - C
+     - 2.0927 uA
+     - 12.81 nS
+     - 0.0855 %/V
+     - 0.0861 %/V
+
+Note that C sits nearest its saturation edge at 1.62 V, so its conductance at 1.8 V alone
+predicts about 0.070 %/V, some 20 % less than the sweep. ``tests/test_mirror_supply.py`` holds
+the prediction for C within 20 % of the sweep.

@@ -68,7 +68,9 @@ and the tests are
     make setup test
 
 `make sizing` prints the resistor temperature coefficients of both kit libraries, the
-resistor mix, the period from the resistor mix and the capacitor array, and the switch survey. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library
+resistor mix, the period from the resistor mix and the capacitor array, the switch survey, the
+comparator pair's offset estimate against 40 seeds of its schematic, the mirror tree's supply
+sensitivity against its output conductances, and the headroom table at ss, -40 C and 1.62 V. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library
 and judges it by the rows of prims_sky130; it stands in for the rows that signoff/pending holds
 with a 'tool:' reason.
 `.ci/run` does all of this in order and prints the sign-off times and the pending list.

@@ -71,22 +71,27 @@ First review
      - high
      - SKY130 gets its own design point, Vref about 0.35 V, a pMOS pass device, low-threshold
        pMOS where needed and pMOS input pairs, with a printed headroom table.
-     - Not yet covered. The mirrors, the pair (hadtick:mirror_sky130, hadtick:diffpair_sky130)
-       and the headroom table are not built yet.
+     - Partly covered. The headroom table (``make sizing``) and the rows diffpair_headroom and
+       mirror_headroom hold the comparator pair and the mirror tree at ss, -40 C and 1.62 V,
+       with least margins of 419.6 and 357.0 mV on the extracted cells. The V-to-I converter
+       and its bias bench are not built yet.
    * - 6
      - With a pass nMOS the mirror outputs move 0.5 to 3.9 %/V, and the SG13G2 td line
        copied SKY130's 0.5 ns.
      - high
      - A pMOS pass device, a mirror line of 0.3 %/V, and 0.25 ns for td on SG13G2.
-     - Not yet covered. The mirror tree is drawn, but its bench (hadtick:mirror_sky130) is not
-       written yet.
+     - Partly covered. The mirror bench's rows hold each output within 0.3 %/V at ss, -40 C
+       and at ff, 125 C (the worst is C, 0.086 %/V at ss, -40 C). The pass device and the
+       oscillator's supply row wait for the bias generator.
    * - 7
      - A 10 % capacitor fault moved the duty only 0.3 points past its limit, the duty row ran
        without mismatch, and a 3 sigma comparator offset already reached the limit.
      - medium
      - The duty faults use 20 %, a duty row over 40 mismatch samples was locked, and the 3 sigma
        offset is budgeted at 2 % of Vth - V0.
-     - Not yet covered. The oscillator and the comparator pair are not built yet.
+     - Partly covered. The row diffpair_offset_sigma holds 3 sigma of the comparator pair's
+       offset within 2 % of Vth - V0 (3.64 mV of 5.2 mV on the extracted pair). The duty rows
+       and faults wait for the oscillator.
    * - 8
      - The supply-current lines were typical values, about 26 uA in all at the worst point.
      - medium

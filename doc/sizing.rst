@@ -446,6 +446,8 @@ bench sweeps it over ±30 mV in 0.1 mV steps and reads the crossing. ``make sizi
 (``hadtick.sizing.diffpair``) runs the schematic over seeds 1 to 40 of tt_mm and finds a sigma of
 1.249 mV, 1.03 times the estimate. ``tests/test_pair_offset.py`` holds the ratio between 0.7 and
 1.4, which a 40-sample sigma (about 11 % standard error) meets and a factor of 2 does not.
+On the extracted pair the signoff run reads below 0.0005 mV without mismatch at every corner,
+and its 40 samples give a mean ± 3 sigma of -3.20 to +3.64 mV.
 
 Mirror supply sensitivity
 ~~~~~~~~~~~~~~~~~~~~~~~~~

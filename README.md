@@ -45,6 +45,12 @@ drift rows of the resistor array open.
 | closed switch resistance on the extracted cell, tt, 27 C | 1277 ohm, and V0 = 1.05 uA · 1277 ohm within 0.02 % | signoff run |
 | open switch leakage at ff, 125 C, drain at 0.27 V | 0.0034 % of k·I (row 0.02 %) | signoff run |
 | ramp load difference of the swap switches | -0.0015 % (S high) and +0.0168 % (SB high) of 2 pF (rows ±0.1 %) | signoff run |
+| comparator pair offset without mismatch, extracted | below 0.0005 mV at tt, ss and ff (row ±5.2 mV) | signoff run |
+| comparator pair offset over mismatch, 40 samples, tt | mean ± 3 sigma -3.20 to +3.64 mV (row ±5.2 mV); Pelgrom estimate of sigma 1.218 mV, schematic 1.249 mV | signoff run, `make sizing` |
+| mirror outputs against ratio × 1.05 uA, tt / ss / ff at -40 / 27 / 125 C | A +0.064 to +0.104 %, B +0.065 to +0.106 %, T +0.024 to +0.038 %, C -0.351 to -0.075 % (rows ±2 %) | signoff run |
+| mirror mismatch, sigma over mean, 40 samples, tt | A 0.224 %, B 0.210 %, T 0.209 %, C 0.177 % (rows 0.25 %) | signoff run |
+| mirror supply sensitivity over vnom ±10 % | C +0.086 %/V at ss, -40 C and +0.015 %/V at ff, 125 C, A, B and T within 0.007 %/V (rows ±0.3 %/V) | signoff run |
+| least saturation margin at ss, -40 C, 1.62 V | pair 419.6 mV, mirror 357.0 mV at C's drain-end gates (rows 0 mV) | signoff run |
 | area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², mirror_tree 9,957 um² | signoff run |
 | DRC, LVS, PEX | clean on all five cells | signoff run |
 

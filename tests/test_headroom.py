@@ -177,6 +177,15 @@ def test_pair_and_mirror_at_the_headroom_point(tmp_path):
     assert headroom.least(rows).device.startswith("XMC")
 
 
+def test_drains_near_the_source_go_below_zero(tmp_path, monkeypatch):
+    # With the drains at 0.95 V the units keep some 40 mV against about 70 mV of vdsat
+    monkeypatch.setattr(headroom, "pair_drain", 0.95)
+    pair = headroom.read_cell(pair_netlist, "diffpair_cmp", kit)
+    rows = headroom.simulate(pair, [pair_netlist], point, tmp_path, kit)
+    assert -0.05 < headroom.least(rows).margin < 0
+    assert "NOT MET" in headroom.table(pair, rows, "drains at 0.95 V")
+
+
 def test_extracted_form_gives_the_same_margin(tmp_path):
     schematic = headroom.read_cell(mirror_netlist, "mirror_tree", kit)
     extracted = headroom.read_cell(extracted_mirror, "mirror_tree", kit)

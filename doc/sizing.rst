@@ -357,13 +357,117 @@ A connects to P and B to N, and with SB high A connects to N and B to P. The swi
 measures the load each phase puts on the two ramps, and the rows hold the difference within the
 plan's 0.1 % line for C.
 
-Comparator pair and mirror tree on SKY130
------------------------------------------
+Comparator input pair on SKY130
+-------------------------------
 
-The comparator's input pair (diffpair_cmp) has four 8/5 um pfet_01v8_lvt units a side, and the
-bias mirror tree (mirror_tree) copies the V-to-I converter's current through stacks of three
-8/20 um pfet_01v8_lvt gates, two stacks per ratio unit. The benches and the sizing code hold both
-cells at the bias they will see in the oscillator:
+The comparator's first stage is a pMOS pair whose gates see the ramp and the threshold, both
+between V0 (about 1 mV) and Vth (about 0.27 V). The inputs are swapped every half period, so the
+pair's offset moves the duty cycle and leaves the period alone, and the plan budgets the 3 sigma
+offset at 2 % of Vth - V0, which is 5.2 mV. The pair must also leave its tail current source room
+to stay saturated at ss, -40 C and 1.62 V.
+
+Each side is four sky130_fd_pr__pfet_01v8_lvt units of 8/5 um in one row, A B B A A B B A, with
+a tied dummy at each end, inside an ntap guard ring on the body B. The comparator ties B to the
+common source S, which removes the body effect from the pair's |Vgs|.
+
+The core pfet_01v8 does not fit. In the same one-off study as the mirror's candidates below, with
+the tail at 2.1 uA and both inputs at 0.27 V, a pair of four 4/3 um core units per side put its
+common source at 1.48 V at ss, -40 C and 1.62 V, which leaves the tail 0.14 V. The low-threshold
+8/5 um units with their body on the supply left 0.52 V, and with their body on S 0.63 V. The kit
+gives the low-threshold pMOS a threshold mismatch of 10.89 mV um over the square root of the gate
+area (the core pfet has 5.86), so its area grows almost four times for the same offset, and the
+offset section below gives the pair's figures.
+
+Bias mirror tree on SKY130
+--------------------------
+
+The V-to-I converter forces Vref across R through a pMOS pass device P, and the same gate G drives
+the outputs: A and B charge the two integrators, T runs down the threshold string into the twin
+switch, and C is the comparator pair's tail. T serves both the threshold and the dummy branch of
+the plan. The threshold string sits on the twin switch, so the twin carries exactly k·I, as the
+reset switch does, and Vth - V0 is h·Vref. A separate dummy output would double the twin's
+current and move its V0 by about 1.3 mV, five times the 0.26 mV that the switch rows allow, and
+the plan's line of 1.5 uA for the dummy and threshold branches holds only one of them at the worst
+point (1.27 uA).
+
+.. list-table:: Outputs of mirror_tree
+   :header-rows: 1
+
+   * - Port
+     - Ratio
+     - Current at tt
+     - Drain in use
+   * - P
+     - 1 (reference)
+     - 1.05 uA
+     - Vref, about 0.35 V
+   * - A, B
+     - 1
+     - 1.05 uA
+     - the ramp, V0 to Vth
+   * - T
+     - 1
+     - 1.05 uA
+     - Vth, about 0.27 V
+   * - C
+     - 2
+     - 2.1 uA
+     - the pair's common source, 0.57 to 0.99 V over corners
+
+Three things set the unit. The plan's sigma line for each output is 0.25 %, its supply line is
+0.3 %/V, and the gate must stay far enough above ground at ss, -40 C and 1.62 V for the V-to-I
+amplifier to drive it. In strong inversion the current mismatch of a mirror falls with the
+channel length rather than the area, and the kit's pMOS models stop at L = 20 um, so a unit is a
+stack of gates in series. The core pfet_01v8 loses on headroom. With two 4/20 um gates in series
+it gives 0.29 % of sigma, and its gate sits at 0.12 V at ss, -40 C and 1.62 V.
+
+.. list-table:: Candidate units in a one-off study on libs.tech/combined, whose decks are not kept, 40 fixed-seed samples at tt for sigma, one output against a held reference
+   :header-rows: 1
+
+   * - Unit (device, W/L um, gates in series, copies)
+     - Output sigma
+     - G at ss, -40 C, 1.62 V
+     - C output %/V at ss, -40 C
+   * - pfet_01v8, 4/20, 1, 2
+     - 0.47 %
+     - 0.23 V
+     -
+   * - pfet_01v8, 4/20, 2, 2
+     - 0.29 %
+     - 0.12 V
+     -
+   * - pfet_01v8_lvt, 2/20, 3, 4
+     - 0.18 %
+     - 0.47 V
+     - 0.31
+   * - pfet_01v8_lvt, 3/20, 3, 4
+     - 0.18 %
+     - 0.55 V
+     - 0.23
+   * - pfet_01v8_lvt, 4/20, 3, 4
+     - 0.18 %
+     - 0.60 V
+     - 0.16
+   * - pfet_01v8_lvt, 4/20, 4, 4
+     - 0.15 %
+     - 0.55 V
+     - 0.15
+
+The tail output C limits the choice. Its drain is the pair's common source, which does not follow
+the supply, so its whole Vds changes with VDD. In the study the 2/20 um unit left C with too little
+margin at ss and -40 C and read past the 0.3 %/V line there. The chosen unit is three 8/20 um
+low-threshold gates in series with two copies per ratio unit, the gate area of the 4/20 um row
+with four copies. Note that the kit's model takes 8 um wide gates from another width bin than
+4 um ones, so the cell's own figures below differ from the study's row: an output sigma of 0.21 to
+0.22 % against 0.18 %, and C at 0.086 %/V against 0.16 %/V. The study's columns rank the
+candidates, and the benches give the figures. The outputs on the ramp and the threshold move by
+less than 0.01 %/V, because P's drain and theirs all sit a fixed voltage above ground and the
+supply moves every Vds alike.
+
+Benches of the pair and the mirror tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches and the sizing code hold both cells at the bias they will see in the oscillator:
 
 .. list-table::
    :header-rows: 1

@@ -8,14 +8,17 @@ Integrated CMOS Highly Temperature Stable Frequency Reference" (section 3.5 onwa
 repository also holds the Python library of layout primitives the oscillator is built from, for
 SKY130 (sky130A, 1.8 V) and IHP SG13G2 (1.2 V).
 
-So far four SKY130 primitives are built. The timing resistor array holds two series strings, R
+The six SKY130 primitives are built. The timing resistor array holds two series strings, R
 and the threshold string h·R, each a mix of res_xhigh_po and res_high_po units in a
 common-centroid order with tied dummies. The timing capacitor array holds C_A and C_B, 8 MIM
 units each in a pinwheel order inside a ring of tied dummies. The reset switch and its dummy twin
 (switch_twin) and the comparator's input-swap switches (switch_swap) are nfet_01v8 devices placed
-alike. The bias mirror tree (mirror_tree) copies the reference P into A, B, T and C, with units
-of three 8/20 um pfet_01v8_lvt gates in series placed in one mirror-symmetric row inside an ntap
-ring. Everything else the specification names is listed in `signoff/pending`.
+alike. The comparator's input pair (diffpair_cmp) has four 8/5 um pfet_01v8_lvt units a side in
+an ABBAABBA row with tied dummies, inside an ntap guard ring on its body. The bias mirror tree
+(mirror_tree) copies the reference P into A, B, T and C, with units of three 8/20 um
+pfet_01v8_lvt gates in series placed in one mirror-symmetric row inside an ntap guard ring. The
+guard ring is a primitive of its own (hadtick/prim/guardring.py) that draws a closed ptap or ntap
+ring around any box. Everything else the specification names is listed in `signoff/pending`.
 
 ## Datasheet
 
@@ -51,8 +54,9 @@ drift rows of the resistor array open.
 | mirror mismatch, sigma over mean, 40 samples, tt | A 0.224 %, B 0.210 %, T 0.209 %, C 0.177 % (rows 0.25 %) | signoff run |
 | mirror supply sensitivity over vnom ±10 % | C +0.086 %/V at ss, -40 C and +0.015 %/V at ff, 125 C, A, B and T within 0.007 %/V (rows ±0.3 %/V) | signoff run |
 | least saturation margin at ss, -40 C, 1.62 V | pair 419.6 mV, mirror 357.0 mV at C's drain-end gates (rows 0 mV) | signoff run |
-| area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², mirror_tree 9,957 um² | signoff run |
-| DRC, LVS, PEX | clean on all five cells | signoff run |
+| comparator pair layout, read from the GDS | 1 pair checked, 0 centroid faults, 0 dummy mismatch, 1 closed ring, 0 open rings | signoff run |
+| area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², diffpair_cmp 902 um², mirror_tree 9,957 um² | signoff run |
+| DRC, LVS, PEX | clean on all six cells | signoff run |
 
 The sizing notes in doc/sizing.rst give the temperature coefficients of both kit libraries, the
 residual curves, the mismatch estimates, the capacitor's extraction and the switch survey.
@@ -90,9 +94,9 @@ with a 'tool:' reason.
 | hadtick/kit | layers, rules and device names of each kit |
 | hadtick/device | Tcl for Magic's device generators |
 | hadtick/layout | klayout.db placement, wiring and port labels |
-| hadtick/prim | the primitives (resistor array, capacitor array, switches, mirror) |
+| hadtick/prim | the primitives (resistor array, capacitor array, switches, pair, mirror, guard ring) |
 | hadtick/sizing | temperature coefficients, the resistor mix, the mismatch estimates, the period and the switch survey |
-| hadtick/check | layout checks that read the GDS |
+| hadtick/check | layout checks that read the GDS (arrays, pairs, guard rings) |
 | xschem/sky130 | schematics and symbols |
 | benches/sky130 | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |

@@ -22,6 +22,7 @@ from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import common_centroid
 from hadtick.prim import guardring
 from hadtick.prim.switch import sides
+from hadtick.prim.table import check_device
 
 cell_name = "diffpair_cmp"
 ports = ("INP", "INN", "DP", "DN", "S", "B")
@@ -47,18 +48,7 @@ class Params:
     dummies: int
 
     def check(self, kit):
-        device = kit.pmos_lvt
-        if self.kit != kit.name:
-            raise ValueError(f"the pair table is for kit {self.kit!r}, not {kit.name!r}")
-        if self.model != device["device"]:
-            raise ValueError(f"model {self.model!r} is not the kit's low-threshold pfet {device['device']}")
-        for key, least in (("w", device["wmin"]), ("l", device["lmin"])):
-            value = getattr(self, key)
-            if value < least - 1e-9:
-                raise ValueError(f"{key} = {value} um is below the kit's {least} um")
-            steps = value / kit.rules["grid"]
-            if abs(steps - round(steps)) > 1e-6:
-                raise ValueError(f"{key} = {value} um is off the {kit.rules['grid']} um grid")
+        check_device(kit, self, "pmos_lvt", "pair")
         if self.nf != 1:
             raise ValueError(f"the pair is wired for one finger a unit, not nf = {self.nf}")
         common_centroid(self.units)

@@ -15,6 +15,7 @@ from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import mirror_row
 from hadtick.prim import guardring
+from hadtick.prim.table import check_device
 
 cells = ("mirror_tree",)
 reference = "P"
@@ -44,17 +45,7 @@ class Params:
     outputs: tuple
 
     def check(self, kit):
-        if self.kit != kit.name:
-            raise ValueError(f"the mirror table is for kit {self.kit!r}, not {kit.name!r}")
-        if self.model != kit.pmos_lvt["device"]:
-            raise ValueError(f"model {self.model!r} is not the kit's low-threshold pfet {kit.pmos_lvt['device']}")
-        for key, least in (("w", kit.pmos_lvt["wmin"]), ("l", kit.pmos_lvt["lmin"])):
-            value = getattr(self, key)
-            if value < least - 1e-9:
-                raise ValueError(f"{key} = {value} um is below the kit's {least} um")
-            steps = value / kit.rules["grid"]
-            if abs(steps - round(steps)) > 1e-6:
-                raise ValueError(f"{key} = {value} um is off the {kit.rules['grid']} um grid")
+        check_device(kit, self, "pmos_lvt", "mirror")
         for key in ("stack", "copies", "dummies"):
             if getattr(self, key) < 1:
                 raise ValueError(f"{key} must be at least 1, not {getattr(self, key)}")

@@ -11,6 +11,7 @@ import klayout.db as db
 from hadtick.device.magic import Device, generate
 from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
+from hadtick.prim.table import check_device
 
 cells = ("switch_twin", "switch_swap")
 ports = {
@@ -34,17 +35,7 @@ class Params:
     nf: int
 
     def check(self, kit):
-        if self.kit != kit.name:
-            raise ValueError(f"the switch table is for kit {self.kit!r}, not {kit.name!r}")
-        if self.model != kit.nmos["device"]:
-            raise ValueError(f"model {self.model!r} is not the kit's core nfet {kit.nmos['device']}")
-        for key, least in (("w", kit.nmos["wmin"]), ("l", kit.nmos["lmin"])):
-            value = getattr(self, key)
-            if value < least - 1e-9:
-                raise ValueError(f"{key} = {value} um is below the kit's {least} um")
-            steps = value / kit.rules["grid"]
-            if abs(steps - round(steps)) > 1e-6:
-                raise ValueError(f"{key} = {value} um is off the {kit.rules['grid']} um grid")
+        check_device(kit, self, "nmos", "switch")
         if self.nf != 1:
             raise ValueError(f"the switch cells are wired for one finger, not nf = {self.nf}")
 

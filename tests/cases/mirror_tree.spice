@@ -1,4 +1,4 @@
-* mirror_tree written by hand from the sizing table, in the form xschem writes, one dummy a side
+* mirror_tree stand-in, written from the sizing table in the form xschem writes, one dummy a side
 .subckt mirror_tree VDD G P A B T C
 XMdummy1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

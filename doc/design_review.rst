@@ -73,7 +73,7 @@ First review
        pMOS where needed and pMOS input pairs, with a printed headroom table.
      - Partly covered. The headroom table (``make sizing``) and the rows diffpair_headroom and
        mirror_headroom hold the comparator pair and the mirror tree at ss, -40 C and 1.62 V,
-       with least margins of 419.6 and 357.0 mV on the extracted cells. The V-to-I converter
+       with least margins of 419.6 and 317.8 mV on the extracted cells. The V-to-I converter
        and its bias bench are not built yet.
    * - 6
      - With a pass nMOS the mirror outputs move 0.5 to 3.9 %/V, and the SG13G2 td line
@@ -81,7 +81,7 @@ First review
      - high
      - A pMOS pass device, a mirror line of 0.3 %/V, and 0.25 ns for td on SG13G2.
      - Partly covered. The mirror bench's rows hold each output within 0.3 %/V at ss, -40 C
-       and at ff, 125 C (the worst is C, 0.086 %/V at ss, -40 C). The pass device and the
+       and at ff, 125 C (the worst is C, 0.082 %/V at ss, -40 C). The pass device and the
        oscillator's supply row wait for the bias generator.
    * - 7
      - A 10 % capacitor fault moved the duty only 0.3 points past its limit, the duty row ran

@@ -455,12 +455,17 @@ it gives 0.29 % of sigma, and its gate sits at 0.12 V at ss, -40 C and 1.62 V.
 
 The tail output C limits the choice. Its drain is the pair's common source, which does not follow
 the supply, so its whole Vds changes with VDD. In the study the 2/20 um unit left C with too little
-margin at ss and -40 C and read past the 0.3 %/V line there. The chosen unit is three 8/20 um
-low-threshold gates in series with two copies per ratio unit, the gate area of the 4/20 um row
-with four copies. Note that the kit's model takes 8 um wide gates from another width bin than
-4 um ones, so the cell's own figures below differ from the study's row: an output sigma of 0.21 to
-0.22 % against 0.18 %, and C at 0.086 %/V against 0.16 %/V. The study's columns rank the
-candidates, and the benches give the figures. The outputs on the ramp and the threshold move by
+margin at ss and -40 C and read past the 0.3 %/V line there.
+
+The cell first had three 8/20 um low-threshold gates a unit with two copies per ratio unit, the
+gate area of the 4/20 um row with four copies. Note that the kit's model takes 8 um wide gates
+from another width bin than 4 um ones, and the extracted tree read an output sigma of 0.21 to
+0.22 % against the study's 0.18 % (A at 0.224 % against the 0.25 % line), and C at 0.086 %/V
+against 0.16 %/V. A 40-sample sigma has about 11 % standard error, so that left too little
+room, and the unit now has four 8/20 um gates. The study read 0.19 % for three such gates and
+0.15 % for four. The signoff run of prims_sky130 reads A 0.166 %, B 0.187 %, T 0.171 % and C
+0.129 %, and the tree grew from 9,957 to 12,762 um². The study's columns rank the candidates,
+and the benches give the figures. The outputs on the ramp and the threshold move by
 less than 0.01 %/V, because P's drain and theirs all sit a fixed voltage above ground and the
 supply moves every Vds alike.
 
@@ -516,23 +521,23 @@ prints the table from the schematics:
      - 69.8 mV
      - 419.6 mV
    * - mirror C, drain-end gate
-     - 514.2 mV
-     - 157.2 mV
-     - 357.0 mV
-   * - mirror P
-     - 1152.8 mV
+     - 474.5 mV
      - 156.7 mV
-     - 996.1 mV
+     - 317.8 mV
+   * - mirror P
+     - 1113.0 mV
+     - 156.1 mV
+     - 957.0 mV
    * - mirror T
-     - 1232.8 mV
-     - 156.6 mV
-     - 1076.1 mV
+     - 1193.0 mV
+     - 156.0 mV
+     - 1036.9 mV
    * - mirror A and B
-     - 1367.6 mV
-     - 156.5 mV
-     - 1211.1 mV
+     - 1327.8 mV
+     - 155.9 mV
+     - 1171.9 mV
 
-The two upper gates of each stack read -208 and -147 mV, as the source end of a long device does.
+The three upper gates of each stack read -251, -207 and -146 mV, as the source end of a long device does.
 The sign-off rows diffpair_headroom and mirror_headroom hold the least margin at 0 mV or more on
 the extracted cells. A command bench gets one cell's extraction, so there the mirror's C output
 feeds the pair's schematic netlist.
@@ -572,25 +577,26 @@ sweep covers, and compares the prediction with the sweep itself at ss and -40 C:
      - Predicted
    * - P (reference)
      - 1.0500 uA
-     - 5.52 nS
+     - 4.18 nS
      -
      -
    * - A and B
-     - 1.0512 uA
-     - 5.47 nS
-     - -0.0048 %/V
-     - -0.0050 %/V
+     - 1.0509 uA
+     - 4.14 nS
+     - -0.0040 %/V
+     - -0.0041 %/V
    * - T
-     - 1.0504 uA
-     - 5.50 nS
-     - -0.0020 %/V
-     - -0.0021 %/V
+     - 1.0503 uA
+     - 4.16 nS
+     - -0.0017 %/V
+     - -0.0018 %/V
    * - C
-     - 2.0927 uA
-     - 12.81 nS
-     - 0.0855 %/V
-     - 0.0861 %/V
+     - 2.0944 uA
+     - 10.07 nS
+     - 0.0822 %/V
+     - 0.0825 %/V
 
-Note that C sits nearest its saturation edge at 1.62 V, so its conductance at 1.8 V alone
-predicts about 0.070 %/V, some 20 % less than the sweep. ``tests/test_mirror_supply.py`` holds
+Note that C sits nearest its saturation edge at 1.62 V, so the conductances are taken over the
+sweep's span. With three gates a unit, C's conductance at 1.8 V alone predicted about 20 % less
+than the sweep. ``tests/test_mirror_supply.py`` holds
 the prediction for C within 20 % of the sweep.

@@ -16,7 +16,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import xschem_netlist  # noqa: E402
 
 root = Path(__file__).resolve().parent.parent
-table = root / "hadtick" / "sizing" / "sky130_mirror.toml"
+committed_table = root / "hadtick" / "sizing" / "sky130_mirror.toml"
+# The generator tests count devices, so they read a fixed table rather than the sizing
+table = root / "tests" / "cases" / "mirror_three_gates.toml"
 
 
 def table_text(kit="sky130", model="sky130_fd_pr__pfet_01v8_lvt", w="8.0", l="20.0", stack="3", copies="2",
@@ -91,8 +93,8 @@ def test_bad_groups_are_refused(counts):
 # Table
 
 def test_committed_table():
-    params = read_and_check(table)
-    assert params == mirror.Params("sky130", "sky130_fd_pr__pfet_01v8_lvt", 8.0, 20.0, 3, 2, 1, False,
+    params = read_and_check(committed_table)
+    assert params == mirror.Params("sky130", "sky130_fd_pr__pfet_01v8_lvt", 8.0, 20.0, 4, 2, 1, False,
                                    (("P", 1), ("A", 1), ("B", 1), ("T", 1), ("C", 2)))
     assert params.ports() == ("VDD", "G", "P", "A", "B", "T", "C")
     assert params.order() == list("CABTPCCPTBAC")

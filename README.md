@@ -15,7 +15,7 @@ units each in a pinwheel order inside a ring of tied dummies. The reset switch a
 (switch_twin) and the comparator's input-swap switches (switch_swap) are nfet_01v8 devices placed
 alike. The comparator's input pair (diffpair_cmp) has four 8/5 um pfet_01v8_lvt units a side in
 an ABBAABBA row with tied dummies, inside an ntap guard ring on its body. The bias mirror tree
-(mirror_tree) copies the reference P into A, B, T and C, with units of three 8/20 um
+(mirror_tree) copies the reference P into A, B, T and C, with units of four 8/20 um
 pfet_01v8_lvt gates in series placed in one mirror-symmetric row inside an ntap guard ring. The
 guard ring is a primitive of its own (hadtick/prim/guardring.py) that draws a closed ptap or ntap
 ring around any box. Everything else the specification names is listed in `signoff/pending`.
@@ -50,12 +50,12 @@ drift rows of the resistor array open.
 | ramp load difference of the swap switches | -0.0015 % (S high) and +0.0168 % (SB high) of 2 pF (rows ±0.1 %) | signoff run |
 | comparator pair offset without mismatch, extracted | below 0.0005 mV at tt, ss and ff (row ±5.2 mV) | signoff run |
 | comparator pair offset over mismatch, 40 samples, tt | mean ± 3 sigma -3.20 to +3.64 mV (row ±5.2 mV); Pelgrom estimate of sigma 1.218 mV, schematic 1.249 mV | signoff run, `make sizing` |
-| mirror outputs against ratio × 1.05 uA, tt / ss / ff at -40 / 27 / 125 C | A +0.064 to +0.104 %, B +0.065 to +0.106 %, T +0.024 to +0.038 %, C -0.351 to -0.075 % (rows ±2 %) | signoff run |
-| mirror mismatch, sigma over mean, 40 samples, tt | A 0.224 %, B 0.210 %, T 0.209 %, C 0.177 % (rows 0.25 %) | signoff run |
-| mirror supply sensitivity over vnom ±10 % | C +0.086 %/V at ss, -40 C and +0.015 %/V at ff, 125 C, A, B and T within 0.007 %/V (rows ±0.3 %/V) | signoff run |
-| least saturation margin at ss, -40 C, 1.62 V | pair 419.6 mV, mirror 357.0 mV at C's drain-end gates (rows 0 mV) | signoff run |
+| mirror outputs against ratio × 1.05 uA, tt / ss / ff at -40 / 27 / 125 C | A +0.048 to +0.077 %, B +0.049 to +0.079 %, T +0.018 to +0.028 %, C -0.268 to -0.058 % (rows ±2 %) | signoff run |
+| mirror mismatch, sigma over mean, 40 samples, tt | A 0.166 %, B 0.187 %, T 0.171 %, C 0.129 % (rows 0.25 %) | signoff run |
+| mirror supply sensitivity over vnom ±10 % | C +0.082 %/V at ss, -40 C and +0.015 %/V at ff, 125 C, A, B and T within 0.006 %/V (rows ±0.3 %/V) | signoff run |
+| least saturation margin at ss, -40 C, 1.62 V | pair 419.6 mV, mirror 317.8 mV at C's drain-end gates (rows 0 mV) | signoff run |
 | comparator pair layout, read from the GDS | 1 pair checked, 0 centroid faults, 0 dummy mismatch, 1 closed ring, 0 open rings | signoff run |
-| area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², diffpair_cmp 902 um², mirror_tree 9,957 um² | signoff run |
+| area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², diffpair_cmp 902 um², mirror_tree 12,762 um² | signoff run |
 | DRC, LVS, PEX | clean on all six cells | signoff run |
 
 The sizing notes in doc/sizing.rst give the temperature coefficients of both kit libraries, the

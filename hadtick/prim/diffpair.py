@@ -10,7 +10,6 @@ neighbours as the rest.
 
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,7 +21,7 @@ from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import common_centroid
 from hadtick.prim import guardring
 from hadtick.prim.switch import sides
-from hadtick.prim.table import check_device
+from hadtick.prim.table import check_device, entries, read_table, whole
 
 cell_name = "diffpair_cmp"
 ports = ("INP", "INN", "DP", "DN", "S", "B")
@@ -63,24 +62,13 @@ class Params:
 
 
 def read_params(path):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-        device, pair = table["device"], table["pair"]
-        kit, model = table["kit"], device["model"]
-        w, l, nf = device["w"], device["l"], device["nf"]
-        units, dummies = pair["units"], pair["dummies"]
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"can't read the pair parameters from {path}: {error}") from error
-    for key, value in (("kit", kit), ("model", model)):
-        if not isinstance(value, str):
-            raise ValueError(f"{path}: {key} must be a name, not {value!r}")
-    for key, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise ValueError(f"{path}: device.{key} must be a positive length in um, not {value!r}")
-    for key, value in (("device.nf", nf), ("pair.units", units), ("pair.dummies", dummies)):
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+    table, kit, model, w, l = read_table(path, "pair")
+    keys = ("device.nf", "pair.units", "pair.dummies")
+    nf, units, dummies = entries(path, "pair", table, keys)
+    for key, value in zip(keys, (nf, units, dummies)):
+        if not whole(value) or value < 1:
             raise ValueError(f"{path}: {key} must be a whole number of at least 1, not {value!r}")
-    return Params(kit, model, float(w), float(l), nf, units, dummies)
+    return Params(kit, model, w, l, nf, units, dummies)
 
 
 def default_table(kit_name):

@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +14,7 @@ from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import mirror_row
 from hadtick.prim import guardring
-from hadtick.prim.table import check_device
+from hadtick.prim.table import check_device, entries, read_table, whole
 
 cells = ("mirror_tree",)
 reference = "P"
@@ -83,26 +82,13 @@ class Params:
                                          "topc": 1, "botc": 1})
 
 
-def whole(value):
-    return not isinstance(value, bool) and isinstance(value, int)
-
-
 def read_params(path):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-        device, mirror = table["device"], table["mirror"]
-        kit, model = table["kit"], device["model"]
-        w, l, stack = device["w"], device["l"], device["stack"]
-        copies, dummies, cascode = mirror["copies"], mirror["dummies"], mirror["cascode"]
-        outputs = table["outputs"]
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"can't read the mirror parameters from {path}: {error}") from error
-    for key, value in (("kit", kit), ("device.model", model)):
-        if not isinstance(value, str):
-            raise ValueError(f"{path}: {key} must be a name, not {value!r}")
-    for key, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise ValueError(f"{path}: device.{key} must be a positive length in um, not {value!r}")
+    table, kit, model, w, l = read_table(path, "mirror")
+    stack, copies, dummies, cascode = entries(
+        path, "mirror", table, ("device.stack", "mirror.copies", "mirror.dummies", "mirror.cascode"))
+    if "outputs" not in table:
+        raise ValueError(f"can't read the mirror parameters from {path}: no outputs table")
+    outputs = table["outputs"]
     for key, value in (("device.stack", stack), ("mirror.copies", copies), ("mirror.dummies", dummies)):
         if not whole(value):
             raise ValueError(f"{path}: {key} must be a whole number, not {value!r}")
@@ -113,7 +99,7 @@ def read_params(path):
     for name, ratio in outputs.items():
         if not whole(ratio):
             raise ValueError(f"{path}: outputs.{name} must be a whole ratio, not {ratio!r}")
-    return Params(kit, model, float(w), float(l), stack, copies, dummies, cascode, tuple(outputs.items()))
+    return Params(kit, model, w, l, stack, copies, dummies, cascode, tuple(outputs.items()))
 
 
 def default_table(kit_name):

@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import klayout.db as db
 from hadtick.device.magic import Device, generate
 from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
-from hadtick.prim.table import check_device
+from hadtick.prim.table import check_device, entries, read_table, whole
 
 cells = ("switch_twin", "switch_swap")
 ports = {
@@ -45,22 +44,11 @@ class Params:
 
 
 def read_params(path):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-        device = table["device"]
-        kit, model = table["kit"], device["model"]
-        w, l, nf = device["w"], device["l"], device["nf"]
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"can't read the switch parameters from {path}: {error}") from error
-    for key, value in (("kit", kit), ("model", model)):
-        if not isinstance(value, str):
-            raise ValueError(f"{path}: {key} must be a name, not {value!r}")
-    for key, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise ValueError(f"{path}: device.{key} must be a positive length in um, not {value!r}")
-    if isinstance(nf, bool) or not isinstance(nf, int):
+    table, kit, model, w, l = read_table(path, "switch")
+    nf, = entries(path, "switch", table, ("device.nf",))
+    if not whole(nf):
         raise ValueError(f"{path}: device.nf must be a whole number, not {nf!r}")
-    return Params(kit, model, float(w), float(l), nf)
+    return Params(kit, model, w, l, nf)
 
 
 def default_table(kit_name):

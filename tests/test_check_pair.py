@@ -243,7 +243,7 @@ def test_clean_pair_in_a_closed_ring_passes(capsys, tmp_path, rows):
         f"sides INN-DN 4 (schematic 4) and INP-DP 4 (schematic 4), {dummies} dummies (schematic {dummies}), "
         "0 out of order, 1 closed ring, no open ring (0 sides shielded by other taps)"
     )
-    assert notes[1].startswith("  closed ring at") and notes[1].endswith(" on B")
+    assert notes[1].startswith("  closed ntap ring at") and notes[1].endswith(" on B")
 
 
 def test_two_fingers_swapped(capsys, tmp_path):

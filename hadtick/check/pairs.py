@@ -192,19 +192,41 @@ def side_map(wanted, have, names):
     return sides, agree, apart
 
 
+# The tap that guards each polarity's body
+ring_kinds = {"p": "ntap", "n": "ptap"}
+
+
+@dataclass
+class Rings:
+    """The tap rings around one footprint, judged against the body they guard."""
+
+    # Notes on the closed rings of the body's tap type on the body's net
+    closed: list
+    # Notes on closed rings of another tap type or on another net
+    wrong: list
+    # Sides that tap shapes other than closed rings shield
+    shield: int
+
+    @property
+    def open(self):
+        return bool(self.wrong) or self.shield >= open_sides
+
+
 class Taps:
     """The merged tap shapes of a cell, and the rings they form around a footprint.
 
     A closed ring is a tap polygon whose filled outline holds every unit and dummy of the pair
     while none of them touches the tap itself, so a ring of several holes (one per unit) counts
-    as well. Each such polygon counts once.
+    as well. It counts only when it is wholly of the tap type that guards the body (ntap for the
+    n-well of pMOS, ptap for nMOS) and lies on the body's net. A closed ring of another type or
+    net is an open ring.
 
-    An open ring is a set of tap shapes, none of them a closed ring around the pair, that lie
-    within reach of the box around the pair's units and dummies without overlapping it, and that
-    cover at least half the length of three or four of its sides. Inside a closed ring only the
-    shapes within that ring are looked at, so that the taps of the next circuit over do not count.
-    A ring with a gap or with one side missing is open, while a tap strip beside the pair, or two
-    strips at its ends, is not a ring at all.
+    An open ring is also a set of tap shapes, none of them a closed ring around the pair, that
+    lie within reach of the box around the pair's units and dummies without overlapping it, and
+    that cover at least half the length of three or four of its sides. Inside a closed ring only
+    the shapes within that ring are looked at, so that the taps of the next circuit over do not
+    count. A ring with a gap or with one side missing is open, while a tap strip beside the pair,
+    or two strips at its ends, is not a ring at all.
     """
 
     def __init__(self, reading, reach):
@@ -215,10 +237,20 @@ class Taps:
         self.polygons = [db.Region(polygon) for polygon in reading.flat(reading.stack["ring"]).each()]
         self.extractor = reading.extractor
         self.tap = reading.regions[reading.stack["ring"]]
+        self.kinds = {kind: reading.regions[kind] for kind in ring_kinds.values()}
         self.names = reading.names
+        self.models = reading.kit.transistors
 
-    def around(self, outlines):
-        """The closed rings (as notes) and the count of sides that open tap shapes shield."""
+    def polarity(self, size):
+        """"p" or "n" for a transistor size (model, w, l)."""
+        if size[0] not in self.models:
+            raise CheckError(f"no polarity for the transistor model {size[0]}")
+        return self.models[size[0]][0]
+
+    def around(self, outlines, kind, body):
+        """The rings around the outlines, for a body of tap kind ("ntap" or "ptap") on net body."""
+        if kind not in self.kinds:
+            raise CheckError(f"no ring of kind {kind!r}; the kinds are {', '.join(sorted(self.kinds))}")
         footprint = db.Region()
         for left, bottom, right, top in outlines:
             footprint.insert(db.DBox(left, bottom, right, top).to_itype(self.dbu))
@@ -245,14 +277,25 @@ class Taps:
             if inside is not None and not (polygon - inside).is_empty():
                 continue
             loose += polygon
-        return [self.note(self.polygons[index]) for index in closed], shielded(loose, box, reach)
 
-    def note(self, polygon):
-        box = polygon.bbox()
+        good, wrong = [], []
+        for index in closed:
+            polygon = self.polygons[index]
+            net = self.net(polygon)
+            types = [name for name, region in self.kinds.items() if (polygon - region).is_empty()]
+            note = self.note(polygon, net, types)
+            (good if types == [kind] and net is not None and net.cluster_id == body else wrong).append(note)
+        return Rings(good, wrong, shielded(loose, box, reach))
+
+    def net(self, polygon):
         piece = next(polygon.decompose_trapezoids_to_region().each()).bbox().center()
-        net = self.extractor.probe_net(self.tap, piece.to_dtype(self.dbu))
+        return self.extractor.probe_net(self.tap, piece.to_dtype(self.dbu))
+
+    def note(self, polygon, net, types):
+        box = polygon.bbox()
         where = f"({box.left * self.dbu:.3f}, {box.bottom * self.dbu:.3f})"
-        return f"closed ring at {where} on {label(net.cluster_id, self.names) if net else '?'}"
+        kind = types[0] if len(types) == 1 else "mixed tap"
+        return f"closed {kind} ring at {where} on {label(net.cluster_id, self.names) if net else '?'}"
 
 
 def shielded(taps, box, reach):
@@ -321,9 +364,11 @@ def check(found, names, declared, taps, spacing=20.0, tolerance=0.01):
         have = have_pairs[index]
         sides, _, apart = side_map(wanted, have, names)
         faulty = out_of_order(have, tolerance)
-        closed, shield = taps.around([unit.outline for unit in have.units + have.dummies])
+        kind = ring_kinds[taps.polarity(have.size)]
+        rings = taps.around([unit.outline for unit in have.units + have.dummies], kind, have.body)
+        closed, shield = rings.closed, rings.shield
         dummies_apart = abs(len(have.dummies) - len(wanted.dummies))
-        is_open = shield >= open_sides
+        is_open = rings.open
 
         figures["pairs_checked"] += 1
         figures["centroid_faults"] += len(faulty) + apart
@@ -342,6 +387,7 @@ def check(found, names, declared, taps, spacing=20.0, tolerance=0.01):
             f"{'an open ring' if is_open else 'no open ring'} ({shield} sides shielded by other taps)"
         )
         notes.extend(f"  {note}" for note in closed)
+        notes.extend(f"  {note}, not the {kind} on the body {label(have.body, names)}" for note in rings.wrong)
         for unit in faulty:
             side = next(entry for entry in have.sides if unit in entry[2])
             notes.append(

@@ -45,3 +45,43 @@ def test_mirror_bench_agrees_with_the_sizing_deck(tmp_path):
         assert figures[f"{name}_err_pct"] == pytest.approx(100 * (found[name].current / (ratio * 1.05e-6) - 1),
                                                            abs=1e-3)
         assert figures[f"{name}_pct_per_v"] == pytest.approx(found[name].pct_per_v, rel=0.02, abs=2e-4)
+
+
+def test_mirror_bench_match_and_drift_agree_with_two_sizing_runs(tmp_path):
+    cells = [cases / "mirror_tree.spice", cases / "diffpair_cmp.spice"]
+    figures = run_bench(tmp_path / "bench", "mirror.sp", "tt", -40, cells)
+    cold = mirror.simulate(kit, *cells, tmp_path / "sizing", "tt", -40)
+    room = mirror.simulate(kit, *cells, tmp_path / "sizing", "tt", 27)
+
+    assert figures["ab_err_pct"] == pytest.approx(100 * (cold["a"].current / cold["b"].current - 1), abs=2e-4)
+    for name, key in (("a", "ta_drift_pct"), ("b", "tb_drift_pct")):
+        expected = 100 * ((cold["t"].current / cold[name].current) / (room["t"].current / room[name].current) - 1)
+        # The drift is about 0.008 %, so a swapped sense or a factor of 2 lies outside
+        assert figures[key] == pytest.approx(expected, abs=2e-3)
+        assert abs(expected) > 4e-3
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_switch_bench_change_of_v0_difference_agrees_with_two_runs(tmp_path, temp):
+    cells = [cases / "switch_twin_long.spice"]
+    hot = run_bench(tmp_path / "run", "switch_twin.sp", "tt", temp, cells)
+    room = run_bench(tmp_path / "room", "switch_twin.sp", "tt", 27, cells)
+    expected = hot["v0_diff_mv"] - room["v0_diff_mv"]
+    assert hot["v0_diff_change_mv"] == pytest.approx(expected, rel=1e-3)
+    # The long twin moves well past the 0.052 mV row
+    assert abs(expected) > 0.052
+
+
+def test_switch_bench_change_agrees_with_the_survey_deck(tmp_path):
+    from hadtick.sizing import switch
+
+    cells = [cases / "switch_twin_long.spice"]
+    figures = run_bench(tmp_path / "bench", "switch_twin.sp", "tt", 125, cells)
+    v0 = {}
+    for length in (0.15, 0.21):
+        device = switch.Switch("sky130_fd_pr__nfet_01v8", 0.84, length, 1)
+        for temp in (27, 125):
+            v0[length, temp] = 1e3 * switch.simulate(kit, device, "tt", temp, tmp_path / f"survey_{length}").v0
+    expected = (v0[0.15, 125] - v0[0.21, 125]) - (v0[0.15, 27] - v0[0.21, 27])
+    # The survey's deck leaves out the cell's wiring, so only the size and sense are compared
+    assert figures["v0_diff_change_mv"] == pytest.approx(expected, rel=0.2)

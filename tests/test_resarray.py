@@ -77,13 +77,15 @@ def test_unit_lengths_are_drawable():
 
 
 def test_drift_rows_hold_the_budget_line():
-    """The rows take the plan's line for R, h and C after the mix, whatever the sizing printed."""
+    """The rows take the plan's lines for T and R after the mix and for h, whatever the sizing printed."""
     import tomllib
 
     from hadtick.sizing import resmix
     limits = Path(__file__).parent.parent / "signoff" / "prims_sky130.limits.toml"
     rows = {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
-    for name in ("resarray_t_drift", "resarray_r_drift", "resarray_h_drift"):
-        assert (rows[name]["min"], rows[name]["max"]) == (-resmix.budget_line_pct, resmix.budget_line_pct)
+    lines = {"resarray_t_drift": resmix.budget_line_pct, "resarray_r_drift": resmix.budget_line_pct,
+             "resarray_h_drift": resmix.h_line_pct}
+    for name, line in lines.items():
+        assert (rows[name]["min"], rows[name]["max"]) == (-line, line)
         assert not rows[name].get("stretch", False)
     assert not any(row.get("stretch", False) for row in rows.values())

@@ -3,7 +3,8 @@
 * bounded to the supply's span, because an unbounded gain finds a second solution with G far
 * below ground. C feeds the pair's common source as in the comparator. Each output is judged
 * against its ratio of 1.05 uA (P 1, A 1, B 1, T 1, C 2). The supply is stepped by 10 % either
-* way inside the run, because {vdd} is not expanded inside .control.
+* way inside the run, because {vdd} is not expanded inside .control. The 27 C reference for the
+* drift of T over A and B is taken last, in the same run, and read by plot name to keep its digits.
 
 Xmirror vdd g p a b t c mirror_tree
 Xpair inp inn dp dn s s diffpair_cmp
@@ -61,5 +62,16 @@ echo "a_pct_per_v = $&a_pct_per_v"
 echo "b_pct_per_v = $&b_pct_per_v"
 echo "t_pct_per_v = $&t_pct_per_v"
 echo "c_pct_per_v = $&c_pct_per_v"
+
+* Matching and drift
+let ab_err_pct = 100 * ({$nominal}.i(Va) / {$nominal}.i(Vb) - 1)
+echo "ab_err_pct = $&ab_err_pct"
+alter Vdd dc = {$nominal}.vnom
+option temp=27
+op
+let ta_drift_pct = 100 * (({$nominal}.i(Vt) / {$nominal}.i(Va)) / (i(Vt) / i(Va)) - 1)
+let tb_drift_pct = 100 * (({$nominal}.i(Vt) / {$nominal}.i(Vb)) / (i(Vt) / i(Vb)) - 1)
+echo "ta_drift_pct = $&ta_drift_pct"
+echo "tb_drift_pct = $&tb_drift_pct"
 .endc
 .end

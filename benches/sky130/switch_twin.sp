@@ -35,6 +35,7 @@ echo "leak_na = $&leak_na"
 echo "leak_pct = $&leak_pct"
 echo "ron_ohm = $&ron_ohm"
 echo "v0_ron_error_pct = $&v0_ron_error_pct"
+set dc = $curplot
 ac lin 1 100k 100k
 let c_off = imag(-i(Vdoff)) / (2 * pi * 100e3)
 set run = $curplot
@@ -44,5 +45,10 @@ let c_off_ff = {$run}.c_off * 1e15
 let c_off_change_ff = ({$run}.c_off - imag(-i(Vdoff)) / (2 * pi * 100e3)) * 1e15
 echo "c_off_ff = $&c_off_ff"
 echo "c_off_change_ff = $&c_off_change_ff"
+
+* V0 difference against 27 C
+op
+let v0_diff_change_mv = 1000 * (({$dc}.v(d) - {$dc}.v(dt)) - (v(d) - v(dt)))
+echo "v0_diff_change_mv = $&v0_diff_change_mv"
 .endc
 .end

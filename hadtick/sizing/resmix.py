@@ -41,6 +41,8 @@ tie_pct = 0.01
 
 # Drift of R, h and C after the mix, the budget line of the plan
 budget_line_pct = 1.33
+# Drift of h, the ratio of the two strings, the plan's tracking line
+h_line_pct = 0.1
 
 # res_xhigh_po at 5.73 um: at 2.85 um its bodies alone gave T a mismatch estimate of 0.076 %,
 # and width is the only lever, since for a fixed resistance the body's area grows with w squared.
@@ -540,6 +542,9 @@ def report(kit, design, sizing, miss, mix, ranking, unconstrained, tt_alone, lim
     say(f"Budget line for R, h and C after the mix, judged on the worst of the drift row over {', '.join(names)}")
     say(f"±{budget_line_pct:.2f} %, worst {mix.worst_pct:.4f} % at {mix.worst_corner} {mix.worst_temp:g} C,"
         f" {'met' if budget_met(mix.worst_pct, budget_line_pct) else 'NOT MET'}")
+    h_worst = max(abs(value) for drifts in figures["h_drifts"].values() for value in drifts.values())
+    say(f"Tracking line for h ±{h_line_pct:.2f} %, worst {tidy(h_worst):.4f} %,"
+        f" {'met' if budget_met(h_worst, h_line_pct) else 'NOT MET'}")
     say("")
 
     alone = tt_alone

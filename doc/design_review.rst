@@ -2,7 +2,7 @@ Design review
 =============
 
 A review of the plan before any design work found nine faults, and later readings of the plan and
-of the landed cells added nine more. These tables keep every finding with the test or run that
+of the landed cells added seventeen more. These tables keep every finding with the test or run that
 now covers it. A finding whose part is not built yet says so and names the part. It is covered
 when that part lands.
 
@@ -114,7 +114,9 @@ Later findings
 
 Findings 10 and 11 came from a second reading of the plan, and 12 to 15 from a reading of the
 landed array in clean clones. Finding 16 came from two comparator studies, and 17 and 18 from
-the first runs of the capacitor array and the switch twin.
+the first runs of the capacitor array and the switch twin. Findings 19 and 22 to 25 came from a
+study of resistor networks and one reviewer's reading of it, 20 and 21 from an audit that
+planted faults in clean clones of the landed primitives, and 26 from a third comparator sketch.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +214,77 @@ the first runs of the capacitor array and the switch twin.
      - The switches are 0.84 um wide (sigma 0.049 mV at tt and 125 C), which doubles the injected
        charge and keeps its change over temperature at 0.009 % of Vth - V0.
      - The row switch_v0_mismatch of prims_sky130.
+   * - 19
+     - A series mix of two upward-curving polys was taken as the floor (1.31 % over the SKY130
+       resistor corners), which left the comparator 0.5 ns. A parallel branch subtracts the
+       spread of TC1 from the curvature, and res_xhigh_po in parallel with res_high_po plus a
+       res_high_po remainder read 0.73 % at tt and 0.94 % over the corners in an ngspice study.
+     - high
+     - R and T become the same series-parallel network, the resistor line is ±0.9 %, h keeps
+       its own line, and the comparator's delay line is 2 ns.
+     - Not yet covered. The network is not built, and the landed array is still two series
+       strings whose drift rows take ±1.33 %.
+   * - 20
+     - An audit planted nine faults in clean clones of the landed SKY130 primitives, and four
+       signed off like the clean cells: two mirror units of A and B swapped, the mirror's
+       dummies deleted, 10 um of the mirror's ring cut away, and the twin switch's end dummies
+       deleted. No layout check read mirror_tree, switch_twin or switch_swap, and LVS drops
+       shorted dummies.
+     - high
+     - The layout check reads the mirror's order, dummies and ring and the switch row's sizes
+       and dummies, and a ring's tap type and net must match the body it guards. Each gets a
+       planted fault.
+     - MIRROR_AND_SWITCH_COVERAGE
+   * - 21
+     - Rows too loose to catch a real fault. Mirror A and B each within ±2 % of their ratio
+       allow the integrators 4 % apart (2 points of duty), a twin 20 % longer stays inside the
+       ±0.26 mV V0 rows, and the h drift row had been widened from ±0.1 % to ±1.33 %.
+     - medium
+     - Rows from the budget lines: A against B within ±0.2 % at every corner and temperature,
+       the drift of T/A and T/B within the ±0.02 % mirror line, the change of the V0 difference
+       over temperature within the ±0.02 % switch line (0.052 mV), and h within ±0.1 %.
+     - The rows mirror_ab_match (-0.0018 to -0.0011 %), mirror_ta_drift and mirror_tb_drift
+       (-0.0086 to +0.0081 %), switch_v0_change (about 1e-9 mV) with switch_v0_change_mismatch
+       (-0.027 to +0.025 mV over 40 samples) and resarray_h_drift (-0.0032 to +0.0018 %) of
+       prims_sky130, all on extracted cells. The fault twin_long draws the twin 0.21 um long in
+       layout and schematic and fails switch_v0_change at all six points (-0.143 to +0.091 mV).
+       ``tests/test_benches.py`` compares the new bench figures with separate runs.
+   * - 22
+     - The SG13G2 resistor line of ±0.15 % rested on a series rhigh and rppd mix said to leave
+       0.13 %. ngspice on the kit gives 0.34 % at res_typ and 0.52 % over the resistor corners.
+     - high
+     - SG13G2 uses the same network (rhigh in parallel with rppd, plus a series rppd, 0.23 %
+       over the corners), and its resistor line is ±0.25 %.
+     - Not yet covered. The SG13G2 array (hadtick:resarray_sg13g2) is not built.
+   * - 23
+     - With the network the SKY130 lines summed to 1.57 % when h's line was counted, and the
+       follower comparator read 2.1 ns against 2 ns with an ideal bias.
+     - high
+     - R cancels from the period, so h's line is a tracking check outside the sum, and a
+       whole-unit network at 0.82 to 0.84 % sets the resistor line at ±0.9 %.
+     - Partly covered. The row resarray_h_drift holds h within its ±0.1 % line. The network and
+       ``make kitlib`` at ±0.9 % wait for the network, and the delay figures for the comparator.
+   * - 24
+     - Pelgrom on the network's total area understates its mismatch by about 1.6 times, because
+       the small res_xhigh_po branch carries 27 % of the sensitivity.
+     - high
+     - The sizing code computes sigma from each branch's sensitivity and sizes each branch's
+       area to it, and the 40-sample run confirms it.
+     - Not yet covered. The network is not built, and the landed series strings keep the
+       estimate from their total area (0.0685 % against 0.0686 % over 40 samples).
+   * - 25
+     - The planted quarter-moved fault was not defined for a network. Moving one unit of the
+       res_xhigh_po branch drifts only 1.1 to 1.2 %, and moving the series part triples T.
+     - medium
+     - The patch moves a quarter of each string's units from res_high_po to res_xhigh_po in the
+       parallel branch.
+     - Not yet covered. The fault resarray_quarter_moved still acts on the series strings, and
+       is redefined when the network lands.
+   * - 26
+     - A third comparator sketch (followers, two nMOS gain stages with cross-coupled loads, a
+       balance-referred trip) leaves 0.27 ns of non-absorbable delay at 6.4 uA, but its offset
+       sigma is 15.9 mV against 1.7 mV, which moves the duty about 3 points per sigma.
+     - high
+     - The comparator starts from that topology and brings the offset down by offset storage in
+       the idle part of each half period, then a trim per mismatch sample, then area.
+     - Not yet covered. The comparator (comparator_sky130) is not built.

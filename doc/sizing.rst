@@ -352,6 +352,13 @@ drift row is its change over temperature: 0.21 to 0.24 mV from -40 to 125 C, or 
 Vth - V0 at every corner, against the plan's line of ±0.02 % for the switches. This is an estimate
 from the device's gate capacitance and threshold, and the tswitch bench will measure it.
 
+The rows hold V0 of the two switches alike at every corner and in every mismatch sample, and the
+change of their difference from 27 C within the plan's switch line of ±0.02 % of Vth - V0, which
+is 0.052 mV. On the extracted cell that change is about 1e-9 mV without mismatch, and -0.027 to
++0.025 mV over 40 samples at -40 and 125 C (signoff run of prims_sky130). A twin drawn 0.21 um
+long, in layout and schematic alike so that LVS still matches, moves it by -0.143 to +0.091 mV
+and fails the row at every corner and both temperatures (fault twin_long).
+
 The comparator's input-swap switches (cell switch_swap) are four of the same device. With S high
 A connects to P and B to N, and with SB high A connects to N and B to P. The switch_swap bench
 measures the load each phase puts on the two ramps, and the rows hold the difference within the
@@ -600,3 +607,42 @@ Note that C sits nearest its saturation edge at 1.62 V, so the conductances are 
 sweep's span. With three gates a unit, C's conductance at 1.8 V alone predicted about 20 % less
 than the sweep. ``tests/test_mirror_supply.py`` holds
 the prediction for C within 20 % of the sweep.
+
+Matching and drift of the outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The half periods follow A and B, so the difference of the two currents moves the duty by half
+as much, and the period follows T's current over an integrator's. The mirror bench therefore
+prints A over B and the change of T/A and T/B from 27 C, with the 27 C point taken last in the
+same run. The rows take ±0.2 % for A against B (0.1 point of duty) and the plan's mirror line of
+±0.02 % for the drift.
+
+.. list-table:: Extracted mirror_tree without mismatch (signoff run of prims_sky130)
+   :header-rows: 1
+
+   * - Figure
+     - tt, ss and ff at -40 / 27 / 125 C
+     - Row
+   * - A over B, less one
+     - -0.0018 to -0.0011 %
+     - ±0.2 %
+   * - T/A against 27 C
+     - -0.0083 % (ss, -40 C) to +0.0078 % (ss, 125 C)
+     - ±0.02 %
+   * - T/B against 27 C
+     - -0.0086 % (ss, -40 C) to +0.0081 % (ss, 125 C)
+     - ±0.02 %
+
+T drifts against A because their drains sit at 0.27 and 0.135 V, and the output conductance that
+separates them changes with temperature. Mismatch is a larger effect. Over 40 samples at tt
+(``signoff sim signoff/prims_sky130.toml mirror --corner tt --at temp=-40 --samples 40``) A over
+B has a sigma of 0.22 % at -40 C and 0.15 % at 125 C, which the oscillator's duty row over
+mismatch will judge. The drift of T/A has a sigma of 0.030 % at -40 C and 0.026 % at 125 C, and of
+T/B 0.037 and 0.033 %. A threshold mismatch shifts a ratio by gm/I times the offset, and gm/I
+changes with temperature, so each sample's ratio error drifts by its own amount. That is wider than
+the ±0.02 % line in a typical sample, and no row holds it. The mix can't absorb it, because it
+differs from die to die. Only more gate area shrinks it, at about the same rate as the sigma
+itself.
+
+``tests/test_benches.py`` compares A over B and the drift from the bench at tt and -40 C with two
+runs of the sizing deck at -40 and 27 C.

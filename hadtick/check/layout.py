@@ -5,7 +5,7 @@ import re
 import sys
 from collections import Counter
 
-from hadtick.check import CheckError, arrays, gds, netlist, pairs
+from hadtick.check import CheckError, arrays, gds, netlist, pairs, switches
 from hadtick.kit import load
 
 
@@ -24,6 +24,9 @@ def parse(argv):
                         help="distance in um within which a reflected unit lands on its partner")
     parser.add_argument("--ring-reach", type=float, default=10.0,
                         help="distance in um from a pair's units within which tap shapes can form an open ring")
+    parser.add_argument("--switch-row", action="store_true",
+                        help="read the transistors as one row of like switches with a tied dummy at each end, "
+                        "in place of the pair check")
     return parser.parse_args(argv)
 
 
@@ -43,10 +46,13 @@ def run(args):
     figures, notes = arrays.check(units, reading.names, declared, spacing=args.spacing, tolerance=args.tolerance)
 
     # Cells without transistors keep the array figures alone
-    if transistors or declared_transistors:
+    if args.switch_row or transistors or declared_transistors:
         taps = pairs.Taps(reading, args.ring_reach)
-        found, found_notes = pairs.check(transistors, reading.names, declared_transistors, taps,
-                                         spacing=args.spacing, tolerance=args.tolerance)
+        if args.switch_row:
+            found, found_notes = switches.check(transistors, reading.names, declared_transistors, taps)
+        else:
+            found, found_notes = pairs.check(transistors, reading.names, declared_transistors, taps,
+                                             spacing=args.spacing, tolerance=args.tolerance)
         for name, value in found.items():
             figures[name] = figures.get(name, 0) + value
         notes += found_notes

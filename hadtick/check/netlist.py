@@ -383,7 +383,8 @@ def transistor_units(instance, model, scope, where, net, place):
     # W is the total over the fingers, and each finger is drawn as a gate of its own
     drain, gate, source, body = (net(name) for name in instance.nets)
     return [
-        Transistor(model, width / fingers, length, gate, (source, drain), body, name=instance.name, where=place)
+        Transistor(model, width / fingers, length, gate, (source, drain), body, name=instance.name, where=place,
+                   fingers=int(fingers))
         for _ in range(count * int(fingers))
     ]
 

@@ -31,6 +31,8 @@ class Transistor:
     name: str = ""
     # The schematic's subcircuit and instance path
     where: str = ""
+    # Fingers of the schematic device this unit is one of
+    fingers: int = 1
 
     @property
     def size(self):

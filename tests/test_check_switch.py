@@ -267,7 +267,7 @@ def test_no_switch_in_the_layout(capsys, tmp_path):
 
 def test_undeclared_switch(capsys, tmp_path):
     found, notes = checked(capsys, tmp_path, "DST1D")
-    assert found == figures(2, 0, 0, 5)
+    assert found == figures(2, 1, 0, 5)
     assert any(note.startswith("switch S on A-P") and "in no schematic" in note for note in notes)
 
 

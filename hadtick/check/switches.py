@@ -121,7 +121,8 @@ def agreement(wanted, have, names):
 
 def check(found, names, declared, taps):
     """Match the layout's switches to the schematic's, then check their sizes, the row's end
-    dummies and the ring around every device.
+    dummies and the ring around every device. Declared switches missing from the layout and
+    layout switches missing from the schematic both count as size faults.
 
     Returns the figures and the notes that explain them.
     """
@@ -167,9 +168,11 @@ def check(found, names, declared, taps):
         if device.size != switch.size:
             figures["size_faults"] += 1
             notes.append(f"{name(device)} is {describe(device.size)}, where {switch.name} is {describe(switch.size)}")
+    # A switch the schematic lacks, such as a second one in parallel, is a fault too
     for index, device in enumerate(have_switches):
         if index not in matched.values():
-            notes.append(f"{name(device)}, {describe(device.size)}, is in no schematic, not checked")
+            figures["size_faults"] += 1
+            notes.append(f"{name(device)}, {describe(device.size)}, is in no schematic")
 
     # Every switch of the row alike
     sizes = Counter(device.size for device in have_switches)

@@ -61,7 +61,7 @@ def failed(capsys, gds_path, schematic, top=cell, *extra):
 
 def figures(pairs_checked, faults, mismatch, rings, open_rings):
     return {"arrays_checked": 0, "centroid_faults": faults, "dummy_mismatch": mismatch,
-            "pairs_checked": pairs_checked, "rings_found": rings, "open_rings": open_rings}
+            "pairs_checked": pairs_checked, "rings_found": rings, "open_rings": open_rings, "mirrors_checked": 0}
 
 
 def unit(gate, source, drain, body="B", size=(8.0, 5.0), name=""):
@@ -384,15 +384,19 @@ def test_dummy_spacing(capsys, tmp_path, distance, mismatch):
 
 # Rings
 
+# Two sides or more are an open ring, in parallel strips or in an L, while a single strip is none
 @pytest.mark.parametrize("ring, rings, open_rings", [
     (Ring(), 1, 0),
     (Ring(gaps={"left": 1.0}), 0, 1),
     (Ring(gaps={"top": 1.0, "bottom": 1.0}), 0, 1),
     (Ring(missing=("left",)), 0, 1),
     (Ring(missing=("top",)), 0, 1),
-    (Ring(missing=("right", "bottom")), 0, 0),
+    (Ring(missing=("right", "bottom")), 0, 1),
+    (Ring(missing=("left", "top")), 0, 1),
+    (Ring(missing=("top", "bottom")), 0, 1),
+    (Ring(missing=("left", "right")), 0, 1),
     (Ring(missing=("top", "bottom", "right")), 0, 0),
-    (Ring(missing=("top", "bottom")), 0, 0),
+    (Ring(missing=("left", "right", "bottom")), 0, 0),
     (Ring(margin=30.0), 1, 0),
 ])
 def test_ring(capsys, tmp_path, ring, rings, open_rings):
@@ -400,14 +404,61 @@ def test_ring(capsys, tmp_path, ring, rings, open_rings):
     assert found == figures(1, 0, 0, rings, open_rings)
 
 
+# A closed ring of the wrong tap type, or on a net other than the body's, is open. The ntap ring on
+# VN lies outside an n-well that covers only the units, so it does not reach the body.
+@pytest.mark.parametrize("ring, well_margin, note", [
+    (Ring(kind="ptap"), None, "closed ptap ring"),
+    (Ring(net="VN"), 1.5, "closed ntap ring"),
+])
+def test_closed_ring_of_the_wrong_type_or_net(capsys, tmp_path, ring, well_margin, note):
+    pair = cases.Pair(cases.clean, rings=[ring], well_margin=well_margin)
+    found, notes = checked(capsys, tmp_path, [pair], [cases.clean])
+    assert found == figures(1, 0, 0, 0, 1)
+    assert any(line.startswith(f"  {note} at") and line.endswith("not the ntap on the body B") for line in notes)
+
+
+def test_body_tap_inside_a_small_well(capsys, tmp_path):
+    pair = cases.Pair(cases.clean, well_margin=1.5)
+    assert figures_of(capsys, tmp_path, [pair], [cases.clean]) == figures(1, 0, 0, 1, 0)
+
+
+# A wrong ring beside a right one is an open ring whichever lies inside and whichever is drawn first
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("inner, outer", [
+    (Ring(margin=2.0, kind="ptap"), Ring(margin=5.0)),
+    (Ring(margin=2.0), Ring(margin=5.0, kind="ptap")),
+])
+def test_wrong_ring_beside_a_right_one(capsys, tmp_path, order, inner, outer):
+    pair = cases.Pair(cases.clean, rings=[inner, outer][::order])
+    assert figures_of(capsys, tmp_path, [pair], [cases.clean]) == figures(1, 0, 0, 1, 1)
+
+
+@pytest.mark.parametrize("kinds, closed, wrong", [(("ntap", "ptap"), 1, 1), (("ntap", "ntap"), 2, 0)])
+def test_ring_polygons_in_both_orders(tmp_path, kinds, closed, wrong):
+    rings = [Ring(margin=2.0, kind=kinds[0]), Ring(margin=5.0, kind=kinds[1])]
+    path = cases.write_gds(tmp_path / "pair.gds", [cases.Pair(cases.clean, rings=rings)])
+    reading = gds.read(path, cell, kit)
+    found = pairs.transistors_of(reading)
+    outlines = [unit.outline for unit in found]
+    body = found[0].body
+    taps = pairs.Taps(reading, 10.0)
+    results = []
+    for order in (1, -1):
+        taps.polygons = taps.polygons[::order]
+        result = taps.around(outlines, "ntap", body)
+        results.append((len(result.closed), len(result.wrong), result.shield, result.open))
+    assert results == [(closed, wrong, 0, bool(wrong))] * 2
+
+
 def test_no_ring(capsys, tmp_path):
     assert figures_of(capsys, tmp_path, [cases.Pair(cases.clean, rings=[])], [cases.clean]) == figures(1, 0, 0, 0, 0)
 
 
-# The right side of the box is 8 um long, so a gap of 4 um leaves exactly half of it
+# The right side of the box is 8 um long, so a gap of 4 um leaves exactly half of it, and the top
+# side alone is no ring
 @pytest.mark.parametrize("gap, open_rings", [(3.99, 1), (4.01, 0)])
 def test_open_ring_side_share(capsys, tmp_path, gap, open_rings):
-    ring = Ring(missing=("left",), gaps={"right": gap})
+    ring = Ring(missing=("left", "bottom"), gaps={"right": gap})
     found = figures_of(capsys, tmp_path, [cases.Pair(cases.clean, rings=[ring])], [cases.clean])
     assert found["open_rings"] == open_rings
 

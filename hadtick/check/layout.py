@@ -5,7 +5,7 @@ import re
 import sys
 from collections import Counter
 
-from hadtick.check import CheckError, arrays, gds, netlist, pairs
+from hadtick.check import CheckError, arrays, gds, mirrors, netlist, pairs
 from hadtick.kit import load
 
 
@@ -23,7 +23,7 @@ def parse(argv):
     parser.add_argument("--tolerance", type=float, default=0.01,
                         help="distance in um within which a reflected unit lands on its partner")
     parser.add_argument("--ring-reach", type=float, default=10.0,
-                        help="distance in um from a pair's units within which tap shapes can form an open ring")
+                        help="distance in um from a pair's or a mirror's units within which tap shapes can form an open ring")
     return parser.parse_args(argv)
 
 
@@ -33,6 +33,7 @@ def run(args):
     except ValueError as error:
         raise CheckError(str(error)) from None
     schematic = netlist.read(args.schematic)
+    ports = netlist.ports(schematic, args.cell, path=args.schematic)
     declared = netlist.declared_arrays(schematic, args.cell, kit, path=args.schematic)
     declared_transistors = netlist.declared_transistors(schematic, args.cell, kit, path=args.schematic)
     reading = gds.read(args.gds, args.cell, kit)
@@ -42,14 +43,19 @@ def run(args):
         cross_check(units, args.extracted, kit, transistors)
     figures, notes = arrays.check(units, reading.names, declared, spacing=args.spacing, tolerance=args.tolerance)
 
-    # Cells without transistors keep the array figures alone
+    # Cells without transistors keep the array figures alone. The mirrors go first, and the pair
+    # check sees only the transistors that no mirror took, so no device is judged twice.
     if transistors or declared_transistors:
         taps = pairs.Taps(reading, args.ring_reach)
-        found, found_notes = pairs.check(transistors, reading.names, declared_transistors, taps,
-                                         spacing=args.spacing, tolerance=args.tolerance)
-        for name, value in found.items():
-            figures[name] = figures.get(name, 0) + value
-        notes += found_notes
+        mirror_figures, mirror_notes, transistors, declared_transistors = mirrors.check(
+            transistors, reading.names, declared_transistors, taps, ports=ports, spacing=args.spacing,
+            tolerance=args.tolerance)
+        pair_figures, pair_notes = pairs.check(transistors, reading.names, declared_transistors, taps,
+                                               spacing=args.spacing, tolerance=args.tolerance)
+        for found in (pair_figures, mirror_figures):
+            for name, value in found.items():
+                figures[name] = figures.get(name, 0) + value
+        notes += mirror_notes + pair_notes
     return figures, notes
 
 

@@ -315,6 +315,12 @@ def top_subckt(netlist, cell, path):
     return subckts, top
 
 
+def ports(netlist, cell, path="schematic"):
+    """Nets that leave the top cell: its pins and the global nets."""
+    _, top = top_subckt(netlist, cell, path)
+    return set(top.pins) | set(netlist.globals)
+
+
 def declared_transistors(netlist, cell, kit, path="schematic"):
     """Every MOS transistor of the kit from the top cell down, one for each finger and each
     multiple, on net names as the top cell sees them (x1/n for an inner net of instance x1)."""

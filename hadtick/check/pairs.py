@@ -12,7 +12,7 @@ from hadtick.check.arrays import difference, gap
 # A side of the pair's box counts as shielded when taps beside it cover at least this share of
 # its length, and tap shapes that shield this many sides without closing are an open ring.
 side_share = 0.5
-open_sides = 3
+open_sides = 2
 
 
 @dataclass
@@ -222,11 +222,12 @@ class Taps:
     net is an open ring.
 
     An open ring is also a set of tap shapes, none of them a closed ring around the pair, that
-    lie within reach of the box around the pair's units and dummies without overlapping it, and
-    that cover at least half the length of three or four of its sides. Inside a closed ring only
-    the shapes within that ring are looked at, so that the taps of the next circuit over do not
-    count. A ring with a gap or with one side missing is open, while a tap strip beside the pair,
-    or two strips at its ends, is not a ring at all.
+    lie within reach of the box around the pair's units and dummies and cover at least half the
+    length of two or more of its sides. Inside a closed ring only the shapes within that ring are
+    looked at, so that the taps of the next circuit over do not count. A ring with a gap or with
+    one side missing is open, and so are two strips on opposite sides and an L of two strips,
+    while a single strip beside the pair is not a ring at all. A shape may reach into the box, as
+    a ring cut open does when tap strips run between the units.
     """
 
     def __init__(self, reading, reach):
@@ -271,8 +272,6 @@ class Taps:
         loose = db.Region()
         for index, polygon in enumerate(self.polygons):
             if index in closed or polygon.interacting(near).is_empty():
-                continue
-            if not polygon.overlapping(db.Region(box)).is_empty():
                 continue
             if inside is not None and not (polygon - inside).is_empty():
                 continue

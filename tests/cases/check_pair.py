@@ -39,11 +39,13 @@ ring_width = 0.3
 @dataclass
 class Ring:
     """A tap ring whose inner edge lies margin um outside the units' diffusion, with some sides
-    left out and gaps of the given length in the middle of others."""
+    left out and gaps of the given length in the middle of others, strapped to net."""
 
     margin: float = 2.0
     missing: tuple = ()
     gaps: dict = field(default_factory=dict)
+    kind: str = "ntap"
+    net: str = "B"
 
 
 @dataclass
@@ -55,6 +57,9 @@ class Pair:
     prefix: str = ""
     labels: bool = True
     well: bool = True
+    # An n-well this far around the units alone, with the body tap inside it, in place of one
+    # over the rings
+    well_margin: float = None
 
 
 def placed(rows):
@@ -126,7 +131,8 @@ def draw(layout, cell, pair):
     right, top = max(edge[2] for edge in edges), max(edge[3] for edge in edges)
     widest = max((ring.margin for ring in pair.rings), default=0.0) + ring_width
 
-    nets = sorted({net for *_, letter in units for net in letters[letter][0]} | {"B"})
+    nets = sorted({net for *_, letter in units for net in letters[letter][0]} | {"B"}
+                  | {ring.net for ring in pair.rings})
     bus_base = top + widest + 2.0
     bus_y = {net: bus_base + index * 0.5 for index, net in enumerate(nets)}
     bus_left, bus_right = left - widest - 3.0, right + widest + 3.0
@@ -160,28 +166,34 @@ def draw(layout, cell, pair):
             box(cell, layer["li1"], middle - 0.2, y - 0.3, middle + 0.2, y + 0.3)
             contact(cell, layer, middle, y, middle + 0.4 + offset, bus_y[net])
 
-    # Rings, then a small body tap off the top right corner, each strapped to the B bus on met1
+    # Rings, then a small body tap off the top right corner, each strapped to its bus on met1
     straps = []
     for ring in pair.rings:
         outer = (left - ring.margin - ring_width, bottom - ring.margin - ring_width,
                  right + ring.margin + ring_width, top + ring.margin + ring_width)
+        implant = "nsdm" if ring.kind == "ntap" else "psdm"
         for tap in ring_boxes(outer, ring):
             box(cell, layer["tap"], *tap)
             box(cell, layer["li1"], *tap)
-            box(cell, layer["nsdm"], tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
+            box(cell, layer[implant], tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
         if "right" not in ring.missing and "right" not in ring.gaps:
-            straps.append((outer[2] - ring_width / 2, outer[3] - ring_width))
+            straps.append((outer[2] - ring_width / 2, outer[3] - ring_width, ring.net))
     corner = (right + widest + 1.0, top + widest + 0.5)
+    if pair.well_margin is not None:
+        corner = (right + pair.well_margin / 2, top + pair.well_margin / 2)
     box(cell, layer["tap"], corner[0] - 0.25, corner[1] - 0.25, corner[0] + 0.25, corner[1] + 0.25)
     box(cell, layer["li1"], corner[0] - 0.25, corner[1] - 0.25, corner[0] + 0.25, corner[1] + 0.25)
     box(cell, layer["nsdm"], corner[0] - 0.375, corner[1] - 0.375, corner[0] + 0.375, corner[1] + 0.375)
-    straps.append(corner)
-    for x, y in straps:
+    straps.append((*corner, "B"))
+    for x, y, net in straps:
         box(cell, layer["licon"], x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         box(cell, layer["mcon"], x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        box(cell, layer["met1"], x - 0.1, y - 0.1, x + 0.1, bus_y["B"] + 0.1)
-        box(cell, layer["via"], x - 0.075, bus_y["B"] - 0.075, x + 0.075, bus_y["B"] + 0.075)
-    if pair.well:
+        box(cell, layer["met1"], x - 0.1, y - 0.1, x + 0.1, bus_y[net] + 0.1)
+        box(cell, layer["via"], x - 0.075, bus_y[net] - 0.075, x + 0.075, bus_y[net] + 0.075)
+    if pair.well_margin is not None:
+        margin = pair.well_margin
+        box(cell, layer["nwell"], left - margin, bottom - margin, right + margin, top + margin)
+    elif pair.well:
         box(cell, layer["nwell"], left - widest - 2.0, bottom - widest - 2.0, right + widest + 2.0, top + widest + 2.0)
 
 

@@ -454,6 +454,43 @@ def test_no_ring(capsys, tmp_path):
     assert figures_of(capsys, tmp_path, [cases.Pair(cases.clean, rings=[])], [cases.clean]) == figures(1, 0, 0, 0, 0)
 
 
+# Taps drawn alone around three 6 by 8 um footprints: a ring of its own around each, one ring
+# around all three cut open at the bottom with strips between them, or both. The strips reach
+# into the footprints' box, and only a shape that spans the whole box counts there.
+@pytest.mark.parametrize("own, common, closed, shield", [
+    (True, False, 0, 0),
+    (False, True, 0, 4),
+    (True, True, 0, 4),
+])
+def test_taps_reaching_into_the_box(tmp_path, own, common, closed, shield):
+    drawn = db.Layout()
+    drawn.dbu = 0.001
+    top = drawn.create_cell("taps")
+    tap, implant = drawn.layer(*kit.layers["tap"]), drawn.layer(*kit.layers["nsdm"])
+    footprints = [(x, 0.0, x + 6.0, 8.0) for x in (0.0, 10.0, 20.0)]
+    shapes = db.Region()
+    if own:
+        for left, bottom, right, top_edge in footprints:
+            ring = db.DBox(left - 1.2, bottom - 1.2, right + 1.2, top_edge + 1.2)
+            shapes += db.Region(ring.to_itype(drawn.dbu)) - db.Region(ring.enlarged(-0.3, -0.3).to_itype(drawn.dbu))
+    if common:
+        outer = db.DBox(-2.5, -2.5, 28.5, 10.5)
+        ring = db.Region(outer.to_itype(drawn.dbu)) - db.Region(outer.enlarged(-0.3, -0.3).to_itype(drawn.dbu))
+        for x in (7.85, 17.85):
+            ring += db.Region(db.DBox(x, -2.5, x + 0.3, 10.5).to_itype(drawn.dbu))
+        ring -= db.Region(db.DBox(12.0, -3.0, 16.0, -2.0).to_itype(drawn.dbu))
+        shapes += ring
+    top.shapes(tap).insert(shapes)
+    top.shapes(implant).insert(shapes.sized(125))
+    path = tmp_path / "taps.gds"
+    drawn.write(str(path))
+
+    taps = pairs.Taps(gds.read(path, "taps", kit), 10.0)
+    rings = taps.around(footprints, "ntap", None)
+    assert (len(rings.closed) + len(rings.wrong), rings.shield) == (closed, shield)
+    assert rings.open == (shield > 0)
+
+
 # The right side of the box is 8 um long, so a gap of 4 um leaves exactly half of it, and the top
 # side alone is no ring
 @pytest.mark.parametrize("gap, open_rings", [(3.99, 1), (4.01, 0)])

@@ -226,8 +226,9 @@ class Taps:
     length of two or more of its sides. Inside a closed ring only the shapes within that ring are
     looked at, so that the taps of the next circuit over do not count. A ring with a gap or with
     one side missing is open, and so are two strips on opposite sides and an L of two strips,
-    while a single strip beside the pair is not a ring at all. A shape may reach into the box, as
-    a ring cut open does when tap strips run between the units.
+    while a single strip beside the pair is not a ring at all. A shape that reaches into the box
+    counts only when it spans the whole box, as a ring cut open does when tap strips run between
+    the units, so that the tap ring of each unit's own device is left alone.
     """
 
     def __init__(self, reading, reach):
@@ -272,6 +273,8 @@ class Taps:
         loose = db.Region()
         for index, polygon in enumerate(self.polygons):
             if index in closed or polygon.interacting(near).is_empty():
+                continue
+            if not polygon.overlapping(db.Region(box)).is_empty() and not box.inside(polygon.bbox()):
                 continue
             if inside is not None and not (polygon - inside).is_empty():
                 continue

@@ -390,13 +390,14 @@ def test_nmos_mirror_ring_type(capsys, tmp_path, kind, rings, open_rings):
     assert any(note.startswith(f"  closed {kind} ring at") for note in notes)
 
 
+# An ntap ring inside the ptap ring is open, and one outside it is a second guard ring
 @pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("kinds", [("ntap", "ptap"), ("ptap", "ntap")])
-def test_nmos_mirror_with_two_rings(capsys, tmp_path, order, kinds):
+@pytest.mark.parametrize("kinds, open_rings", [(("ntap", "ptap"), 1), (("ptap", "ntap"), 0)])
+def test_nmos_mirror_with_two_rings(capsys, tmp_path, order, kinds, open_rings):
     rings = [Ring(margin=2.0, kind=kinds[0]), Ring(margin=5.0, kind=kinds[1])][::order]
     drawn = Mirror(cases.clean, polarity="n", rings=rings)
     found = figures_of(capsys, tmp_path, [drawn], [Mirror(cases.clean, polarity="n")])
-    assert found == figures(1, 0, 0, 1, 1)
+    assert found == figures(1, 0, 0, 1, open_rings)
 
 
 # A mirror beside a pair: each device is judged by one check

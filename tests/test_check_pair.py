@@ -422,18 +422,23 @@ def test_body_tap_inside_a_small_well(capsys, tmp_path):
     assert figures_of(capsys, tmp_path, [pair], [cases.clean]) == figures(1, 0, 0, 1, 0)
 
 
-# A wrong ring beside a right one is an open ring whichever lies inside and whichever is drawn first
+# A wrong ring between the body and its right ring is an open ring, and one outside it is a second
+# guard ring, whichever is drawn first
 @pytest.mark.parametrize("order", [1, -1])
-@pytest.mark.parametrize("inner, outer", [
-    (Ring(margin=2.0, kind="ptap"), Ring(margin=5.0)),
-    (Ring(margin=2.0), Ring(margin=5.0, kind="ptap")),
+@pytest.mark.parametrize("inner, outer, open_rings", [
+    (Ring(margin=2.0, kind="ptap"), Ring(margin=5.0), 1),
+    (Ring(margin=2.0), Ring(margin=5.0, kind="ptap"), 0),
 ])
-def test_wrong_ring_beside_a_right_one(capsys, tmp_path, order, inner, outer):
+def test_wrong_ring_beside_a_right_one(capsys, tmp_path, order, inner, outer, open_rings):
     pair = cases.Pair(cases.clean, rings=[inner, outer][::order])
-    assert figures_of(capsys, tmp_path, [pair], [cases.clean]) == figures(1, 0, 0, 1, 1)
+    found, notes = checked(capsys, tmp_path, [pair], [cases.clean])
+    assert found == figures(1, 0, 0, 1, open_rings)
+    second = [line for line in notes if line.endswith("a second ring outside the ntap on the body")]
+    assert len(second) == 1 - open_rings
 
 
-@pytest.mark.parametrize("kinds, closed, wrong", [(("ntap", "ptap"), 1, 1), (("ntap", "ntap"), 2, 0)])
+@pytest.mark.parametrize("kinds, closed, wrong", [
+    (("ptap", "ntap"), 1, 1), (("ntap", "ptap"), 1, 0), (("ntap", "ntap"), 2, 0)])
 def test_ring_polygons_in_both_orders(tmp_path, kinds, closed, wrong):
     rings = [Ring(margin=2.0, kind=kinds[0]), Ring(margin=5.0, kind=kinds[1])]
     path = cases.write_gds(tmp_path / "pair.gds", [cases.Pair(cases.clean, rings=rings)])
@@ -446,8 +451,8 @@ def test_ring_polygons_in_both_orders(tmp_path, kinds, closed, wrong):
     for order in (1, -1):
         taps.polygons = taps.polygons[::order]
         result = taps.around(outlines, "ntap", body)
-        results.append((len(result.closed), len(result.wrong), result.shield, result.open))
-    assert results == [(closed, wrong, 0, bool(wrong))] * 2
+        results.append((len(result.closed), len(result.wrong), len(result.outer), result.shield, result.open))
+    assert results == [(closed, wrong, 2 - closed - wrong, 0, bool(wrong))] * 2
 
 
 def test_no_ring(capsys, tmp_path):

@@ -311,7 +311,8 @@ def test_pair_check_stays_without_the_option(capsys, tmp_path):
     assert layout.main(["--gds", str(gds_path), "--cell", "switch_twin", "--schematic", str(schematic)]) == 0
     output = capsys.readouterr().out
     assert [line.split(" = ")[0] for line in output.splitlines()] == [
-        "arrays_checked", "centroid_faults", "dummy_mismatch", "pairs_checked", "rings_found", "open_rings"]
+        "arrays_checked", "centroid_faults", "dummy_mismatch", "pairs_checked", "rings_found", "open_rings",
+        "mirrors_checked"]
 
 
 def extracted_line(index, drain, gate, source, width=0.84, length=0.15):

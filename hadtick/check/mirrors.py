@@ -333,6 +333,7 @@ def check(found, names, declared, taps, ports=(), spacing=20.0, tolerance=0.01):
         )
         notes.extend(f"  {note}" for note in rings.closed)
         notes.extend(f"  {note}, not the {kind} on the body {label(have.body, names)}" for note in rings.wrong)
+        notes.extend(f"  {note}, a second ring outside the {kind} on the body" for note in rings.outer)
         for net, stack in faulty:
             notes.append(f"  out of order: {label(net, names)} unit at {point(stack.centre)}")
         for net, where in shifted:

@@ -204,10 +204,13 @@ class Rings:
 
     # Notes on the closed rings of the body's tap type on the body's net
     closed: list
-    # Notes on closed rings of another tap type or on another net
+    # Notes on closed rings of another tap type or on another net, between the body and its guard
     wrong: list
     # Sides that tap shapes other than closed rings shield
     shield: int
+    # Notes on closed rings of another type or net outside the innermost right one, as a second
+    # guard ring is drawn
+    outer: list = field(default_factory=list)
 
     @property
     def open(self):
@@ -221,7 +224,9 @@ class Taps:
     while none of them touches the tap itself, so a ring of several holes (one per unit) counts
     as well. It counts only when it is wholly of the tap type that guards the body (ntap for the
     n-well of pMOS, ptap for nMOS) and lies on the body's net. A closed ring of another type or
-    net is an open ring.
+    net is an open ring when no right ring surrounds the body, or when it lies inside the
+    innermost right one. Outside a right ring it is a second guard ring (a ptap ring around a
+    pMOS circuit's ntap ring, say) and is only noted.
 
     An open ring is also a set of tap shapes, none of them a closed ring around the pair, that
     lie within reach of the box around the pair's units and dummies and cover at least half the
@@ -282,14 +287,18 @@ class Taps:
                 continue
             loose += polygon
 
-        good, wrong = [], []
-        for index in closed:
+        # Judged from the body outwards
+        good, wrong, outer = [], [], []
+        for index in sorted(closed, key=lambda index: (self.polygons[index].hulls().area(), index)):
             polygon = self.polygons[index]
             net = self.net(polygon)
             types = [name for name, region in self.kinds.items() if (polygon - region).is_empty()]
             note = self.note(polygon, net, types)
-            (good if types == [kind] and net is not None and net.cluster_id == body else wrong).append(note)
-        return Rings(good, wrong, shielded(loose, box, reach))
+            if types == [kind] and net is not None and net.cluster_id == body:
+                good.append(note)
+            else:
+                (outer if good else wrong).append(note)
+        return Rings(good, wrong, shielded(loose, box, reach), outer)
 
     def net(self, polygon):
         piece = next(polygon.decompose_trapezoids_to_region().each()).bbox().center()
@@ -392,6 +401,7 @@ def check(found, names, declared, taps, spacing=20.0, tolerance=0.01):
         )
         notes.extend(f"  {note}" for note in closed)
         notes.extend(f"  {note}, not the {kind} on the body {label(have.body, names)}" for note in rings.wrong)
+        notes.extend(f"  {note}, a second ring outside the {kind} on the body" for note in rings.outer)
         for unit in faulty:
             side = next(entry for entry in have.sides if unit in entry[2])
             notes.append(

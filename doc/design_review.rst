@@ -234,7 +234,14 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - The layout check reads the mirror's order, dummies and ring and the switch row's sizes
        and dummies, and a ring's tap type and net must match the body it guards. Each gets a
        planted fault.
-     - MIRROR_AND_SWITCH_COVERAGE
+     - Covered on SKY130. The benches mirrorlayout, twinlayout and swaplayout of prims_sky130
+       read mirror_tree, switch_twin and switch_swap from the GDS, and their rows hold each
+       cell's centroid or size faults, dummies, rings found and open rings. The faults
+       mirror_swapped (6 centroid faults), mirror_dummies_dropped (8 dummy transistors apart),
+       mirror_ring_cut (0 rings found) and twin_dummies_dropped (2 dummies apart) fail their
+       rows. ``tests/test_check_mirror.py``, ``tests/test_check_switch.py`` and
+       ``tests/test_check_pair.py`` cover the ring rules: a ring of the wrong type or net, taps
+       on two sides or in an L, a gap, and two rings in both orders.
    * - 21
      - Rows too loose to catch a real fault. Mirror A and B each within ±2 % of their ratio
        allow the integrators 4 % apart (2 points of duty), a twin 20 % longer stays inside the

@@ -20,6 +20,15 @@ pfet_01v8_lvt gates in series placed in one mirror-symmetric row inside an ntap 
 guard ring is a primitive of its own (hadtick/prim/guardring.py) that draws a closed ptap or ntap
 ring around any box. Everything else the specification names is listed in `signoff/pending`.
 
+Every primitive's layout is also read back from its GDS by the checks in hadtick/check and
+compared with its schematic. They find the resistor and capacitor arrays, the comparator pair,
+the mirror's stacked units grouped by output, and the switch rows, and they count units out of
+their common-centroid order, dummies apart from the schematic in size and tie, devices of the
+wrong size, and guard rings. A ring counts only when it is closed, of the tap type that guards
+the body (ntap for pMOS, ptap for nMOS) and on the body's net. Tap shapes on two or more sides
+without closing, or a closed ring of another type or net between the devices and their own
+ring, count as an open ring.
+
 ## Datasheet
 
 SKY130 only. Each figure names the run that made it. "signoff run" is
@@ -34,7 +43,7 @@ drift rows of the resistor array open.
 | T and R on the extracted array, tt, 27 C | 245.2 and 326.7 kohm, rows ±2 % of 242.5 and 323.3 kohm | signoff run |
 | h | 0.75, from unit counts | the same resmix run |
 | drift of T over -40 to 125 C, worst corner | +1.31 % (ss, 125 C), libs.tech/ngspice, against the budget line of ±1.33 % | `make kitlib` |
-| drift of h over -40 to 125 C | below 0.001 % | `make kitlib` |
+| drift of h over -40 to 125 C | below 0.001 % (row ±0.1 %) | `make kitlib` |
 | mismatch of the T string, sigma over mean | 0.0686 % over 40 samples, tt (Pelgrom estimate 0.0685 %) | signoff run |
 | capacitor units | C_A and C_B 8 sky130_fd_pr__cap_mim_m3_1 10.89 x 10.89 um each, 20 dummies | hadtick/sizing/sky130_caparray.toml |
 | C_A and C_B on the extracted array, 27 C | 2.0105 pF each at tt (row ±2 % of 2 pF), 2.2723 pF at ss, 1.7662 pF at ff | signoff run |
@@ -55,6 +64,13 @@ drift rows of the resistor array open.
 | mirror supply sensitivity over vnom ±10 % | C +0.082 %/V at ss, -40 C and +0.015 %/V at ff, 125 C, A, B and T within 0.006 %/V (rows ±0.3 %/V) | signoff run |
 | least saturation margin at ss, -40 C, 1.62 V | pair 419.6 mV, mirror 317.8 mV at C's drain-end gates (rows 0 mV) | signoff run |
 | comparator pair layout, read from the GDS | 1 pair checked, 0 centroid faults, 0 dummy mismatch, 1 closed ring, 0 open rings | signoff run |
+| mirror tree layout, read from the GDS | 1 mirror checked, 0 centroid faults, 0 dummy mismatch, 1 closed ring, 0 open rings | signoff run |
+| switch rows, read from the GDS | switch_twin 2 and switch_swap 4 switches checked, 0 size faults, 0 dummy mismatch, every device (4 and 6) in a closed ptap ring on VSS, 0 open rings | signoff run |
+| mirror A over B less one, tt / ss / ff at -40 / 27 / 125 C | -0.0018 to -0.0011 % (row ±0.2 %) | signoff run |
+| drift of T/A and T/B against 27 C, tt / ss / ff at -40 and 125 C | -0.0086 to +0.0081 % (rows ±0.02 %) | signoff run |
+| drift of T/A over mismatch, 40 samples, tt | sigma 0.030 % at -40 C and 0.026 % at 125 C (no row) | `signoff sim signoff/prims_sky130.toml mirror --corner tt --at temp=-40 --samples 40` |
+| change of the switch and twin V0 difference against 27 C | about 1e-9 mV at every corner, -0.027 to +0.025 mV over 40 samples at -40 and 125 C (rows ±0.052 mV) | signoff run |
+| drift of h over -40 to 125 C, extracted array on libs.tech/combined | -0.0032 to +0.0018 % (row ±0.1 %) | signoff run |
 | area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², diffpair_cmp 902 um², mirror_tree 12,762 um² | signoff run |
 | DRC, LVS, PEX | clean on all six cells | signoff run |
 
@@ -96,7 +112,7 @@ with a 'tool:' reason.
 | hadtick/layout | klayout.db placement, wiring and port labels |
 | hadtick/prim | the primitives (resistor array, capacitor array, switches, pair, mirror, guard ring) |
 | hadtick/sizing | temperature coefficients, the resistor mix, the mismatch estimates, the period and the switch survey |
-| hadtick/check | layout checks that read the GDS (arrays, pairs, guard rings) |
+| hadtick/check | layout checks that read the GDS (arrays, pairs, mirrors, switch rows, guard rings) |
 | xschem/sky130 | schematics and symbols |
 | benches/sky130 | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |

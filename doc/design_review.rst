@@ -148,7 +148,9 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
        drawn, a missing and an extra dummy in two arrays in both orders), and for pairs in
        ``tests/test_check_pair.py`` (a missing pair, two drawn and one declared in both orders, a
        dropped, an extra and an off-size dummy). On diffpair_cmp the rows pair_centroid and
-       pair_dummies of prims_sky130 read 0, and the fault pair_swapped fails pair_centroid.
+       pair_dummies of prims_sky130 read 0, and the fault pair_swapped fails pair_centroid. Mirrors
+       and switch rows are matched the same way (``tests/test_check_mirror.py`` and
+       ``tests/test_check_switch.py``, a missing mirror or switch in each).
    * - 12
      - No row held the array's resistance. Both unit lengths 30 % long signed off like the clean
        array, with the frequency about 23 % low.

@@ -283,6 +283,16 @@ def difference(have, wanted):
     return sum(abs(have[size] - wanted[size]) for size in set(have) | set(wanted))
 
 
+def best_first(choices):
+    """Match (rank, wanted, found) choices one to one, the best rank first, so that neither
+    list's order decides. Returns found by wanted."""
+    matched = {}
+    for _, number, index in sorted(choices):
+        if number not in matched and index not in matched.values():
+            matched[number] = index
+    return matched
+
+
 def composition(units):
     return Counter(unit.size for unit in units if not unit.shorted)
 
@@ -334,10 +344,7 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
             if sum(have.values()) == sum(wanted.values()):
                 rank = (difference(have, wanted), difference(have_dummies, wanted_dummies), index, array.path)
                 choices.append((rank, number, index))
-    matched = {}
-    for _, number, index in sorted(choices):
-        if number not in matched and index not in matched.values():
-            matched[number] = index
+    matched = best_first(choices)
     free = [index for index in range(len(clusters)) if index not in matched.values()]
 
     def order(pair):

@@ -5,7 +5,7 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 
 from hadtick.check import CheckError
-from hadtick.check.arrays import difference
+from hadtick.check.arrays import best_first, difference
 from hadtick.check.pairs import claim_dummies, common_place, describe, label, place, plural, ring_kinds
 
 
@@ -288,10 +288,7 @@ def check(found, names, declared, taps, ports=(), spacing=20.0, tolerance=0.01):
             dummies_apart = difference(dummy_kinds(have.dummies), dummy_kinds(wanted.dummies))
             rank = (-agree, apart, dummies_apart, index, number)
             choices.append((rank, number, index))
-    matched = {}
-    for _, number, index in sorted(choices):
-        if number not in matched and index not in matched.values():
-            matched[number] = index
+    matched = best_first(choices)
 
     for number, wanted in enumerate(wanted_mirrors):
         title = f"{common_place(wanted.transistors)} mirror {describe_shape(wanted.shape)} on {wanted.gate}"

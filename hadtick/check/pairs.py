@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from hadtick.check import CheckError
-from hadtick.check.arrays import difference, gap
+from hadtick.check.arrays import best_first, difference, gap
 
 # A side of the pair's box counts as shielded when taps beside it cover at least this share of
 # its length, and tap shapes that shield this many sides without closing are an open ring.
@@ -360,10 +360,7 @@ def check(found, names, declared, taps, spacing=20.0, tolerance=0.01):
             _, agree, apart = side_map(wanted, have, names)
             rank = (-agree, apart, abs(len(have.dummies) - len(wanted.dummies)), index, number)
             choices.append((rank, number, index))
-    matched = {}
-    for _, number, index in sorted(choices):
-        if number not in matched and index not in matched.values():
-            matched[number] = index
+    matched = best_first(choices)
 
     for number, wanted in enumerate(wanted_pairs):
         title = f"{common_place(wanted.units)} pair {describe(wanted.size)}"

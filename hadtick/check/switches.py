@@ -4,7 +4,7 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 
 from hadtick.check import CheckError
-from hadtick.check.arrays import difference
+from hadtick.check.arrays import best_first, difference
 from hadtick.check.pairs import label, ring_kinds
 
 
@@ -152,10 +152,7 @@ def check(found, names, declared, taps):
         for index, device in enumerate(have_switches):
             rank = (-agreement(switch, device, names), device.size != switch.size, index, number)
             choices.append((rank, number, index))
-    matched = {}
-    for _, number, index in sorted(choices):
-        if number not in matched and index not in matched.values():
-            matched[number] = index
+    matched = best_first(choices)
 
     # Sizes against the schematic
     for number, switch in enumerate(wanted_switches):

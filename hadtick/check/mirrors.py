@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from hadtick.check import CheckError
 from hadtick.check.arrays import best_first, difference
-from hadtick.check.pairs import claim_dummies, common_place, describe, label, place, plural, ring_kinds
+from hadtick.check.pairs import bounds, claim_dummies, common_place, describe, label, place, plural, ring_kinds
 
 
 @dataclass
@@ -37,9 +37,7 @@ class Stack:
 
     @property
     def outline(self):
-        outlines = [unit.outline for unit in self.transistors]
-        return (min(box[0] for box in outlines), min(box[1] for box in outlines),
-                max(box[2] for box in outlines), max(box[3] for box in outlines))
+        return bounds([unit.outline for unit in self.transistors])
 
 
 @dataclass
@@ -211,12 +209,8 @@ def output_map(wanted, have, names):
             agree = int(output in names.get(net, ()))
             rank = (-agree, abs(len(members) - len(stacks)), output, label(net, names), centroid(stacks))
             choices.append((rank, output, net))
-    taken = {}
-    used = set()
-    for _, output, net in sorted(choices, key=lambda choice: choice[0]):
-        if output not in taken and net not in used:
-            taken[output] = net
-            used.add(net)
+    taken = best_first(choices)
+    used = set(taken.values())
 
     matched = [(output, taken.get(output)) for output in wanted.outputs]
     matched += [(None, net) for net in have.outputs if net not in used]

@@ -15,8 +15,26 @@ side_share = 0.5
 open_sides = 2
 
 
+class Ties:
+    """Whether a device with gate, diffusions and body nets is tied, and tied to its body."""
+
+    @property
+    def tied(self):
+        return self.gate == self.diffusions[0] == self.diffusions[1]
+
+    @property
+    def dummy(self):
+        return self.tied and self.gate == self.body
+
+
+def bounds(outlines):
+    """The box around (left, bottom, right, top) outlines."""
+    return (min(box[0] for box in outlines), min(box[1] for box in outlines),
+            max(box[2] for box in outlines), max(box[3] for box in outlines))
+
+
 @dataclass
-class Transistor:
+class Transistor(Ties):
     """One MOS device, from the layout (with a place) or from the schematic."""
 
     model: str
@@ -37,14 +55,6 @@ class Transistor:
     @property
     def size(self):
         return (self.model, round(self.width, 3), round(self.length, 3))
-
-    @property
-    def tied(self):
-        return self.gate == self.diffusions[0] == self.diffusions[1]
-
-    @property
-    def dummy(self):
-        return self.tied and self.gate == self.body
 
 
 @dataclass

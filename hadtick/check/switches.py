@@ -5,11 +5,11 @@ from dataclasses import dataclass, field
 
 from hadtick.check import CheckError
 from hadtick.check.arrays import best_first, difference
-from hadtick.check.pairs import label, ring_kinds
+from hadtick.check.pairs import Ties, bounds, label, ring_kinds
 
 
 @dataclass
-class Device:
+class Device(Ties):
     """One transistor with all its fingers, from the layout (with a place) or from the schematic."""
 
     model: str
@@ -29,17 +29,8 @@ class Device:
         return (self.model, round(self.width, 3), round(self.length, 3), self.fingers)
 
     @property
-    def tied(self):
-        return self.gate == self.diffusions[0] == self.diffusions[1]
-
-    @property
-    def dummy(self):
-        return self.tied and self.gate == self.body
-
-    @property
     def outline(self):
-        return (min(box[0] for box in self.outlines), min(box[1] for box in self.outlines),
-                max(box[2] for box in self.outlines), max(box[3] for box in self.outlines))
+        return bounds(self.outlines)
 
 
 def describe(size):

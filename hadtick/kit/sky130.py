@@ -4,6 +4,7 @@ import os
 from pathlib import Path
 
 name = "sky130"
+signoff_kit = "sky130"
 vnom = 1.8
 
 pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -118,6 +119,56 @@ resistors = {
 }
 
 
+# Metal stack from the contact level up, and the cut above each metal
+metals = ("li1", "met1", "met2", "met3", "met4", "met5")
+cuts = ("mcon", "via", "via2", "via3", "via4")
+contact = "licon"
+diffusion = "diff"
+poly = "poly"
+well = "nwell"
+taps = {
+    "ptap": {"layer": "tap", "implant": "psdm", "well": None},
+    "ntap": {"layer": "tap", "implant": "nsdm", "well": "nwell"},
+}
+rules.update({
+    "contact.size": rules["licon.size"],
+    "contact.space": rules["licon.space"],
+    "tap.contact.enclosure": rules["tap.licon.enclosure"],
+    "metal0.contact.enclosure": rules["li1.licon.enclosure"],
+    "implant.tap.enclosure": rules["psdm.tap.enclosure"],
+    "well.tap.enclosure": rules["nwell.ntap.enclosure"],
+    "well.diffusion.enclosure": rules["nwell.pdiff.enclosure"],
+    "ptap.well.space": rules["ptap.nwell.space"],
+    "tap.diffusion.space": rules["tap.diff.space"],
+    "well.width": rules["nwell.width"],
+    "well.space": rules["nwell.space"],
+})
+metal_rules_table = [
+    {"width": rules["li1.width"], "space": rules["li1.space"], "area": 0.0561},
+    {"width": rules["met1.width"], "space": rules["met1.space"], "area": rules["met1.area"]},
+    {"width": rules["met2.width"], "space": rules["met2.space"], "area": 0.0676},
+    {"width": rules["met3.width"], "space": rules["met3.space"], "area": 0.24},
+    {"width": rules["met4.width"], "space": rules["met4.space"], "area": 0.24},
+    {"width": rules["met5.width"], "space": rules["met5.space"], "area": 4.0},
+]
+cut_rules_table = [
+    {"size": rules["mcon.size"], "space": rules["mcon.space"], "below": 0.0, "above": rules["met1.mcon.enclosure"]},
+    {"size": rules["via.size"], "space": rules["via.space"], "below": rules["met1.via.enclosure"],
+     "above": rules["met2.via.enclosure"]},
+    {"size": rules["via2.size"], "space": rules["via2.space"], "below": rules["met2.via2.enclosure"],
+     "above": rules["met3.via2.enclosure"]},
+    {"size": rules["via3.size"], "space": rules["via3.space"], "below": rules["met3.via3.enclosure"],
+     "above": rules["met4.via3.enclosure"]},
+    {"size": rules["via4.size"], "space": rules["via4.space"], "below": rules["met4.via4.enclosure"],
+     "above": rules["met5.via4.enclosure"]},
+]
+
+
+def text_layers(metal):
+    """The layers of a port on a metal: its text and its pin shape."""
+    return f"{metal}.label", f"{metal}.pin"
+
+
 def resistor_device(kind, width):
     """Model name of a fixed-width poly resistor, as Magic extracts it."""
     if kind not in resistors:
@@ -151,3 +202,12 @@ transistors = {
 }
 gate_markers = ("lvtn", "hvtp", "hvi")
 transistor_pattern = r"sky130_fd_pr__(?:special_)?[np]fet"
+
+roles = {
+    "resistor.negative": "res_xhigh_po",
+    "resistor.positive": "res_high_po",
+    "mim": mim["device"],
+    "nmos": nmos["device"],
+    "pmos": pmos["device"],
+    "pmos_lvt": pmos_lvt["device"],
+}

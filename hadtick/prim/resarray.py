@@ -9,6 +9,7 @@ from pathlib import Path
 from hadtick.device.magic import Device, generate
 from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
+from hadtick.layout.patterns import arrangement
 
 strings = ("R", "T")
 types = ("xhigh", "high")
@@ -58,53 +59,6 @@ def read_params(path):
         return Params(units, counts, int(table["array"]["rows"]), table["array"]["dummy"])
     except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"can't read the array's parameters from {path}: {error}") from error
-
-
-def row_lengths(total, rows):
-    if rows % 2 == 0 and total % 2:
-        raise ValueError(f"{total} units can't sit point-symmetric in {rows} rows")
-    side = total // rows
-    lengths = [side] * rows
-    if rows % 2:
-        lengths[rows // 2] = total - side * (rows - 1)
-    else:
-        spare = (total - side * rows) // 2
-        for index in range(spare):
-            lengths[index] += 1
-            lengths[rows - 1 - index] += 1
-    return lengths
-
-
-def arrangement(counts, rows):
-    """Rows of group keys, point-symmetric about the array's centre.
-
-    Every unit at (row, i) has a twin of its own group at (rows-1-row, len-1-i), and an
-    odd group takes the single centre place. Pairs are dealt to the groups by largest
-    deficit, so each group is spread over the array instead of clumped.
-    """
-    total = sum(counts.values())
-    odd = [key for key, count in counts.items() if count % 2]
-    lengths = row_lengths(total, rows)
-    has_centre = rows % 2 == 1 and lengths[rows // 2] % 2 == 1
-    if len(odd) > 1 or (len(odd) == 1) != has_centre:
-        raise ValueError(f"counts {dict(counts)} can't be laid point-symmetric in {rows} rows: "
-                         "at most one group may be odd, and only when the centre place exists")
-
-    grid = [[None] * length for length in lengths]
-    if has_centre:
-        grid[rows // 2][lengths[rows // 2] // 2] = odd[0]
-    slots = [(row, index) for row in range(rows) for index in range(lengths[row])
-             if (row, index) < (rows - 1 - row, lengths[row] - 1 - index)]
-    pairs = {key: count // 2 for key, count in counts.items()}
-    dealt = dict.fromkeys(counts, 0)
-    total_pairs = sum(pairs.values())
-    for step, (row, index) in enumerate(slots):
-        key = max(pairs, key=lambda group: (pairs[group] * (step + 1) / total_pairs - dealt[group])
-                  if dealt[group] < pairs[group] else float("-inf"))
-        dealt[key] += 1
-        grid[row][index] = key
-        grid[rows - 1 - row][lengths[row] - 1 - index] = key
-    return grid
 
 
 @dataclass

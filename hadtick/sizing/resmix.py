@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hadtick import kit as kits
-from hadtick.prim.resarray import arrangement
+from hadtick.layout.patterns import arrangement
 from hadtick.sizing import mismatch, rtc
 
 # Half period T/2 = h R C / k + td, at 1 MHz

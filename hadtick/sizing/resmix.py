@@ -348,7 +348,8 @@ def render_toml(kit, mix, result):
     for name, (kind, width) in unit_shapes.items():
         lines += ["", f"[unit.{name}]", f'kind = "{kind}"', f'device = "{kit.resistor_device(kind, width)}"',
                   f"w = {width}",
-                  f"l = {lengths[name]}"]
+                  f"l = {lengths[name]}",
+                  f'tc = "{kit.resistors[kind]["tc"]}"']
     lines += ["", "[count]", f"r_xhigh = {mix.r_xhigh}", f"r_high = {mix.r_high}",
               f"t_xhigh = {mix.t_xhigh}", f"t_high = {mix.t_high}",
               "", "[array]", "rows = 3", 'dummy = "high"', "", "[result]"]

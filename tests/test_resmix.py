@@ -341,9 +341,9 @@ def test_written_table_reads_back(tmp_path):
     data = tomllib.loads(text)
     assert data["kit"] == "sky130" and data["h"] == 0.75
     assert data["unit"]["xhigh"] == {"kind": "res_xhigh_po", "device": "sky130_fd_pr__res_xhigh_po_5p73",
-                                     "w": 5.73, "l": 14.895}
+                                     "w": 5.73, "l": 14.895, "tc": "negative"}
     assert data["unit"]["high"] == {"kind": "res_high_po", "device": "sky130_fd_pr__res_high_po_1p41",
-                                    "w": 1.41, "l": 13.125}
+                                    "w": 1.41, "l": 13.125, "tc": "positive"}
     assert data["count"] == {"r_xhigh": 8, "r_high": 72, "t_xhigh": 6, "t_high": 54}
     assert data["array"] == {"rows": 3, "dummy": "high"}
     assert data["result"] == result

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from hadtick import kit as kits
+
 
 class Canvas:
     def __init__(self, kit, name):
@@ -50,27 +52,44 @@ class Canvas:
         transform = db.DCplxTrans(1.0, angle % 360, mirror_x, self.kit.snap(x), self.kit.snap(y))
         return self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
 
+    def metal(self, index):
+        return kits.metal(self.kit, index)
+
+    def land(self, lower, upper):
+        """Sides of the square pads on metals lower and upper around one cut between them."""
+        cut = kits.cut_rules(self.kit, lower)
+        below = max(cut["size"] + 2 * cut["below"], kits.metal_rules(self.kit, lower)["width"])
+        above = max(cut["size"] + 2 * cut["above"], kits.metal_rules(self.kit, upper)["width"])
+        return below, above
+
+    def via(self, x, y, lower, upper):
+        """A stack of single cuts from metal lower up to metal upper, centred on (x, y)."""
+        for level in range(lower, upper):
+            below, above = self.land(level, level + 1)
+            self.square(kits.cut(self.kit, level, level + 1), x, y, kits.cut_rules(self.kit, level)["size"])
+            self.square(self.metal(level), x, y, below)
+            self.square(self.metal(level + 1), x, y, above)
+
     def via1(self, x, y):
-        rules = self.kit.rules
-        land = rules["via.size"] + 2 * rules["met1.via.enclosure"]
-        self.square("via", x, y, rules["via.size"])
-        self.square("met1", x, y, land)
-        self.square("met2", x, y, land)
+        self.via(x, y, 1, 2)
 
     def via2(self, x, y):
-        rules = self.kit.rules
-        self.square("via2", x, y, rules["via2.size"])
-        self.square("met2", x, y, rules["via2.size"] + 2 * rules["met2.via2.enclosure"])
-        self.square("met3", x, y, self.wide("met3", rules["via2.size"] + 2 * rules["met3.via2.enclosure"]))
+        self.via(x, y, 2, 3)
 
     def wide(self, metal, width):
-        return max(width, self.kit.rules[f"{metal}.width"])
+        """width, or the least width of a metal given by its layer name or index."""
+        index = metal if isinstance(metal, int) else self.kit.metals.index(metal)
+        return max(width, kits.metal_rules(self.kit, index)["width"])
 
     def label(self, text, metal, x1, y1, x2, y2):
-        """A port: a text on the metal's label layer and a pin shape over the metal."""
+        """A port: a text on the metal's text layer and a pin shape over the metal, which may be
+        given by its layer name or its index in the stack."""
+        if isinstance(metal, int):
+            metal = self.metal(metal)
+        text_layer, pin_layer = self.kit.text_layers(metal)
         self.rect(metal, x1, y1, x2, y2)
-        self.rect(f"{metal}.pin", x1, y1, x2, y2)
-        number, datatype = self.kit.layers[f"{metal}.label"]
+        self.rect(pin_layer, x1, y1, x2, y2)
+        number, datatype = self.kit.layers[text_layer]
         centre = self.box(x1, y1, x2, y2).center()
         self.top.shapes(self.layout.layer(number, datatype)).insert(db.DText(text, db.DTrans(centre.x, centre.y)))
 

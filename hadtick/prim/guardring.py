@@ -1,10 +1,11 @@
-"""Closed guard rings of substrate taps (ptap) or n-well taps (ntap), contacted up to met1."""
+"""Closed guard rings of substrate taps (ptap) or n-well taps (ntap), contacted up to metal 1."""
 
 import math
 from dataclasses import dataclass
 
+from hadtick import kit as kits
+
 kinds = ("ptap", "ntap")
-implants = {"ptap": "psdm", "ntap": "nsdm"}
 
 
 @dataclass(frozen=True)
@@ -24,22 +25,27 @@ def check_kind(kind):
 
 
 def tap_width(kit):
-    return kit.rules["licon.size"] + 2 * kit.rules["tap.licon.enclosure"]
+    return kit.rules["contact.size"] + 2 * kit.rules["tap.contact.enclosure"]
 
 
 def edge(kit, kind):
     """From the ring's outer edge in to its tap: the implant, and for ntap the n-well around it."""
     check_kind(kind)
     rules = kit.rules
-    if kind == "ntap":
-        return max(rules["nwell.ntap.enclosure"], rules["nsdm.tap.enclosure"])
-    return rules["psdm.tap.enclosure"]
+    tap = kits.tap(kit, kind)
+    margins = [0.0]
+    if tap["implant"]:
+        margins.append(rules["implant.tap.enclosure"])
+    if tap["well"]:
+        margins.append(rules["well.tap.enclosure"])
+    return max(margins)
 
 
 def clearance(kit):
     """From the tap's inner edge to anything of a device inside, its implant and well included."""
     rules = kit.rules
-    return max(rules["tap.diff.space"], rules["li1.space"], rules["met1.space"], rules["ptap.nwell.space"])
+    return max(rules["tap.diffusion.space"], kits.metal_rules(kit, 0)["space"], kits.metal_rules(kit, 1)["space"],
+               rules["ptap.well.space"])
 
 
 def thickness(kit, kind):
@@ -73,25 +79,27 @@ def around(kit, box, kind):
 def draw(canvas, outer, kind="ntap", net=None):
     """Draw a ring into the canvas's top cell with its outer edge on outer, and return its Outline.
 
-    Each layer is four overlapping sides, so that tap, implant, li1 and met1 each merge into one
-    closed loop. The ntap ring's n-well covers the whole outer box.
+    Each layer is four overlapping sides, so that tap, implant, metal 0 and metal 1 each merge
+    into one closed loop. The ntap ring's n-well covers the whole outer box.
     """
     kit = canvas.kit
     rules = kit.rules
     shape = outline(kit, outer, kind)
     width = tap_width(kit)
-    enclosure = rules[f"{implants[kind]}.tap.enclosure"]
+    tap = kits.tap(kit, kind)
+    enclosure = rules["implant.tap.enclosure"]
     x1, y1, x2, y2 = shape.tap
     sides = [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
              (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]
 
-    if kind == "ntap":
-        canvas.rect("nwell", *shape.outer)
+    if tap["well"]:
+        canvas.rect(tap["well"], *shape.outer)
     for sx1, sy1, sx2, sy2 in sides:
-        canvas.rect("tap", sx1, sy1, sx2, sy2)
-        canvas.rect(implants[kind], sx1 - enclosure, sy1 - enclosure, sx2 + enclosure, sy2 + enclosure)
-        canvas.rect("li1", sx1, sy1, sx2, sy2)
-        canvas.rect("met1", sx1, sy1, sx2, sy2)
+        canvas.rect(tap["layer"], sx1, sy1, sx2, sy2)
+        if tap["implant"]:
+            canvas.rect(tap["implant"], sx1 - enclosure, sy1 - enclosure, sx2 + enclosure, sy2 + enclosure)
+        canvas.rect(canvas.metal(0), sx1, sy1, sx2, sy2)
+        canvas.rect(canvas.metal(1), sx1, sy1, sx2, sy2)
 
     # Cuts stop short of the corners, where they would crowd the crossing side's cuts
     margin = width + 0.2
@@ -100,11 +108,12 @@ def draw(canvas, outer, kind="ntap", net=None):
             sx1, sx2 = sx1 + margin, sx2 - margin
         else:
             sy1, sy2 = sy1 + margin, sy2 - margin
-        canvas.cuts("licon", sx1, sy1, sx2, sy2, rules["licon.size"], rules["licon.space"])
-        canvas.cuts("mcon", sx1, sy1, sx2, sy2, rules["mcon.size"], rules["mcon.space"])
+        canvas.cuts(kit.contact, sx1, sy1, sx2, sy2, rules["contact.size"], rules["contact.space"])
+        cut = kits.cut_rules(kit, 0)
+        canvas.cuts(kits.cut(kit, 0, 1), sx1, sy1, sx2, sy2, cut["size"], cut["space"])
 
     if net is not None:
-        canvas.label(net, "met1", *sides[0])
+        canvas.label(net, 1, *sides[0])
     return shape
 
 

@@ -14,7 +14,7 @@ setup:
 include mk/netlist.mk
 
 layout:
-	$(PYTHON) -m hadtick.prim.resarray --kit $(KIT) --out build/gds/$(KIT)
+	$(PYTHON) -m hadtick.block.timing_array --kit $(KIT) --out build/gds/$(KIT)
 	$(PYTHON) -m hadtick.prim.switch --kit $(KIT) --out build/gds/$(KIT)
 	$(PYTHON) -m hadtick.prim.caparray --kit $(KIT) --out build/gds/$(KIT)
 	$(PYTHON) -m hadtick.prim.diffpair --kit $(KIT) --out build/gds/$(KIT)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from hadtick import kit as kits
-from hadtick.prim.resarray import read_params
+from hadtick.block.timing_array import read_params
 from hadtick.sizing import resmix
 
 kit = kits.load("sky130")

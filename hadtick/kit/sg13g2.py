@@ -168,3 +168,6 @@ roles = {
     "nmos": nmos["device"],
     "pmos": pmos["device"],
 }
+
+# Devices come from the SG13_dev PCells in klayout -zz
+generator = "pcell"

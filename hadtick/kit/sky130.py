@@ -211,3 +211,6 @@ roles = {
     "pmos": pmos["device"],
     "pmos_lvt": pmos_lvt["device"],
 }
+
+# Devices come from Magic's generators
+generator = "magic"

@@ -13,12 +13,16 @@ setup:
 
 include mk/netlist.mk
 
+# Layout generators of each kit, in build order
+LAYOUT_sky130 := block.timing_array prim.switch prim.caparray prim.diffpair prim.mirror
+LAYOUT_sg13g2 := block.timing_array
+
 layout:
-	$(PYTHON) -m hadtick.block.timing_array --kit $(KIT) --out build/gds/$(KIT)
-	$(PYTHON) -m hadtick.prim.switch --kit $(KIT) --out build/gds/$(KIT)
-	$(PYTHON) -m hadtick.prim.caparray --kit $(KIT) --out build/gds/$(KIT)
-	$(PYTHON) -m hadtick.prim.diffpair --kit $(KIT) --out build/gds/$(KIT)
-	$(PYTHON) -m hadtick.prim.mirror --kit $(KIT) --out build/gds/$(KIT)
+	@test -n "$(LAYOUT_$(KIT))" || { echo "no layout generators for KIT=$(KIT)" >&2; exit 1; }
+	@for module in $(LAYOUT_$(KIT)); do \
+	  echo "$(PYTHON) -m hadtick.$$module --kit $(KIT) --out build/gds/$(KIT)"; \
+	  $(PYTHON) -m hadtick.$$module --kit $(KIT) --out build/gds/$(KIT) || exit 1; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q

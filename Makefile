@@ -2,6 +2,7 @@
 KIT ?= sky130
 PYTHON ?= python3
 CELLS_sky130 := resarray_timing switch_twin switch_swap
+CELLS_sg13g2 := resarray_timing
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*_$(KIT).toml))
 
 .PHONY: all setup netlist layout test signoff sizing kitlib clean
@@ -44,6 +45,12 @@ sizing: netlist
 kitlib: netlist layout
 	signoff extract signoff/prims_$(KIT).toml resarray_timing
 	$(PYTHON) -m hadtick.kitlib --kit $(KIT) --config signoff/prims_$(KIT).toml --bench resarray_tc --cell resarray_timing
+
+# The kit's KLayout LVS on the cells already built, one run folder each in build/lvs-klayout
+.PHONY: lvs-klayout
+lvs-klayout:
+	@[ "$(KIT)" = sg13g2 ] || { echo "lvs-klayout runs the SG13G2 deck only, not KIT=$(KIT)" >&2; exit 1; }
+	$(PYTHON) -m hadtick.check.klayout_lvs $(CELLS_sg13g2)
 
 clean:
 	rm -rf build

@@ -1,0 +1,5 @@
+** The pair with one unit fewer
+.subckt lvs_pair A B VSS
+*.PININFO A:B B:B VSS:B
+XR1 A B VSS rppd w=1e-6 l=10e-6 m=1 b=0
+.ends

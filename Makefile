@@ -31,14 +31,17 @@ signoff: netlist layout
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
-sizing: netlist
-	$(PYTHON) -m hadtick.sizing.rtc --kit $(KIT)
-	$(PYTHON) -m hadtick.sizing.resmix --kit $(KIT)
-	$(PYTHON) -m hadtick.sizing.period --kit $(KIT)
-	$(PYTHON) -m hadtick.sizing.switch --kit $(KIT)
-	$(PYTHON) -m hadtick.sizing.diffpair --kit $(KIT)
-	$(PYTHON) -m hadtick.sizing.mirror --kit $(KIT)
-	$(PYTHON) -m hadtick.sizing.headroom --kit $(KIT)
+# Sizing modules by kit; SKY130's switch, pair, mirror and headroom modules read the netlists
+SIZING_sky130 := rtc resmix period switch diffpair mirror headroom
+SIZING_sg13g2 := rtc resmix period
+SIZING_NEEDS_sky130 := netlist
+
+sizing: $(SIZING_NEEDS_$(KIT))
+	@test -n "$(SIZING_$(KIT))" || { echo "make sizing: no sizing modules for KIT=$(KIT)" >&2; exit 1; }
+	@for module in $(SIZING_$(KIT)); do \
+	  echo "$(PYTHON) -m hadtick.sizing.$$module --kit $(KIT)"; \
+	  $(PYTHON) -m hadtick.sizing.$$module --kit $(KIT) || exit $$?; \
+	done
 
 # The drift bench on the kit's libs.tech/ngspice library, which applies the stated coefficients
 kitlib: netlist layout

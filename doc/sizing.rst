@@ -251,6 +251,204 @@ fault resarray_long_units draws both unit lengths 30 % long, which puts T near 3
 row fails. The fault resarray_quarter_moved moves a quarter of each string to res_xhigh_po, and
 the T drift in ``make kitlib`` then fails at all six points.
 
+Timing resistor mix on SG13G2
+-----------------------------
+
+SG13G2 builds T and R from the same two kinds of unit as SKY130, one whose resistance falls with
+temperature and one whose resistance rises, and again T holds 3/4 of the units of R of each type.
+The kit has one ngspice library, in which every poly resistor is an r3_cmc model with its
+coefficients about 27 C, and three resistor corners in cornerRES.lib (res_typ, res_bcs with the
+sheet values low and res_wcs with them high). The same library sets the value and judges the drift.
+
+Coefficients
+~~~~~~~~~~~~
+
+``python3 -m hadtick.sizing.rtc --kit sg13g2`` (the first step of ``make sizing KIT=sg13g2``)
+simulates 1 x 10 um units at 10 mV from -40 to 125 C and fits TC1 and TC2 about 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Corner
+     - R at 27 C
+     - -40 C
+     - 125 C
+     - TC1 (1/K)
+     - TC2 (1/K²)
+   * - rhigh
+     - res_typ
+     - 14.94 kohm
+     - +16.35 %
+     - -20.52 %
+     - -2.300e-3
+     - 2.100e-6
+   * - rhigh
+     - res_bcs
+     - 11.25 kohm
+     - +16.35 %
+     - -20.52 %
+     - -2.300e-3
+     - 2.100e-6
+   * - rhigh
+     - res_wcs
+     - 18.64 kohm
+     - +16.35 %
+     - -20.52 %
+     - -2.300e-3
+     - 2.100e-6
+   * - rppd
+     - res_typ
+     - 2.639 kohm
+     - -0.77 %
+     - +1.75 %
+     - 1.403e-4
+     - 3.894e-7
+   * - rppd
+     - res_bcs
+     - 2.382 kohm
+     - -0.74 %
+     - +1.72 %
+     - 1.371e-4
+     - 3.882e-7
+   * - rppd
+     - res_wcs
+     - 2.896 kohm
+     - -0.78 %
+     - +1.78 %
+     - 1.429e-4
+     - 3.903e-7
+   * - rsil
+     - res_typ
+     - 77.6 ohm
+     - -20.64 %
+     - +30.67 %
+     - 3.100e-3
+     - 3.000e-7
+   * - rsil
+     - res_bcs
+     - 68.0 ohm
+     - -20.64 %
+     - +30.67 %
+     - 3.100e-3
+     - 3.000e-7
+   * - rsil
+     - res_wcs
+     - 87.2 ohm
+     - -20.64 %
+     - +30.67 %
+     - 3.100e-3
+     - 3.000e-7
+
+rhigh is the only one with a negative coefficient, so the pair is rhigh with rppd, and rsil is a
+second positive type. rhigh's contacts carry the body's coefficients, so its figures hold at any
+length and corner. rppd's contacts have a coefficient of their own (tc1rc = -950e-6 against the
+body's 170e-6) and do not follow the corner's sheet value, so a short rppd moves towards the
+negative side. The same run reads TC1 = -7.0e-5 for a 1 x 1 um rppd at res_typ, and
+``tests/test_rtc.py`` holds both signs. The length of the rppd units is therefore part of the mix.
+
+The mix
+~~~~~~~
+
+``python3 -m hadtick.sizing.resmix --kit sg13g2 --write`` searches the counts and lengths as on
+SKY130 (T counts in steps of 3 up to 60 units, lengths on a 0.01 um grid up to 60 um, rhigh at
+least 0.96 um long). Each candidate puts T at 242.5 kohm at res_typ and 27 C and is judged by its
+worst drift over -40, 0, 60 and 125 C against the same corner's 27 C, at all three corners. It
+chose:
+
+.. list-table::
+   :header-rows: 1
+
+   * - String
+     - rhigh (3 x 12.30 um)
+     - rppd (1.2 x 19.16 um)
+     - R at 27 C, res_typ
+   * - T (h·R)
+     - 3
+     - 54
+     - 242.45 kohm
+   * - R
+     - 4
+     - 72
+     - 323.27 kohm
+
+The model formulas in hadtick.sizing.mismatch give the same two values to 0.1 ohm. rhigh holds
+0.0715 of T at res_typ.
+
+.. list-table:: Drift of T against 27 C, from the same resmix run
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 0 C
+     - 60 C
+     - 125 C
+     - Residual
+   * - res_typ
+     - +0.374 %
+     - +0.095 %
+     - -0.014 %
+     - +0.288 %
+     - 0.374 %
+   * - res_bcs
+     - +0.194 %
+     - +0.024 %
+     - +0.069 %
+     - +0.520 %
+     - 0.520 %
+   * - res_wcs
+     - +0.520 %
+     - +0.152 %
+     - -0.080 %
+     - +0.101 %
+     - 0.520 %
+
+Both types curve upward, so a series mix keeps a parabola that it can only tilt. Sized for
+res_typ alone the same run leaves 0.337 % there but 0.562 % at res_bcs and 125 C, and the
+continuous optimum over the three corners is 0.520 %. rhigh moves ±25 % between the corners and
+rppd about ±10 %, which shifts the shares and tilts the parabola either way. A third type does not
+help, because rsil curves upward too. With rsil in place of rppd the optimum is 2.14 %, and with
+all three types it stays at 0.520 %. The series mix therefore misses the plan's SG13G2 line of
+±0.25 % for T after the mix, and resmix prints it as not met. The plan's network of rhigh in
+parallel with rppd plus a series rppd is not solved by resmix yet. h does not move at four
+decimal places, because both strings use the same units.
+
+``python3 -m hadtick.sizing.period --kit sg13g2`` takes C = 2 pF from the plan, since no SG13G2
+capacitor array is sized yet. The ramp is 484.90 ns against the 485 ns that remain of 500 ns after
+the 15 ns td budget, so T/2 is 499.90 ns (1.00020 MHz). Vref = 0.3 V across R gives
+k·I = 0.928 uA, where the plan's SG13G2 column has 0.9 uA.
+
+Mismatch
+~~~~~~~~
+
+The kit's r3_cmc cards draw the sheet value with smm_rsh / sqrt(L·W) % (5 % um for rhigh, 1.5 % um
+for rppd), and the width and length with 0.01 um^1.5 over the square root of the other dimension.
+The contacts have no mismatch term. hadtick.sizing.mismatch reads these from
+resistors_mod_mismatch.lib and adds them over the units. Note that the kit's mismatch sections
+draw each unit's number of sigmas with a mean of 1, so an ngspice run on them shifts every unit
+as well as spreading it. The widths are picked for the estimate of h, which adds those of T and R,
+to fall under the 0.08 % aim. rhigh's sheet term weighs most per square, and rppd's width term
+(0.01 um^1.5 over its width) is still some 37 % of its sheet term's variance at 1.2 um. The same
+resmix run estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - String
+     - Sigma over its value
+   * - T
+     - 0.057 %
+   * - R
+     - 0.050 %
+   * - h (T and R drawn apart)
+     - 0.076 %
+
+All three lie under the 0.08 % aim and the plan's 0.1 % line. With rhigh 2 um and rppd 0.8 um
+wide, h reads 0.119 %, which ``tests/test_mismatch.py`` holds past the line. The 133 units have
+3,155 um² of body. One klayout run of the kit's PCells drew rhigh 3 x 12.3 um in a 3.40 x 13.52 um
+box and rppd 1.2 x 19.16 um in 1.60 x 20.38 um, so the units cover about 4,430 um² before spacing,
+dummies and wiring.
+
 Timing capacitor array on SKY130
 --------------------------------
 

@@ -104,3 +104,59 @@ def test_unknown_kit_and_missing_library(tmp_path):
         (tmp_path / "continuous" / name).write_text("* nothing here\n.param other = 1\n")
     with pytest.raises(ValueError, match="no value"):
         mismatch.read_coefficients(moved)
+
+
+sg13g2 = load("sg13g2")
+r3 = mismatch.read_coefficients(sg13g2)
+
+
+def test_sg13g2_coefficients_are_the_kit_values():
+    assert r3.models["rhigh"] == mismatch.R3Model(1360.0, -0.04, -0.04, 80.0, 5.0, 0.01, 0.01)
+    assert r3.models["rppd"] == mismatch.R3Model(260.0, 0.006, 0.006, 35.0, 1.5, 0.01, 0.01)
+    assert r3.models["rsil"].sheet == 7.0
+
+
+def test_sg13g2_unit_by_hand():
+    # rhigh 3 x 12.3: the model sees W = 2.96 and adds xw, so 1360 * 12.3 / 2.92, and two
+    # contacts of 80 / 3 ohm
+    head, body = mismatch.unit_parts("rhigh", 3.0, 12.3, r3)
+    assert head == pytest.approx(53.333, abs=1e-3)
+    assert body == pytest.approx(5728.77, abs=0.01)
+
+    # Its sigma: 5 % um over sqrt(12.3 * 2.96), 0.01 um^1.5 over sqrt(12.3) on 2.92 um of width
+    # and 0.01 over sqrt(2.96) on 12.3 um of length, on the body's share
+    relative = math.sqrt((0.05 ** 2) / (12.3 * 2.96) + (0.01 / 2.92) ** 2 / 12.3 + (0.01 / 12.3) ** 2 / 2.96)
+    estimate = mismatch.string_sigma_pct([("rhigh", 3.0, 12.3, 1)], r3)
+    assert estimate == pytest.approx(100 * relative * body / (head + body), rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(("rhigh", 3.0, 12.3, 3), ("rppd", 1.2, 19.16, 54)),
+                                           (("rppd", 1.2, 19.16, 54), ("rhigh", 3.0, 12.3, 3))])
+def test_sg13g2_string_in_either_order(first, second):
+    assert mismatch.string_sigma_pct([first, second], r3) == pytest.approx(0.0572, abs=1e-4)
+    assert mismatch.string_ohm([first, second], r3) == pytest.approx(242448.8, abs=0.1)
+
+
+def test_sg13g2_unknown_unit_and_broken_library(tmp_path):
+    with pytest.raises(ValueError, match="no formula for res_high_po"):
+        mismatch.unit_parts("res_high_po", 1.41, 13.17, r3)
+    moved = types.SimpleNamespace(name="sg13g2", resistor_library=tmp_path / "cornerRES.lib",
+                                  resistor_models_mismatch=sg13g2.resistor_models_mismatch, resistor_typical="res_typ")
+    with pytest.raises(ValueError, match="can't read"):
+        mismatch.read_coefficients(moved)
+    moved.resistor_library.write_text(".LIB res_typ\n.param rsh_rhigh = 1360\n.ENDL res_typ\n")
+    with pytest.raises(ValueError, match="no value for rsh_rppd"):
+        mismatch.read_coefficients(moved)
+    moved.resistor_library.write_text(".LIB res_bcs\n.param rsh_rhigh = 1020\n.ENDL res_bcs\n")
+    with pytest.raises(ValueError, match="no section res_typ"):
+        mismatch.read_coefficients(moved)
+
+
+def test_sg13g2_narrow_units_miss_the_line():
+    # rhigh 2 um and rppd 0.8 um wide at the same resistances: h, which adds T and R, goes past 0.1 %
+    strings = {"T": [("rhigh", 2.0, 8.45, 3), ("rppd", 0.8, 12.7, 54)],
+               "R": [("rhigh", 2.0, 8.45, 4), ("rppd", 0.8, 12.7, 72)]}
+    sigma = {string: mismatch.string_sigma_pct(units, r3) for string, units in strings.items()}
+    assert sigma["T"] < mismatch.line_pct
+    assert math.hypot(sigma["T"], sigma["R"]) == pytest.approx(0.119, abs=0.001)
+    assert math.hypot(sigma["T"], sigma["R"]) > mismatch.line_pct

@@ -100,3 +100,46 @@ def test_command_prints_the_period(tmp_path, capsys):
     assert period.main(["--kit", "sky130", "--mix", str(mix), "--array", str(array)]) == 0
     assert "T/2 497.46 ns" in capsys.readouterr().out
     assert period.main(["--kit", "nokit", "--mix", str(mix), "--array", str(array)]) == 1
+
+
+sg13g2 = load("sg13g2")
+
+
+def test_sg13g2_takes_the_plans_capacitor(tmp_path):
+    # 242,448.8 ohm over 2 pF is 484.8976 ns, with td = 15 ns 499.8976 ns. Vref 0.3 V across
+    # R = 242,448.8 / 0.75 = 323,265.07 ohm gives k·I = 0.92803 uA.
+    mix = write(tmp_path, "mix.toml", "h = 0.75\n[result]\nt_ohm = 242448.8\n")
+    text, result = period.report(sg13g2, mix)
+    assert result.capacitance_farad == 2e-12
+    assert result.ramp == pytest.approx(484.8976e-9, rel=1e-6)
+    assert result.half == pytest.approx(499.8976e-9, rel=1e-6)
+    assert "k·I = 0.9280 uA (the plan's 0.9 uA)" in text
+    assert "h·Vref = 0.2250 V" in text
+    assert "leaves 485 ns for the ramp" in text
+    assert "C = 2 pF, the plan's figure" in text
+
+
+def test_sg13g2_command_reads_the_committed_mix(capsys):
+    assert period.main(["--kit", "sg13g2"]) == 0
+    out = capsys.readouterr().out
+    assert "at res_typ and 27 C in libs.tech/ngspice" in out
+    assert "T/2 499.90 ns" in out
+
+
+def test_sky130_needs_its_array(tmp_path):
+    mix, _ = inputs(tmp_path)
+    with pytest.raises(ValueError, match="capacitor array"):
+        period.report(kit, mix)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("h = 0.75\n[result]\nt_ohm = \"many\"\n", "t_ohm must be"),
+    ("h = 0\n[result]\nt_ohm = 242448.8\n", "h must be"),
+    ("[result]\nt_ohm = 242448.8\n", "no h"),
+])
+def test_sg13g2_garbled_mix_fails(tmp_path, capsys, text, message):
+    mix = write(tmp_path, "mix.toml", text)
+    with pytest.raises(ValueError, match=message):
+        period.report(sg13g2, mix)
+    assert period.main(["--kit", "sg13g2", "--mix", str(mix)]) == 1
+    assert "period: error" in capsys.readouterr().err

@@ -1,11 +1,16 @@
+import math
+import os
 import tomllib
+import types
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hadtick import kit as kits
+from hadtick.layout.patterns import arrangement
 from hadtick.prim.resarray import read_params
-from hadtick.sizing import resmix
+from hadtick.sizing import mismatch, resmix
 
 kit = kits.load("sky130")
 temps = (-40.0, 0.0, 27.0, 60.0, 125.0)
@@ -13,10 +18,10 @@ lengths = (0.5, 2.0, 10.0, 30.0, 60.0)
 
 
 def table(xhigh, high, sampled=lengths):
-    """A UnitTable from two functions R(l, T) in ohm."""
+    """A UnitTable from two functions R(l, T) in ohm, the negative unit first."""
     return resmix.UnitTable(temps, sampled, {
-        "xhigh": np.array([[xhigh(length, temp) for length in sampled] for temp in temps]),
-        "high": np.array([[high(length, temp) for length in sampled] for temp in temps]),
+        "negative": np.array([[xhigh(length, temp) for length in sampled] for temp in temps]),
+        "positive": np.array([[high(length, temp) for length in sampled] for temp in temps]),
     })
 
 
@@ -36,9 +41,9 @@ def test_opposite_linear_coefficients_cancel():
     # Every other pair can only come close, at unequal lengths or with more units.
     units = table(curved(-2e-3, 0.0), curved(1e-3, 0.0, sheet=250.0))
     mix, ranking = resmix.solve(tt(units), units)
-    assert (mix.t_xhigh, mix.t_high, mix.r_xhigh, mix.r_high) == (3, 24, 4, 32)
+    assert (mix.t_negative, mix.t_positive, mix.r_negative, mix.r_positive) == (3, 24, 4, 32)
     assert mix.units == 63
-    assert (mix.l_xhigh, mix.l_high) == (26.945, 26.945)
+    assert (mix.l_negative, mix.l_positive) == (26.945, 26.945)
     assert mix.ratio == 1.0
     assert mix.worst_pct == pytest.approx(0.0, abs=1e-12)
     assert ranking[0] is mix
@@ -48,7 +53,7 @@ def test_opposite_linear_coefficients_cancel():
 def test_high_length_puts_the_string_on_target():
     units = table(lambda length, temp: 200 + 700 * length, lambda length, temp: 250 + 230 * length)
     grid = resmix.grid_points(0.5, 60.0, 0.005)
-    l_high = resmix.high_lengths(units, 3, 24, np.array([30.0, 59.0, 0.5]), resmix.target_ohm, grid)
+    l_high = resmix.positive_lengths(units, 3, 24, np.array([30.0, 59.0, 0.5]), resmix.target_ohm, grid)
     for l_xhigh, found in zip((30.0, 59.0), l_high[:2]):
         exact = (resmix.target_ohm - 3 * (200 + 700 * l_xhigh) - 24 * 250) / (24 * 230)
         assert abs(found - exact) <= 0.0025
@@ -56,7 +61,7 @@ def test_high_length_puts_the_string_on_target():
     # At l_xhigh = 0.5 the 24 high units need 42.5 um, still in bounds, but 3 high units can't
     # reach the target below 60 um.
     assert np.isfinite(l_high[2])
-    assert np.isnan(resmix.high_lengths(units, 3, 3, np.array([30.0]), resmix.target_ohm, grid)[0])
+    assert np.isnan(resmix.positive_lengths(units, 3, 3, np.array([30.0]), resmix.target_ohm, grid)[0])
 
 
 @pytest.mark.parametrize("tc1, where, value", [
@@ -69,7 +74,7 @@ def test_high_length_puts_the_string_on_target():
 def test_worst_drift_at_either_end(tc1, where, value):
     units = table(curved(tc1, 1e-6), curved(tc1, 1e-6))
     mix, _ = resmix.solve(tt(units), units, limit=6)
-    assert (mix.t_xhigh, mix.t_high) == (3, 3)
+    assert (mix.t_negative, mix.t_positive) == (3, 3)
     assert mix.worst_temp == where
     assert mix.worst_pct == pytest.approx(value, abs=1e-9)
     # Any pair of lengths gives the same drift, so the most equal pair is taken
@@ -103,17 +108,17 @@ def test_solver_takes_the_all_corner_optimum():
     xhigh = curved(-2e-3, 0.0)
     design = {"tt": table(xhigh, high(1.0)), "hh": table(xhigh, high(1.15)), "ll": table(xhigh, high(0.85))}
     mix, _ = resmix.solve(design, design["tt"], limit=30)
-    assert (mix.t_xhigh, mix.t_high) == (3, 24)
-    assert mix.l_xhigh == pytest.approx(26.672, abs=0.01)
-    assert mix.l_high == pytest.approx(27.081, abs=0.01)
+    assert (mix.t_negative, mix.t_positive) == (3, 24)
+    assert mix.l_negative == pytest.approx(26.672, abs=0.01)
+    assert mix.l_positive == pytest.approx(27.081, abs=0.01)
     assert mix.worst_pct == pytest.approx(0.9849, abs=0.001)
     assert mix.worst_temp == 125.0
     assert mix.worst_at("tt") == pytest.approx(0.099, abs=0.002)
 
     alone, _ = resmix.solve(tt(design["tt"]), design["tt"], limit=30)
-    assert (alone.t_xhigh, alone.t_high, alone.l_xhigh, alone.l_high) == (3, 24, 26.945, 26.945)
+    assert (alone.t_negative, alone.t_positive, alone.l_negative, alone.l_positive) == (3, 24, 26.945, 26.945)
     assert alone.worst_pct == pytest.approx(0.0, abs=1e-12)
-    over_corners = resmix.worst_over(resmix.judge(design, 3, 24, alone.l_xhigh, alone.l_high))
+    over_corners = resmix.worst_over(resmix.judge(design, 3, 24, alone.l_negative, alone.l_positive))
     assert over_corners[:2] == ("ll", 125.0)
     assert over_corners[2] == pytest.approx(-1.0889, abs=0.001)
 
@@ -125,7 +130,7 @@ def test_own_lengths_reach_a_fraction_a_common_length_cannot():
     # At one common length each type holds half, 1e-3 (1 - 1.5) 98 = -4.9 % at 125 C.
     units = table(curved(-2e-3, 0.0), curved(1e-3, 0.0))
     mix, _ = resmix.solve(tt(units), units, limit=6)
-    assert (mix.t_xhigh, mix.t_high, mix.l_xhigh, mix.l_high) == (3, 3, 26.945, 53.89)
+    assert (mix.t_negative, mix.t_positive, mix.l_negative, mix.l_positive) == (3, 3, 26.945, 53.89)
     assert mix.worst_pct == pytest.approx(0.0, abs=1e-9)
     common = resmix.judge(tt(units), 3, 3, 40.415, 40.42)
     assert resmix.worst(common["tt"]) == (125.0, pytest.approx(-4.9, abs=1e-3))
@@ -146,8 +151,8 @@ def test_length_bounds_just_past(total, low, high, found):
             resmix.solve(tt(units), units, limit=6, lmin=low, lmax=high)
         return
     mix, _ = resmix.solve(tt(units), units, limit=6, lmin=low, lmax=high)
-    assert low <= mix.l_xhigh <= high and low <= mix.l_high <= high
-    assert mix.l_xhigh + mix.l_high == pytest.approx(total, abs=0.005)
+    assert low <= mix.l_negative <= high and low <= mix.l_positive <= high
+    assert mix.l_negative + mix.l_positive == pytest.approx(total, abs=0.005)
 
 
 def test_length_held_at_its_bound():
@@ -155,8 +160,8 @@ def test_length_held_at_its_bound():
     # and xhigh holds 92500 / 242500, so the slope 1e-3 (1 - 3 * 0.38144) leaves -1.4144 % at 125 C.
     units = table(curved(-2e-3, 0.0), curved(1e-3, 0.0))
     mix, _ = resmix.solve(tt(units), units, limit=6, lmax=50.0)
-    assert mix.l_high == 50.0
-    assert mix.l_xhigh == pytest.approx(30.835, abs=0.0051)
+    assert mix.l_positive == 50.0
+    assert mix.l_negative == pytest.approx(30.835, abs=0.0051)
     assert mix.worst_pct == pytest.approx(98e-3 * (3 * 92500 / 242500 - 1) * 100, abs=0.002)
 
 
@@ -192,7 +197,7 @@ def test_pick_breaks_ties_by_lengths_then_units(scored, best):
     assert resmix.pick(scored) == best
 
 
-@pytest.mark.parametrize("line", [resmix.budget_line_pct, 0.6])
+@pytest.mark.parametrize("line", [resmix.budget_line_pct, resmix.budget_lines_pct["sg13g2"], 0.6])
 def test_budget_line_just_past(line):
     assert resmix.budget_met(line - 0.0001, line)
     assert resmix.budget_met(-(line - 0.0001), line)
@@ -213,7 +218,7 @@ def test_table_short_of_the_searched_lengths_fails():
     with pytest.raises(ValueError, match="covers l from 10 to 40 um"):
         resmix.solve(tt(units), units)
     with pytest.raises(ValueError, match="outside the sampled"):
-        units.at("high", 45.0)
+        units.at("positive", 45.0)
 
 
 @pytest.mark.parametrize("sampled, change, message", [
@@ -227,7 +232,8 @@ def test_garbled_table_fails(sampled, change, message):
     values = np.full((len(temps), len(sampled)), 1000.0)
     change(values)
     with pytest.raises(ValueError, match=message):
-        resmix.UnitTable(temps, sampled, {"xhigh": values, "high": np.full((len(temps), len(sampled)), 1000.0)})
+        resmix.UnitTable(temps, sampled, {"negative": values,
+                                          "positive": np.full((len(temps), len(sampled)), 1000.0)})
 
 
 def test_missing_temperature_row_fails():
@@ -335,7 +341,7 @@ def test_written_table_reads_back(tmp_path):
               "residual_pct": 1.3134, "residual_tt_pct": 1.0252, "worst_corner": "ll", "worst_temp": -40.0,
               "h_residual_pct": 0.0, "r_residual_pct": 1.3134, "t_formula_ohm": 242798.4, "r_formula_ohm": 323731.1,
               "t_sigma_estimate_pct": 0.0685}
-    text = resmix.render_toml(kit, mix, result)
+    text = resmix.render_toml(kit, resmix.plan_for(kit), mix, result)
     assert text.splitlines()[0] == ("# Generated by python3 -m hadtick.sizing.resmix --kit sky130 --write;"
                                     " edit the generator, not this file.")
     data = tomllib.loads(text)
@@ -365,3 +371,134 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
 def test_unknown_kit_fails(tmp_path, capsys):
     assert resmix.main(["--kit", "nokit", "--out", str(tmp_path)]) != 0
     assert "nokit" in capsys.readouterr().err
+
+
+# SG13G2
+
+sg13g2 = kits.load("sg13g2")
+sg13g2_table = Path(__file__).resolve().parent.parent / "hadtick" / "sizing" / "sg13g2_resmix.toml"
+
+
+def test_plans_take_the_kits_roles():
+    plan = resmix.plan_for(sg13g2)
+    assert [(shape.name, shape.kind) for shape in plan.shapes.values()] == [
+        ("rhigh", "rhigh"), ("rppd", "rppd"), ("rsil", "rsil")]
+    assert plan.corners == ("res_typ", "res_bcs", "res_wcs") and plan.typical == "res_typ"
+    assert not plan.separate_sizing
+    assert plan.line_pct == 0.25
+
+    sky = resmix.plan_for(kit)
+    assert [(shape.name, shape.kind, shape.width) for shape in sky.shapes.values()] == [
+        ("xhigh", "res_xhigh_po", 5.73), ("high", "res_high_po", 1.41), ("generic", "res_generic_po", 1.41)]
+    assert (sky.design_library, sky.sizing_library, sky.typical) == ("ngspice", "combined", "tt")
+    with pytest.raises(ValueError, match="nokit"):
+        resmix.plan_for(types.SimpleNamespace(name="nokit"))
+
+
+@pytest.mark.parametrize("bcs_tc2, wcs_tc2, where", [
+    (2e-6, 1e-6, "res_bcs"), (1e-6, 2e-6, "res_wcs")])
+def test_worst_corner_by_sg13g2_names_in_both_orders(bcs_tc2, wcs_tc2, where):
+    design = {"res_typ": table(curved(0.0, 0.5e-6), curved(0.0, 0.5e-6)),
+              "res_bcs": table(curved(0.0, bcs_tc2), curved(0.0, bcs_tc2)),
+              "res_wcs": table(curved(0.0, wcs_tc2), curved(0.0, wcs_tc2))}
+    mix, _ = resmix.solve(design, design["res_typ"], limit=6)
+    assert (mix.worst_corner, mix.worst_temp) == (where, 125.0)
+    assert mix.worst_pct == pytest.approx(1.9208, abs=1e-9)
+    assert mix.worst_at("res_typ") == pytest.approx(0.4802, abs=1e-9)
+
+
+def test_sg13g2_table_reads_back(tmp_path):
+    mix = resmix.Mix(3, 54, 12.3, 19.16, 0.5204, "res_bcs", 125.0)
+    result = {"r_ohm": 323265.0, "t_ohm": 242448.8, "residual_pct": 0.5204}
+    text = resmix.render_toml(sg13g2, resmix.plan_for(sg13g2), mix, result)
+    assert text.splitlines()[0] == ("# Generated by python3 -m hadtick.sizing.resmix --kit sg13g2 --write;"
+                                    " edit the generator, not this file.")
+    data = tomllib.loads(text)
+    assert data["kit"] == "sg13g2" and data["h"] == 0.75
+    assert data["unit"] == {
+        "rhigh": {"kind": "rhigh", "device": "rhigh", "w": 3.0, "l": 12.3, "tc": "negative"},
+        "rppd": {"kind": "rppd", "device": "rppd", "w": 1.2, "l": 19.16, "tc": "positive"}}
+    assert list(data["count"]) == ["r_rhigh", "r_rppd", "t_rhigh", "t_rppd"]
+    assert data["count"] == {"r_rhigh": 4, "r_rppd": 72, "t_rhigh": 3, "t_rppd": 54}
+    assert data["array"] == {"rows": 3, "dummy": "rppd"}
+    assert data["result"] == result
+
+
+def committed_strings(data):
+    units = data["unit"]
+    return {string: [(units[name]["kind"], units[name]["w"], units[name]["l"],
+                      data["count"][f"{string.lower()}_{name}"]) for name in ("rhigh", "rppd")]
+            for string in ("T", "R")}
+
+
+def test_committed_sg13g2_units_can_be_drawn():
+    data = tomllib.loads(sg13g2_table.read_text())
+    for name, unit in data["unit"].items():
+        assert unit["w"] >= sg13g2.resistors[unit["kind"]]["wmin"]
+        assert unit["l"] >= sg13g2.resistors[unit["kind"]]["lmin"]
+        assert abs(unit["w"] / 0.005 - round(unit["w"] / 0.005)) < 1e-6
+        assert abs(unit["l"] / 0.01 - round(unit["l"] / 0.01)) < 1e-6
+        assert unit["device"] == sg13g2.resistor_device(unit["kind"], unit["w"])
+    assert data["unit"]["rhigh"]["l"] >= 0.96
+    counts = {(key[0].upper(), key[2:]): value for key, value in data["count"].items()}
+    assert counts[("R", "rhigh")] * 3 == counts[("T", "rhigh")] * 4
+    assert counts[("R", "rppd")] * 3 == counts[("T", "rppd")] * 4
+    arrangement(counts, data["array"]["rows"])
+
+
+def test_committed_sg13g2_mix_meets_target_and_sigma():
+    data = tomllib.loads(sg13g2_table.read_text())
+    result = data["result"]
+    coefficients = mismatch.read_coefficients(sg13g2)
+    strings = committed_strings(data)
+
+    # The target lies no further from T than a step of l_rppd on its grid would move it
+    t_ohm = mismatch.string_ohm(strings["T"], coefficients)
+    assert t_ohm == pytest.approx(result["t_ohm"], abs=0.1)
+    for step in (-0.01, 0.01):
+        moved = [(kind, w, l + step * (kind == "rppd"), count) for kind, w, l, count in strings["T"]]
+        assert abs(t_ohm - resmix.target_ohm) <= abs(mismatch.string_ohm(moved, coefficients) - resmix.target_ohm)
+
+    sigma = {string: mismatch.string_sigma_pct(strings[string], coefficients) for string in ("T", "R")}
+    sigma["h"] = math.hypot(sigma["T"], sigma["R"])
+    for string, value in sigma.items():
+        assert value == pytest.approx(result[f"{string.lower()}_sigma_estimate_pct"], abs=1e-4)
+        assert value <= mismatch.line_pct
+
+    per_corner = [result[f"residual_{corner}_pct"] for corner in ("res_typ", "res_bcs", "res_wcs")]
+    assert result["residual_pct"] == max(per_corner)
+    assert result["residual_tt_pct"] == result["residual_res_typ_pct"]
+    assert result[f"residual_{result['worst_corner']}_pct"] == result["residual_pct"]
+
+
+def test_committed_sg13g2_table_is_what_the_solver_writes(tmp_path):
+    plan = resmix.plan_for(sg13g2)
+    design, sizing, miss = resmix.tables(sg13g2, plan, tmp_path, 3)
+    lmin = {role: sg13g2.resistors[plan.shapes[role].kind]["lmin"] for role in resmix.roles}
+    options = {"grid": 2 * sg13g2.rules["grid"], "lmin": lmin}
+    mixes = resmix.score(design, sizing, **options)
+    mix, ranking = resmix.choose(mixes, admissible=resmix.layable)
+    typical_alone, _ = resmix.choose(resmix.score({"res_typ": design["res_typ"]}, sizing, **options),
+                                     admissible=resmix.layable)
+    _, figures = resmix.report(sg13g2, plan, design, sizing, miss, mix, ranking, resmix.choose(mixes)[0],
+                               typical_alone)
+    text = resmix.render_toml(sg13g2, plan, mix, resmix.result_table(plan, mix, design, sizing, figures))
+    assert text == sg13g2_table.read_text()
+
+    # A series mix of two upward-curving types leaves about a third of a per cent at the typical
+    # corner alone and half a per cent over the corners, past the plan's ±0.25 % line
+    assert typical_alone.worst_at("res_typ") == pytest.approx(0.34, abs=0.01)
+    assert mix.worst_pct == pytest.approx(0.52, abs=0.01)
+    assert not resmix.budget_met(mix.worst_pct, plan.line_pct)
+
+
+@pytest.mark.parametrize("text", ["hadtick_temp -40\nres0 = 1e3\nres1 = 12..5\n", "garbage\n"])
+def test_garbled_sg13g2_output_fails_the_command(tmp_path, monkeypatch, capsys, text):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat <<'END'\n" + text + "END\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    assert resmix.main(["--kit", "sg13g2", "--out", str(tmp_path / "runs")]) == 1
+    assert "resmix: error" in capsys.readouterr().err

@@ -1,3 +1,6 @@
+import os
+import types
+
 import numpy as np
 import pytest
 
@@ -131,3 +134,111 @@ def test_disagreement_just_past_each_limit(first, second):
 
     # Two readings close to zero differ by less than the floor, so they agree
     assert rtc.disagreement(rtc.Fit(1000.0, 2e-6, 0.0, 25.0), rtc.Fit(1000.0, -2e-6, 0.0, 25.0), 1000, 1000) == []
+
+
+# SG13G2
+
+sg13g2 = kits.load("sg13g2")
+sg13g2_setup = rtc.setup(sg13g2)
+
+# The r3_cmc cards of resistors_mod.lib: rhigh's contacts share its body's coefficients, rppd's
+# body has tc1 = 170e-6 and tc2 = 0.4e-6 and its contacts tc1rc = -950e-6.
+rhigh_tc1, rhigh_tc2 = -2300e-6, 2.1e-6
+
+
+def sg13g2_run(folder, corner, units, temps=rtc.temperatures, environment=None):
+    return rtc.run(folder, sg13g2_setup.libraries["ngspice"], corner, units, temps, sg13g2_setup.startup,
+                   sg13g2_setup.environment if environment is None else environment)
+
+
+def test_sg13g2_setup():
+    assert sg13g2_setup.corners == ("res_typ", "res_bcs", "res_wcs")
+    assert sg13g2_setup.typical == "res_typ"
+    assert sg13g2_setup.fit_reference == 27.0
+    assert list(sg13g2_setup.libraries) == ["ngspice"]
+    assert sg13g2_setup.environment["PDK"] == "ihp-sg13g2"
+    assert "r3_cmc.osdi" in sg13g2_setup.startup
+    unit = rtc.fixed(sg13g2, "rhigh", 3.0, 12.3)
+    assert unit.instance(4) == "x4 n4 0 0 rhigh w=3e-6 l=12.3e-6"
+
+
+def test_sg13g2_coefficients_match_the_model_cards(tmp_path, monkeypatch):
+    # CI exports PDK=sky130A, so the run must set the kit's own
+    monkeypatch.setenv("PDK", "sky130A")
+    units = (rtc.fixed(sg13g2, "rhigh", 1.0, 10.0), rtc.fixed(sg13g2, "rppd", 1.0, 40.0),
+             rtc.fixed(sg13g2, "rppd", 1.0, 1.0))
+    temps = rtc.temperatures
+    for corner in sg13g2_setup.corners:
+        values = sg13g2_run(tmp_path / corner, corner, units)
+        rhigh, long_rppd, short_rppd = (rtc.fit(temps, values[:, index], 27.0) for index in range(3))
+        assert rhigh.tc1 == pytest.approx(rhigh_tc1, rel=1e-3)
+        assert rhigh.tc2 == pytest.approx(rhigh_tc2, rel=1e-2)
+        # 40 um of body against two 35 ohm contacts: close to the body's 170e-6, and positive
+        assert 1.4e-4 < long_rppd.tc1 < 1.7e-4
+        # a 1 um body is mostly contact, whose coefficient is negative
+        assert short_rppd.tc1 < 0
+
+
+def test_sg13g2_survey_names_the_negative_resistor(tmp_path, capsys):
+    assert rtc.main(["--kit", "sg13g2", "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "disagree" not in out
+    found = {line.split()[0] + " " + line.split()[1]: line.split()[-1] for line in out.splitlines()
+             if line.startswith("  ") and line.split()[-1] in ("negative", "positive", "mixed")}
+    assert found == {"rhigh 1x10": "negative", "rppd 1x10": "positive", "rsil 1x10": "positive",
+                     "rppd 1x1": "negative"}
+    assert "rhigh for the negative coefficient, rppd for the positive" in out
+    for corner in ("res_typ", "res_bcs", "res_wcs"):
+        assert f"rhigh 1x10               ngspice   {corner}" in out
+
+
+def test_sg13g2_wrong_kit_path_fails(tmp_path):
+    # With PDK pointing elsewhere the kit's .spiceinit loads no r3_cmc, and ngspice says so
+    unit = rtc.fixed(sg13g2, "rhigh", 1.0, 10.0)
+    with pytest.raises(rtc.SimulationError, match="ngspice failed"):
+        sg13g2_run(tmp_path / "run", "res_typ", (unit,), (27,), {"PDK": "nokit"})
+
+
+def test_sg13g2_missing_section_fails(tmp_path):
+    unit = rtc.fixed(sg13g2, "rhigh", 1.0, 10.0)
+    with pytest.raises(rtc.SimulationError, match="ngspice failed"):
+        sg13g2_run(tmp_path / "run", "res_nokit", (unit,), (27,))
+
+
+def fake_ngspice(folder, text):
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat <<'END'\n" + text + "END\n")
+    script.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("text, message", [
+    ("hadtick_temp -40\nres0 = 3.9e+03x\n", "can't read resistance"),
+    ("hadtick_temp -40\nres0 = 3.9e+03\n", "temperatures"),
+    ("", "temperatures"),
+])
+def test_sg13g2_garbled_output_fails(tmp_path, monkeypatch, text, message):
+    folder = fake_ngspice(tmp_path / "bin", text)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    unit = rtc.fixed(sg13g2, "rhigh", 1.0, 10.0)
+    with pytest.raises(rtc.SimulationError, match=message):
+        sg13g2_run(tmp_path / "run", "res_typ", (unit,), (-40, 27))
+
+
+def test_setup_of_an_unknown_kit_fails():
+    with pytest.raises(ValueError, match="nokit"):
+        rtc.setup(types.SimpleNamespace(name="nokit"))
+    with pytest.raises(ValueError, match="nokit"):
+        rtc.survey_units(types.SimpleNamespace(name="nokit"))
+
+
+def survey_row(label, tc1):
+    unit = rtc.Unit(label, label, 1.0, 10.0)
+    return {"unit": unit, "fit": rtc.Fit(1000.0, tc1, 0.0, 27.0)}
+
+
+@pytest.mark.parametrize("first, second", [(-1e-4, 2e-4), (2e-4, -1e-4)])
+def test_signs_in_both_orders(first, second):
+    rows = [survey_row("a", first), survey_row("a", second), survey_row("b", -1e-4), survey_row("b", -2e-6)]
+    assert rtc.signs(rows) == {"a 1x10": "mixed", "b 1x10": "negative"}

@@ -168,3 +168,12 @@ roles = {
     "nmos": nmos["device"],
     "pmos": pmos["device"],
 }
+
+
+# Resistor simulation
+# cornerRES.lib holds one section per resistor corner, each including resistors_mod.lib; the
+# *_mismatch sections include resistors_mod_mismatch.lib with the local variation switched on.
+resistor_library = models / "cornerRES.lib"
+resistor_corners = ("res_typ", "res_bcs", "res_wcs")
+resistor_typical = "res_typ"
+resistor_models_mismatch = models / "resistors_mod_mismatch.lib"

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 # Sizing target for the T string's estimate. Forty samples give sigma with about 11 % standard
 # error, so the estimate stays this far under the 0.1 % budget line for the row to hold on any draw.
 target_pct = 0.08
+# The plan's line for the sigma of R, h and C
+line_pct = 0.1
 
 
 @dataclass(frozen=True)
@@ -21,8 +23,82 @@ class Coefficients:
     head: float
 
 
+@dataclass(frozen=True)
+class R3Model:
+    """One SG13G2 poly resistor as its r3_cmc subcircuit describes it, lengths in um."""
+
+    sheet: float
+    width_offset: float
+    model_width_offset: float
+    contact: float
+    sheet_mismatch: float
+    width_mismatch: float
+    length_mismatch: float
+
+
+@dataclass(frozen=True)
+class R3Coefficients:
+    """The SG13G2 resistors by model name."""
+
+    models: dict
+
+
+number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_r3_coefficients(kit):
+    """Typical sheet values from the corner library and the rest from the mismatch model file.
+
+    The subcircuit passes W = w + width_offset to the model, which adds its own xw to get the
+    electrical width. Each end has a contact of rzspec / w. The model draws rsh with
+    smm_rsh / sqrt(L W) %, W with smm_w / sqrt(L) and L with smm_l / sqrt(W), on the W and L
+    it is given.
+    """
+    paths = {"corners": kit.resistor_library, "models": kit.resistor_models_mismatch}
+    texts = {}
+    for key, path in paths.items():
+        try:
+            texts[key] = path.read_text()
+        except OSError as error:
+            raise ValueError(f"can't read {path}: {error}") from None
+    typical = re.search(rf"^\.lib\s+{re.escape(kit.resistor_typical)}\s*$(.*?)^\.endl",
+                        texts["corners"], re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if typical is None:
+        raise ValueError(f"{paths['corners']} has no section {kit.resistor_typical}")
+
+    def value(text, name, where):
+        match = re.search(rf"[\s+]{name}\s*=\s*({number})", text)
+        if match is None:
+            raise ValueError(f"{where} gives no value for {name}")
+        return float(match[1])
+
+    models = {}
+    for kind in ("rhigh", "rppd", "rsil"):
+        block = re.search(rf"^\.subckt\s+{kind}\b(.*?)^\.ends", texts["models"],
+                          re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if block is None:
+            raise ValueError(f"{paths['models']} has no subcircuit {kind}")
+        where = f"{paths['models']} ({kind})"
+        text = block[1]
+        offset = re.search(rf"\+weff\s*=\s*w\s*([-+]\s*{number})", text)
+        if offset is None:
+            raise ValueError(f"{where} gives no weff as w plus an offset")
+        models[kind] = R3Model(
+            sheet=value(typical[1], f"rsh_{kind}", f"{paths['corners']} ({kit.resistor_typical})"),
+            width_offset=float(offset[1].replace(" ", "")) * 1e6,
+            model_width_offset=value(text, "xw", where),
+            contact=value(text, "rzspec", where) * 1e6,
+            sheet_mismatch=value(text, "smm_rsh", where),
+            width_mismatch=value(text, "smm_w", where),
+            length_mismatch=value(text, "smm_l", where),
+        )
+    return R3Coefficients(models)
+
+
 def read_coefficients(kit):
-    """The typical corner's sheet values and the mismatch coefficients, read from the combined library."""
+    """The typical corner's sheet values and the mismatch coefficients, read from the kit's library."""
+    if kit.name == "sg13g2":
+        return read_r3_coefficients(kit)
     if kit.name != "sky130":
         raise ValueError(f"no poly resistor formulas are known for kit {kit.name}")
     folder = kit.library_combined.parent / "continuous"
@@ -57,6 +133,10 @@ def unit_parts(kind, width, length, coefficients):
     """
     if width <= 0 or length <= 0:
         raise ValueError(f"a unit of {width:g} by {length:g} um has no resistance")
+    if isinstance(coefficients, R3Coefficients):
+        model = r3_model(kind, coefficients)
+        body = model.sheet * length / (width + model.width_offset + model.model_width_offset)
+        return 2 * model.contact / width, body
     if kind == "res_xhigh_po":
         crowding = 0.0672 * max(0.69 - width, 0)
         effective_width = width - 0.056 - crowding
@@ -74,12 +154,28 @@ def unit_parts(kind, width, length, coefficients):
 def unit_variance(kind, width, length, coefficients):
     """Variance in ohm² of one unit's resistance from its body and head mismatch terms."""
     head, body = unit_parts(kind, width, length, coefficients)
+    if isinstance(coefficients, R3Coefficients):
+        # The contacts have no mismatch term
+        model = r3_model(kind, coefficients)
+        drawn = width + model.width_offset
+        electrical = drawn + model.model_width_offset
+        relative = ((0.01 * model.sheet_mismatch) ** 2 / (length * drawn)
+                    + (model.width_mismatch / electrical) ** 2 / length
+                    + (model.length_mismatch / length) ** 2 / drawn)
+        return body ** 2 * relative
     body_coefficient = coefficients.xhigh_body if kind == "res_xhigh_po" else coefficients.high_body
     body_sigma = body * body_coefficient / math.sqrt(width * length)
 
     # Both heads of a res_xhigh_po unit take the same draw, so they add in full
     head_sigma = head * coefficients.head / math.sqrt(width)
     return body_sigma ** 2 + head_sigma ** 2
+
+
+def r3_model(kind, coefficients):
+    try:
+        return coefficients.models[kind]
+    except KeyError:
+        raise ValueError(f"no formula for {kind}") from None
 
 
 def string_sigma_pct(units, coefficients):

@@ -15,6 +15,13 @@ nominal_hz = 1e6
 # The nominal frequency row of the specification allows ±2 % at the typical corner
 nominal_tolerance_pct = 2.0
 
+# The plan's Vref and k·I at the typical corner, by kit
+reference_volt = {"sky130": 0.35, "sg13g2": 0.3}
+plan_current = {"sky130": 1.05e-6, "sg13g2": 0.9e-6}
+
+# Kits whose capacitor array is not sized yet take the plan's C
+unsized_arrays = ("sg13g2",)
+
 
 @dataclass(frozen=True)
 class Period:
@@ -97,11 +104,15 @@ def read_wiring(path):
     return (extracted - shielded) * 1e-15
 
 
-def report(kit, mix_path, array_path):
-    t_ohm, h = read_mix(mix_path)
+def capacitor_lines(kit, array_path):
+    """C at the typical corner in F and the lines that say where it comes from."""
+    if array_path is None:
+        if kit.name not in unsized_arrays:
+            raise ValueError(f"{kit.name} needs the capacitor array's parameters")
+        return resmix.capacitance, [f"C = {resmix.capacitance * 1e12:g} pF, the plan's figure, as no capacitor"
+                                    f" array is sized for {kit.name} yet"]
     width, length, count = read_array(array_path, kit)
-    lines = [f"Period on {kit.name}: T/2 = h R C / k + td, with h R the T string and k = {resmix.mirror_ratio:g}"]
-    lines.append(f"T string {t_ohm:.1f} ohm (h = {h:g}) at tt and 27 C in libs.tech/combined, from the resistor mix")
+    lines = []
 
     # Capacitor corners as signoff pairs them with the transistor corners
     figures = {}
@@ -122,8 +133,29 @@ def report(kit, mix_path, array_path):
     else:
         capacitor += wiring
         lines.append(f"C with the array's wiring as silicon has it (+{wiring * 1e15:.2f} fF): {capacitor * 1e12:.4f} pF")
+    return capacitor, lines
+
+
+def report(kit, mix_path, array_path=None):
+    t_ohm, h = read_mix(mix_path)
+    plan = resmix.plan_for(kit)
+    lines = [f"Period on {kit.name}: T/2 = h R C / k + td, with h R the T string and k = {resmix.mirror_ratio:g}"]
+    lines.append(f"T string {t_ohm:.1f} ohm (h = {h:g}) at {plan.typical} and 27 C in libs.tech/{plan.sizing_library},"
+                 " from the resistor mix")
+
+    vref = reference_volt[kit.name]
+    current = resmix.mirror_ratio * vref * h / t_ohm
+    lines.append(f"Vref {vref:g} V across R = {t_ohm / h:.1f} ohm, so k·I = {current * 1e6:.4f} uA"
+                 f" (the plan's {plan_current[kit.name] * 1e6:g} uA) and Vth - V0 = h·Vref = {h * vref:.4f} V")
+
+    capacitor, capacitor_text = capacitor_lines(kit, array_path)
+    lines += capacitor_text
 
     period = half_period(t_ohm, capacitor)
+    target = 1 / (2 * nominal_hz)
+    lines.append(f"Target T/2 {target * 1e9:g} ns less the td budget of {period.delay * 1e9:g} ns leaves"
+                 f" {(target - period.delay) * 1e9:g} ns for the ramp h R C / k, and this ramp lies"
+                 f" {(period.ramp / (target - period.delay) - 1) * 100:+.3f} % from it")
     lines.append(f"Typical corner: ramp {period.ramp * 1e9:.2f} ns + td {period.delay * 1e9:g} ns"
                  f" = T/2 {period.half * 1e9:.2f} ns, period {2 * period.half * 1e9:.2f} ns,"
                  f" {period.hertz / 1e6:.5f} MHz, {period.error_pct:+.3f} % against {nominal_hz / 1e6:g} MHz"
@@ -135,12 +167,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hadtick.sizing.period", description=__doc__)
     parser.add_argument("--kit", required=True)
     parser.add_argument("--mix", help="resistor mix, by default hadtick/sizing/KIT_resmix.toml")
-    parser.add_argument("--array", help="capacitor array parameters, by default hadtick/sizing/KIT_caparray.toml")
+    parser.add_argument("--array", help="capacitor array parameters, by default hadtick/sizing/KIT_caparray.toml"
+                                            " on a kit whose array is sized")
     args = parser.parse_args(argv)
     try:
         kit = kits.load(args.kit)
-        text, _ = report(kit, args.mix or folder / f"{kit.name}_resmix.toml",
-                         args.array or folder / f"{kit.name}_caparray.toml")
+        array = args.array
+        if array is None and kit.name not in unsized_arrays:
+            array = folder / f"{kit.name}_caparray.toml"
+        text, _ = report(kit, args.mix or folder / f"{kit.name}_resmix.toml", array)
     except ValueError as error:
         print(f"period: error: {error}", file=sys.stderr)
         return 1

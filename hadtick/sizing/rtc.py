@@ -1,4 +1,4 @@
-"""Temperature coefficients of the poly resistors, simulated in both of the kit's SPICE libraries."""
+"""Temperature coefficients of the poly resistors, simulated in each of the kit's SPICE libraries."""
 
 import argparse
 import math
@@ -26,6 +26,11 @@ reference = 27.0
 # The kit states its poly coefficients about tnom = 25 C, so we fit about the same point.
 fit_reference = 25.0
 
+# SG13G2's r3_cmc cards give no tnom and the model's default is 27 C
+sg13g2_fit_reference = 27.0
+
+hsa_startup = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
 # The strings carry Vref = 0.35 V across some 36 units, so each unit sees about 10 mV.
 bias = 0.01
 
@@ -48,20 +53,47 @@ class Unit:
     w: float
     l: float
     body: bool = True
+    metres: bool = False
 
     @property
     def label(self):
         return f"{self.kind} {self.w:g}x{self.l:g}"
 
     def instance(self, index):
+        # SG13G2's subcircuits take w and l in metres and a bulk pin
+        if self.metres:
+            return f"x{index} n{index} 0 0 {self.device} w={self.w:g}e-6 l={self.l:g}e-6"
         # Under the kit's hsa setting the library sets scale = 1e-6, so w and l are in um here.
         if self.body:
             return f"x{index} n{index} 0 0 {self.device} l={self.l:g}"
         return f"x{index} n{index} 0 {self.device} w={self.w:g} l={self.l:g}"
 
 
+@dataclass(frozen=True)
+class Setup:
+    """How one kit's resistors are simulated: its libraries by label, corners and ngspice start-up."""
+
+    libraries: dict
+    corners: tuple
+    typical: str
+    fit_reference: float
+    startup: str
+    environment: dict
+    metres: bool
+
+
+def setup(kit):
+    if kit.name == "sky130":
+        return Setup({"ngspice": Path(kit.library_ngspice), "combined": Path(kit.library_combined)},
+                     corners, "tt", fit_reference, hsa_startup, {}, False)
+    if kit.name == "sg13g2":
+        return Setup({"ngspice": Path(kit.resistor_library)}, tuple(kit.resistor_corners), kit.resistor_typical,
+                     sg13g2_fit_reference, kits.spiceinit(kit), dict(kit.environment), True)
+    raise ValueError(f"no resistor simulation is set up for kit {kit.name}")
+
+
 def libraries(kit):
-    return {"ngspice": Path(kit.library_ngspice), "combined": Path(kit.library_combined)}
+    return setup(kit).libraries
 
 
 def generic(kit, w, l):
@@ -71,18 +103,26 @@ def generic(kit, w, l):
 
 
 def fixed(kit, kind, w, l):
-    return Unit(kind, kit.resistor_device(kind, w), w, l)
+    return Unit(kind, kit.resistor_device(kind, w), w, l, metres=setup(kit).metres)
 
 
 def survey_units(kit):
-    if kit.name != "sky130":
-        raise ValueError(f"no resistor survey is set up for kit {kit.name}")
-    return (
-        fixed(kit, "res_xhigh_po", 2.85, 32.0),
-        fixed(kit, "res_high_po", 1.41, 32.0),
-        generic(kit, 1.41, 32.0),
-        fixed(kit, "res_xhigh_po", 0.35, 20.0),
-    )
+    if kit.name == "sky130":
+        return (
+            fixed(kit, "res_xhigh_po", 2.85, 32.0),
+            fixed(kit, "res_high_po", 1.41, 32.0),
+            generic(kit, 1.41, 32.0),
+            fixed(kit, "res_xhigh_po", 0.35, 20.0),
+        )
+    if kit.name == "sg13g2":
+        # The short rppd shows its contacts, whose coefficient is of the other sign
+        return (
+            fixed(kit, "rhigh", 1.0, 10.0),
+            fixed(kit, "rppd", 1.0, 10.0),
+            fixed(kit, "rsil", 1.0, 10.0),
+            fixed(kit, "rppd", 1.0, 1.0),
+        )
+    raise ValueError(f"no resistor survey is set up for kit {kit.name}")
 
 
 def deck(library, corner, units, temps):
@@ -112,8 +152,11 @@ def find_ngspice():
     return path
 
 
-def run(folder, library, corner, units, temps):
-    """Resistance of every unit at every temperature, as an array (temperature, unit)."""
+def run(folder, library, corner, units, temps, startup=hsa_startup, environment=None):
+    """Resistance of every unit at every temperature, as an array (temperature, unit).
+
+    startup is the run folder's .spiceinit, and environment adds to the process environment.
+    """
     library = Path(library)
     if not library.is_file():
         raise SimulationError(f"SPICE library {library} does not exist")
@@ -121,9 +164,10 @@ def run(folder, library, corner, units, temps):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(startup)
     (folder / "sweep.sp").write_text(deck(library, corner, units, temps))
-    result = subprocess.run([executable, "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run([executable, "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, **(environment or {})})
     output = result.stdout + result.stderr
     (folder / "sweep.log").write_text(output)
 
@@ -216,23 +260,31 @@ def change_pct(temps, resistance, temp):
     return (resistance[temps.index(temp)] / resistance[temps.index(reference)] - 1) * 100
 
 
+def jobs_for(simulation, folder, units, temps, libraries=None, corners=None):
+    """run_all's jobs for the named libraries and corners (all of them by default), keyed (library, corner)."""
+    return {(library, corner): (Path(folder) / f"{library}_{corner}", simulation.libraries[library], corner, units,
+                                temps, simulation.startup, simulation.environment)
+            for library in (libraries or simulation.libraries) for corner in (corners or simulation.corners)}
+
+
 def survey(kit, out=default_out, workers=None):
     units = survey_units(kit)
-    paths = libraries(kit)
-    jobs = {(library, corner): (Path(out) / "rtc" / f"{library}_{corner}", path, corner, units, temperatures)
-            for library, path in paths.items() for corner in corners}
-    results = run_all(jobs, workers)
+    simulation = setup(kit)
+    paths = simulation.libraries
+    results = run_all(jobs_for(simulation, Path(out) / "rtc", units, temperatures), workers)
 
     rows = []
     for index, unit in enumerate(units):
-        for corner in corners:
+        for corner in simulation.corners:
             readings = {}
             for library in paths:
                 resistance = results[(library, corner)][:, index]
-                readings[library] = (resistance, fit(temperatures, resistance))
-            (r_a, fit_a), (r_b, fit_b) = readings["ngspice"], readings["combined"]
-            reasons = disagreement(fit_a, fit_b, r_a[temperatures.index(reference)],
-                                   r_b[temperatures.index(reference)])
+                readings[library] = (resistance, fit(temperatures, resistance, simulation.fit_reference))
+            reasons = []
+            if len(readings) == 2:
+                (r_a, fit_a), (r_b, fit_b) = readings.values()
+                reasons = disagreement(fit_a, fit_b, r_a[temperatures.index(reference)],
+                                       r_b[temperatures.index(reference)])
             for library, (resistance, fitted) in readings.items():
                 rows.append({"unit": unit, "library": library, "corner": corner,
                              "r27": resistance[temperatures.index(reference)],
@@ -242,19 +294,33 @@ def survey(kit, out=default_out, workers=None):
     return rows
 
 
-def table(rows):
-    lines = [f"{'device':<24} {'library':<9} {'corner':<6} {'R27 (ohm)':>11} {'-40 C':>8} {'125 C':>8}"
-             f" {'TC1 (1/K)':>11} {'TC2 (1/K2)':>11}  disagree"]
+def sign(value):
+    return "negative" if value < 0 else "positive"
+
+
+def table(rows, compare=True):
+    """The survey as text; compare adds the column that names where two libraries disagree."""
+    lines = [f"{'device':<24} {'library':<9} {'corner':<7} {'R27 (ohm)':>11} {'-40 C':>8} {'125 C':>8}"
+             f" {'TC1 (1/K)':>11} {'TC2 (1/K2)':>11}  {'TC1 sign':<8}" + ("  disagree" if compare else "")]
     for row in rows:
-        lines.append(f"{row['unit'].label:<24} {row['library']:<9} {row['corner']:<6} {row['r27']:>11.1f}"
-                     f" {row['cold']:>+7.2f}% {row['hot']:>+7.2f}% {row['fit'].tc1:>11.3e}"
-                     f" {row['fit'].tc2:>11.3e}  {row['flag'] or '-'}")
+        line = (f"{row['unit'].label:<24} {row['library']:<9} {row['corner']:<7} {row['r27']:>11.1f}"
+                f" {row['cold']:>+7.2f}% {row['hot']:>+7.2f}% {row['fit'].tc1:>11.3e}"
+                f" {row['fit'].tc2:>11.3e}  {sign(row['fit'].tc1):<8}")
+        lines.append(line + (f"  {row['flag'] or '-'}" if compare else ""))
     return "\n".join(lines)
+
+
+def signs(rows):
+    """Each unit's label and the sign of its TC1 over every library and corner, or 'mixed'."""
+    found = {}
+    for row in rows:
+        found.setdefault(row["unit"].label, set()).add(sign(row["fit"].tc1))
+    return {label: values.pop() if len(values) == 1 else "mixed" for label, values in found.items()}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hadtick.sizing.rtc",
-                                     description="Fit TC1 and TC2 of the poly resistors in both SPICE libraries.")
+                                     description="Fit TC1 and TC2 of the poly resistors in each SPICE library.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", default=default_out, type=Path, help="base folder for the run folders")
     parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
@@ -262,16 +328,27 @@ def main(argv=None):
 
     try:
         kit = kits.load(args.kit)
+        simulation = setup(kit)
         rows = survey(kit, args.out, args.jobs)
+        roles = {role: kits.device(kit, f"resistor.{role}") for role in ("negative", "positive")}
     except (ValueError, SimulationError) as error:
         print(f"rtc: error: {error}", file=sys.stderr)
         return 1
 
+    compare = len(simulation.libraries) == 2
     print(f"Poly resistors of {kit.name} at {bias * 1000:g} mV per unit, {len(temperatures)} temperatures"
-          f" from {temperatures[0]} to {temperatures[-1]} C")
-    print(f"TC1 and TC2 are least-squares fits about Tref = {fit_reference:g} C (the kit's tnom),"
+          f" from {temperatures[0]} to {temperatures[-1]} C, corners {', '.join(simulation.corners)}")
+    print(f"TC1 and TC2 are least-squares fits about Tref = {simulation.fit_reference:g} C (the kit's tnom),"
           f" the -40 C and 125 C columns are changes against {reference:g} C.\n")
-    print(table(rows))
+    print(table(rows, compare))
+
+    print("\nSign of TC1 over every library and corner")
+    for label, found in signs(rows).items():
+        print(f"  {label:<24} {found}")
+    print(f"The kit's roles: {roles['negative']} for the negative coefficient, {roles['positive']} for the positive.")
+    if not compare:
+        return 0
+
     print(f"\nA device is flagged when the libraries differ in TC1 by more than {tc1_relative:.0%} of the larger"
           f" (at least {tc1_floor:g}/K), in TC2 by more than {tc2_relative:.0%} of the larger"
           f" (at least {tc2_floor:g}/K2), or in R27 by more than {r27_relative:.0%}.")

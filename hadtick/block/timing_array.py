@@ -104,7 +104,9 @@ def main(argv=None):
         print(f"timing_array: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path}")
-    short = {name: name[0].upper() for name in params.units}
+    names = list(params.units)
+    first = next((index for index in range(min(map(len, names))) if len({name[index] for name in names}) > 1), 0)
+    short = {name: name[first].upper() for name in names}
     for row in grid:
         print(" ".join(f"{key[0]}{short[key[1]]}" for key in row))
     return 0

@@ -168,3 +168,5 @@ roles = {
     "nmos": nmos["device"],
     "pmos": pmos["device"],
 }
+
+generator = "pcell"

@@ -211,3 +211,5 @@ roles = {
     "pmos": pmos["device"],
     "pmos_lvt": pmos_lvt["device"],
 }
+
+generator = "magic"

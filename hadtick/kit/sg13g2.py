@@ -135,7 +135,7 @@ def text_layers(metal):
 
 # Poly resistors by model. The PCell's w and l are the body; its heads add the contacts.
 resistors = {
-    "rhigh": {"wmin": 0.5, "lmin": 0.96, "tc": "negative", "sheet": 1300.0},
+    "rhigh": {"wmin": 0.5, "lmin": 0.96, "tc": "negative", "sheet": 1360.0},
     "rppd": {"wmin": 0.5, "lmin": 0.5, "tc": "positive", "sheet": 260.0},
     "rsil": {"wmin": 0.5, "lmin": 0.5, "tc": "positive", "sheet": 7.0},
 }

@@ -1,13 +1,18 @@
 # Schematic netlists, the LVS references
 XSCHEM ?= xschem
-NETLIST_CELLS ?= resarray_timing caparray_timing switch_twin switch_swap diffpair_cmp mirror_tree
+NETLIST_CELLS_sky130 := resarray_timing caparray_timing switch_twin switch_swap diffpair_cmp mirror_tree
+NETLIST_CELLS_sg13g2 := resarray_timing
+NETLIST_CELLS ?= $(NETLIST_CELLS_$(KIT))
 
 .PHONY: netlist
 netlist: $(NETLIST_CELLS:%=build/netlist/$(KIT)/%.spice)
 
-# Generated from the resistor mix
-xschem/$(KIT)/resarray_timing.sch xschem/$(KIT)/resarray_timing.sym &: hadtick/sizing/$(KIT)_resmix.toml hadtick/schematic.py
+# Generated from the resistor mix. A kit without one yet netlists its committed sheet as it stands.
+resmix := $(wildcard hadtick/sizing/$(KIT)_resmix.toml)
+ifneq ($(resmix),)
+xschem/$(KIT)/resarray_timing.sch xschem/$(KIT)/resarray_timing.sym &: $(resmix) hadtick/schematic.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) resarray_timing
+endif
 
 # Generated from the switch device table
 xschem/$(KIT)/switch_twin.sch xschem/$(KIT)/switch_twin.sym &: hadtick/sizing/$(KIT)_switch.toml hadtick/schematic.py hadtick/prim/switch.py

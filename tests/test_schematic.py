@@ -19,14 +19,18 @@ def sizing_text(r_xhigh=2, r_high=10, t_xhigh=9, t_high=1, rows=2, dummy="xhigh"
     return f"""kit = "sky130"
 
 [unit.xhigh]
+kind = "res_xhigh_po"
 device = "{xhigh_device}"
 w = 2.85
 l = 20.0
+tc = "negative"
 
 [unit.high]
+kind = "res_high_po"
 device = "sky130_fd_pr__{high}"
 w = 1.41
 l = 12.5
+tc = "positive"
 
 [count]
 r_xhigh = {r_xhigh}
@@ -211,3 +215,227 @@ def test_xschem_netlist(tmp_path):
     assert {device["model"] for device in dummies} == {xhigh}
 
     assert_series_order([device for device in devices if device not in dummies])
+
+
+# SG13G2, from the stand-in resistor mix
+
+standin = root / "tests" / "cases" / "sg13g2_resmix.toml"
+
+
+def sg13g2_text(units=None, counts=None, dummy="rppd", kit="sg13g2"):
+    units = units if units is not None else [
+        ("rhigh", "rhigh", 1.0, 20.0, '"negative"'),
+        ("rppd", "rppd", 2.0, 10.0, '"positive"'),
+    ]
+    counts = counts if counts is not None else {"r_rhigh": 2, "r_rppd": 10, "t_rhigh": 9, "t_rppd": 1}
+    lines = [f'kit = "{kit}"']
+    for name, kind, width, length, tc in units:
+        lines += [f"[unit.{name}]", f'kind = "{kind}"', f'device = "{kind}"', f"w = {width}", f"l = {length}"]
+        if tc is not None:
+            lines.append(f"tc = {tc}")
+    lines += ["[count]", *(f"{key} = {value}" for key, value in counts.items())]
+    lines += ["[array]", "rows = 2", f'dummy = "{dummy}"']
+    return "\n".join(lines) + "\n"
+
+
+def sg13g2_devices(sheet):
+    return [{"name": instance.name, "model": instance.attributes["model"],
+             "w": instance.attributes["w"], "l": instance.attributes["l"], "body": instance.attributes["body"],
+             "terminals": (instance.nets["P"], instance.nets["M"])}
+            for instance in sheet.devices()]
+
+
+def test_sg13g2_sheet_from_the_standin(tmp_path):
+    sheet = schematic.generate("sg13g2", "resarray_timing", standin, tmp_path)
+    devices = sg13g2_devices(sheet)
+    strings = [device for device in devices if not device["name"].startswith("RD")]
+    dummies = [device for device in devices if device["name"].startswith("RD")]
+
+    assert len(devices) == 8 + 72 + 6 + 54 + 6
+    assert Counter((device["name"][:2], device["model"]) for device in strings) == {
+        ("RR", "rhigh"): 8, ("RR", "rppd"): 72, ("RT", "rhigh"): 6, ("RT", "rppd"): 54}
+    sizes = {device["model"]: (device["w"], device["l"]) for device in devices}
+    assert sizes == {"rhigh": ("1e-6", "20e-6"), "rppd": ("2e-6", "10e-6")}
+    assert {device["body"] for device in devices} == {"VSS"}
+    assert {instance.nets["B"] for instance in sheet.devices()} == {"VSS"}
+    assert [device["terminals"] for device in dummies] == [("VSS", "VSS")] * 6
+    assert {device["model"] for device in dummies} == {"rppd"}
+
+    models, nets, rest = walk(strings, "RP", "RN")
+    assert models == ["rhigh"] * 8 + ["rppd"] * 72
+    assert nets[8] == "r_mid"
+    models, nets, rest = walk(rest, "TP", "TN")
+    assert models == ["rhigh"] * 6 + ["rppd"] * 54
+    assert nets[6] == "t_mid"
+    assert rest == []
+
+    # The kit's symbols have no body pin, so no label stands where a SKY130 body pin would be
+    text = (tmp_path / "resarray_timing.sch").read_text()
+    assert "sg13g2_pr/rhigh.sym" in text and "sky130" not in text
+    symbol = (tmp_path / "resarray_timing.sym").read_text()
+    pins = [line.split("name=")[1].split()[0] for line in symbol.splitlines() if line.startswith("B 5")]
+    assert pins == ["RP", "RN", "TP", "TN", "VSS"]
+
+
+def test_committed_sg13g2_schematic_matches_its_table(tmp_path):
+    committed = root / "xschem" / "sg13g2" / "resarray_timing.sch"
+    note = committed.read_text().splitlines()[1]
+    sizing = note.split("--sizing ")[1].split(",")[0] if "--sizing " in note else None
+    schematic.generate("sg13g2", "resarray_timing", sizing and root / sizing, tmp_path)
+    for suffix in (".sch", ".sym"):
+        path = committed.with_suffix(suffix)
+        assert (tmp_path / path.name).read_text() == path.read_text(), f"{path} is stale, regenerate it"
+
+
+def parse_sg13g2_netlist(text):
+    """The .subckt line and the units of an SG13G2 xschem netlist, failing on any other line."""
+    header = None
+    devices = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            assert header is None
+            header = fields[1:]
+        elif fields[0].lower() == ".ends":
+            pass
+        elif fields[0].startswith("X") and len(fields) == 9:
+            # P, M, then the body from the instance's body attribute
+            parameters = dict(field.split("=") for field in fields[5:])
+            devices.append({"name": fields[0][1:], "model": fields[4], "w": parameters["w"], "l": parameters["l"],
+                            "m": parameters["m"], "b": parameters["b"],
+                            "terminals": (fields[1], fields[2]), "body": fields[3]})
+        else:
+            raise AssertionError(f"unparsed netlist line: {line}")
+    return header, devices
+
+
+def test_sg13g2_xschem_netlist(tmp_path):
+    schematic.generate("sg13g2", "resarray_timing", standin, tmp_path)
+    path = xschem_netlist.netlist(tmp_path / "resarray_timing.sch", tmp_path / "netlist", kit="sg13g2")
+
+    header, devices = parse_sg13g2_netlist(path.read_text())
+    assert header == ["resarray_timing", "RP", "RN", "TP", "TN", "VSS"]
+    assert len(devices) == 146
+    assert {device["body"] for device in devices} == {"VSS"}
+    assert {(device["model"], device["w"], device["l"], device["m"], device["b"]) for device in devices} == {
+        ("rhigh", "1e-6", "20e-6", "1", "0"), ("rppd", "2e-6", "10e-6", "1", "0")}
+    dummies = [device for device in devices if device["name"].startswith("RD")]
+    assert [device["terminals"] for device in dummies] == [("VSS", "VSS")] * 6
+    models, nets, rest = walk([device for device in devices if device not in dummies], "RP", "RN")
+    assert models == ["rhigh"] * 8 + ["rppd"] * 72
+    models, nets, rest = walk(rest, "TP", "TN")
+    assert models == ["rhigh"] * 6 + ["rppd"] * 54 and rest == []
+
+
+def test_negative_units_lead_whatever_the_file_order(tmp_path):
+    # Positive units first in the file, and a third unit type of positive tc
+    units = [("rppd", "rppd", 2.0, 10.0, '"positive"'), ("rsil", "rsil", 1.0, 5.0, '"positive"'),
+             ("rhigh", "rhigh", 1.0, 20.0, '"negative"')]
+    counts = {"r_rppd": 3, "r_rsil": 2, "r_rhigh": 1, "t_rppd": 1, "t_rsil": 1, "t_rhigh": 2}
+    path = tmp_path / "resmix.toml"
+    path.write_text(sg13g2_text(units, counts, dummy="rsil"))
+    devices = sg13g2_devices(schematic.generate("sg13g2", "resarray_timing", path, tmp_path))
+    strings = [device for device in devices if not device["name"].startswith("RD")]
+
+    models, nets, rest = walk(strings, "RP", "RN")
+    assert models == ["rhigh"] + ["rppd"] * 3 + ["rsil"] * 2
+    assert nets[1] == "r_mid" and nets.count("r_mid") == 1
+    models, nets, rest = walk(rest, "TP", "TN")
+    assert models == ["rhigh"] * 2 + ["rppd", "rsil"]
+    assert nets[2] == "t_mid" and nets.count("t_mid") == 1
+    assert {device["model"] for device in devices if device["name"].startswith("RD")} == {"rsil"}
+
+
+@pytest.mark.parametrize("tc", [None, '"zero"', '""', "1", '"positive"'])
+def test_unit_without_a_known_tc_raises(tmp_path, tc):
+    # The last case gives rhigh a sign that contradicts the kit, and leaves no negative unit
+    units = [("rhigh", "rhigh", 1.0, 20.0, tc), ("rppd", "rppd", 2.0, 10.0, '"positive"')]
+    path = tmp_path / "resmix.toml"
+    path.write_text(sg13g2_text(units))
+    output = tmp_path / "out"
+    with pytest.raises(ValueError, match="tc"):
+        schematic.generate("sg13g2", "resarray_timing", path, output)
+    assert not output.exists()
+
+
+def test_tc_against_the_kit_raises(tmp_path):
+    units = [("rhigh", "rhigh", 1.0, 20.0, '"positive"'), ("rppd", "rppd", 2.0, 10.0, '"negative"')]
+    path = tmp_path / "resmix.toml"
+    path.write_text(sg13g2_text(units))
+    with pytest.raises(ValueError, match="rppd has a positive tc"):
+        schematic.generate("sg13g2", "resarray_timing", path, tmp_path / "out")
+
+
+@pytest.mark.parametrize("key", ["r_rsil", "t_", "x_rhigh", "rhigh", "r_rhigh_2"])
+def test_count_naming_no_unit_raises(tmp_path, key):
+    counts = {"r_rhigh": 2, "r_rppd": 10, "t_rhigh": 9, "t_rppd": 1, key: 3}
+    path = tmp_path / "resmix.toml"
+    path.write_text(sg13g2_text(counts=counts))
+    output = tmp_path / "out"
+    with pytest.raises(ValueError, match=f"count.{key} names no unit"):
+        schematic.generate("sg13g2", "resarray_timing", path, output)
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("key", ["r_rhigh", "t_rppd"])
+def test_missing_count_raises(tmp_path, key):
+    counts = {"r_rhigh": 2, "r_rppd": 10, "t_rhigh": 9, "t_rppd": 1}
+    del counts[key]
+    path = tmp_path / "resmix.toml"
+    path.write_text(sg13g2_text(counts=counts))
+    with pytest.raises(ValueError, match=f"count.{key} is missing"):
+        schematic.generate("sg13g2", "resarray_timing", path, tmp_path / "out")
+
+
+@pytest.mark.parametrize("units", [
+    [("rhigh", "rhigh", 0.45, 20.0, '"negative"'), ("rppd", "rppd", 2.0, 10.0, '"positive"')],
+    [("rhigh", "rhigh", 1.0, 0.9, '"negative"'), ("rppd", "rppd", 2.0, 10.0, '"positive"')],
+    [("rhigh", "rhigh", 1.0, 20.0, '"negative"'), ("rppd", "rppd", 2.001, 10.0, '"positive"')],
+    [("rhigh", "npn13G2", 1.0, 20.0, '"negative"'), ("rppd", "rppd", 2.0, 10.0, '"positive"')],
+])
+def test_sg13g2_unit_off_the_kit_raises(tmp_path, units):
+    path = tmp_path / "resmix.toml"
+    path.write_text(sg13g2_text(units))
+    output = tmp_path / "out"
+    with pytest.raises(ValueError):
+        schematic.generate("sg13g2", "resarray_timing", path, output)
+    assert not output.exists()
+
+
+def test_sg13g2_device_must_match_its_kind(tmp_path):
+    path = tmp_path / "resmix.toml"
+    path.write_text(sg13g2_text().replace('device = "rhigh"', 'device = "rppd"'))
+    with pytest.raises(ValueError, match="unit.rhigh"):
+        schematic.generate("sg13g2", "resarray_timing", path, tmp_path / "out")
+
+
+def test_nokit_raises_for_the_sg13g2_table(tmp_path):
+    output = tmp_path / "out"
+    with pytest.raises(ValueError, match="nokit"):
+        schematic.generate("nokit", "resarray_timing", standin, output)
+    path = tmp_path / "resmix.toml"
+    path.write_text(sg13g2_text(kit="nokit"))
+    with pytest.raises(ValueError, match="nokit"):
+        schematic.generate("sg13g2", "resarray_timing", path, output)
+    with pytest.raises(ValueError, match="sg13g2"):
+        schematic.generate("sky130", "resarray_timing", standin, output)
+    assert not output.exists()
+    assert schematic.main(["--kit", "nokit", "--sizing", str(standin), "--output", str(output),
+                           "resarray_timing"]) == 1
+
+
+def test_other_sg13g2_sheets_are_refused():
+    from hadtick.prim import caparray, diffpair, mirror, switch
+
+    sizing = root / "hadtick" / "sizing"
+    refused = "is not drawn for kit 'sg13g2'"
+    with pytest.raises(ValueError, match=refused):
+        schematic.switch_sheet("sg13g2", "switch_twin", switch.read_params(sizing / "sky130_switch.toml"))
+    with pytest.raises(ValueError, match=refused):
+        schematic.caparray_timing("sg13g2", caparray.read_params(sizing / "sky130_caparray.toml"))
+    with pytest.raises(ValueError, match=refused):
+        schematic.diffpair_sheet("sg13g2", diffpair.read_params(sizing / "sky130_diffpair.toml"))
+    with pytest.raises(ValueError, match=refused):
+        schematic.mirror_sheet("sg13g2", mirror.read_params(sizing / "sky130_mirror.toml"))

@@ -114,6 +114,7 @@ with a 'tool:' reason.
 | hadtick/sizing | temperature coefficients, the resistor mix, the mismatch estimates, the period and the switch survey |
 | hadtick/check | layout checks that read the GDS (arrays, pairs, mirrors, switch rows, guard rings) |
 | xschem/sky130 | schematics and symbols |
+| xschem/sg13g2 | the resistor array's schematic and symbol (`make netlist KIT=sg13g2`) |
 | benches/sky130 | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | pytest, with tests/cases (inputs we write) and tests/faults (deliberate test bugs as patches) |

@@ -1,9 +1,9 @@
-# Hadtick build: make setup netlist layout test signoff (KIT=sky130)
+# Hadtick build: make setup netlist layout test (KIT=sky130 or sg13g2), make signoff (every kit in KITS)
 KIT ?= sky130
+KITS ?= sky130 sg13g2
 PYTHON ?= python3
 CELLS_sky130 := resarray_timing switch_twin switch_swap
 CELLS_sg13g2 := resarray_timing
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*_$(KIT).toml))
 
 .PHONY: all setup netlist layout test signoff sizing kitlib clean
 
@@ -28,12 +28,15 @@ layout:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout
-	@for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$config; status=$$?; \
-	  echo "signoff run $$config: exit $$status, $$(( $$(date +%s) - start )) s"; \
-	  [ $$status -eq 0 ] || exit $$status; \
+signoff:
+	@for kit in $(KITS); do \
+	  $(MAKE) --no-print-directory netlist layout KIT=$$kit || exit 1; \
+	  for config in $$(ls signoff/*_$$kit.toml | grep -v '\.limits\.toml$$'); do \
+	    start=$$(date +%s); \
+	    signoff run $$config; status=$$?; \
+	    echo "signoff run $$config: exit $$status, $$(( $$(date +%s) - start )) s"; \
+	    [ $$status -eq 0 ] || exit $$status; \
+	  done; \
 	done
 
 # Sizing modules by kit; SKY130's switch, pair, mirror and headroom modules read the netlists

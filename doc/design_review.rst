@@ -264,7 +264,10 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - high
      - SG13G2 uses the same network (rhigh in parallel with rppd, plus a series rppd, 0.23 %
        over the corners), and its resistor line is ±0.25 %.
-     - Not yet covered. The SG13G2 array (hadtick:resarray_sg13g2) is not built.
+     - Partly covered. The rows resarray_t_drift (±0.25 %) and resarray_h_drift (±0.1 %) of
+       prims_sg13g2 run on the extracted SG13G2 array, where the kit's models carry the
+       coefficients. The series mix reads -0.075 to +0.532 % for T over tt, ss and ff, so that row
+       stays open with its figure until the network is built, and h reads within 0.0003 %.
    * - 23
      - With the network the SKY130 lines summed to 1.57 % when h's line was counted, and the
        follower comparator read 2.1 ns against 2 ns with an ideal bias.

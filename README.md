@@ -18,7 +18,23 @@ an ABBAABBA row with tied dummies, inside an ntap guard ring on its body. The bi
 (mirror_tree) copies the reference P into A, B, T and C, with units of four 8/20 um
 pfet_01v8_lvt gates in series placed in one mirror-symmetric row inside an ntap guard ring. The
 guard ring is a primitive of its own (hadtick/prim/guardring.py) that draws a closed ptap or ntap
-ring around any box. Everything else the specification names is listed in `signoff/pending`.
+ring around any box.
+
+On SG13G2 the timing resistor array is built, from the same primitive code. Its devices come
+from the kit's SG13_dev PCells in `klayout -zz` instead of Magic's generators, and the strings
+mix rhigh (the kit's only poly with a negative coefficient) with rppd. The kit's models carry
+the resistors' coefficients, so its drift rows bind in signoff itself. A series mix of the two
+leaves T at up to 0.53 % against 27 C over the corners, past the plan's SG13G2 line of ±0.25 %,
+and that row stays open until the parallel network is built. Everything else the
+specification names is listed in `signoff/pending`.
+
+The library is kit-neutral. A kit module (hadtick/kit) answers the same questions for both kits:
+its metals by index from the contact level up, the cut between two metals, the tap and well
+layers, the drawing rules (read from sg13g2_tech.json on SG13G2) and its devices by role. The
+device layer (hadtick/device) returns each generated device as a cell with its pads as named
+ports. The patterns and the router live in hadtick/layout, a primitive in hadtick/prim is a
+function of the caller's names, counts and device cells, and hadtick/block holds the
+compositions that read the sizing, such as the timing array.
 
 Every primitive's layout is also read back from its GDS by the checks in hadtick/check and
 compared with its schematic. They find the resistor and capacitor arrays, the comparator pair,
@@ -31,7 +47,9 @@ ring, count as an open ring.
 
 ## Datasheet
 
-SKY130 only. Each figure names the run that made it. "signoff run" is
+### SKY130
+
+Each figure names the run that made it. "signoff run" is
 `signoff run signoff/prims_sky130.toml`, whose last line is SIGNOFF OPEN with only the two 'tool:'
 drift rows of the resistor array open.
 
@@ -74,22 +92,40 @@ drift rows of the resistor array open.
 | area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², diffpair_cmp 902 um², mirror_tree 12,762 um² | signoff run |
 | DRC, LVS, PEX | clean on all six cells | signoff run |
 
+### SG13G2
+
+"signoff run" is `signoff run signoff/prims_sg13g2.toml`, whose last line is SIGNOFF OPEN with
+only the T drift row of the series mix open.
+
+| figure | value | run |
+|---|---|---|
+| resistor units | T 3 rhigh 3 x 12.3 um + 54 rppd 1.2 x 19.16 um, R 4 + 72, 6 rppd dummies | `python3 -m hadtick.sizing.resmix --kit sg13g2 --write` |
+| T and R at 27 C, res_typ | 242.4 and 323.3 kohm | the same resmix run |
+| residual of the series mix against 27 C, -40 to 125 C | 0.374 % at res_typ, 0.520 % at res_bcs, 0.520 % at res_wcs | the same resmix run |
+| T on the extracted array, tt, 27 C | 245.2 kohm (row ±2 % of 242.5 kohm) | signoff run |
+| drift of T against 27 C at -40, 0, 60 and 125 C | tt -0.009 to +0.359 %, ss -0.075 to +0.504 %, ff +0.019 to +0.532 % (row ±0.25 %, open) | signoff run |
+| drift of h against 27 C | -0.0003 to +0.0002 % (row ±0.1 %) | signoff run |
+| mismatch, sigma over mean, 40 samples, tt | T 0.063 %, h 0.072 % (rows 0.1 %; estimates 0.057 % and 0.076 %) | signoff run, resmix run |
+| area | resistor array 13,344 um² | signoff run |
+| DRC, LVS, PEX | clean | signoff run |
+| the kit's KLayout LVS (run_lvs.py, deep mode) | resarray_timing matches | `make lvs-klayout KIT=sg13g2` |
+
 The sizing notes in doc/sizing.rst give the temperature coefficients of both kit libraries, the
 residual curves, the mismatch estimates, the capacitor's extraction and the switch survey.
 
 ## Tools
 
-The project needs Magic, Netgen, KLayout, xschem and ngspice, the sky130A kit under `$PDK_ROOT`,
-and `signoff`, the sign-off command of this machine. `signoff run signoff/NAME.toml` judges one
+The project needs Magic, Netgen, KLayout, xschem and ngspice, the sky130A and ihp-sg13g2 kits
+under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run signoff/NAME.toml` judges one
 design. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending`.
 
 ## Commands
 
-On a fresh machine, the main job (every SKY130 netlist and layout built from source, then
+On a fresh machine, the main job (every netlist and layout of both kits built from source, then
 signed off) is
 
-    make setup signoff KIT=sky130
+    make setup signoff
 
 and the tests are
 
@@ -98,9 +134,11 @@ and the tests are
 `make sizing` prints the resistor temperature coefficients of both kit libraries, the
 resistor mix, the period from the resistor mix and the capacitor array, the switch survey, the
 comparator pair's offset estimate against 40 seeds of its schematic, the mirror tree's supply
-sensitivity against its output conductances, and the headroom table at ss, -40 C and 1.62 V. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library
+sensitivity against its output conductances, and the headroom table at ss, -40 C and 1.62 V. `make sizing KIT=sg13g2` prints the coefficients of rhigh, rppd and rsil at res_typ, res_bcs and res_wcs, the SG13G2 mix and its period. `make kitlib` runs the array's drift bench on the kit's libs.tech/ngspice library
 and judges it by the rows of prims_sky130; it stands in for the rows that signoff/pending holds
 with a 'tool:' reason.
+`make lvs-klayout KIT=sg13g2` runs the kit's own KLayout LVS (run_lvs.py in deep mode) on
+every SG13G2 cell against its xschem netlist and prints one line per cell.
 `.ci/run` does all of this in order and prints the sign-off times and the pending list.
 
 ## Layout of the repository
@@ -108,14 +146,15 @@ with a 'tool:' reason.
 | folder | contents |
 |---|---|
 | hadtick/kit | layers, rules and device names of each kit |
-| hadtick/device | Tcl for Magic's device generators |
-| hadtick/layout | klayout.db placement, wiring and port labels |
+| hadtick/device | devices with their pads as ports, from Magic's generators (SKY130) or the SG13_dev PCells (SG13G2) |
+| hadtick/layout | klayout.db placement, port labels, matching patterns and the channel router |
+| hadtick/block | compositions that read the sizing, such as the timing resistor array |
 | hadtick/prim | the primitives (resistor array, capacitor array, switches, pair, mirror, guard ring) |
 | hadtick/sizing | temperature coefficients, the resistor mix, the mismatch estimates, the period and the switch survey |
 | hadtick/check | layout checks that read the GDS (arrays, pairs, mirrors, switch rows, guard rings) |
 | xschem/sky130 | schematics and symbols |
 | xschem/sg13g2 | the resistor array's schematic and symbol (`make netlist KIT=sg13g2`) |
-| benches/sky130 | ngspice testbenches |
+| benches/sky130, benches/sg13g2 | ngspice testbenches |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | tests | pytest, with tests/cases (inputs we write) and tests/faults (deliberate test bugs as patches) |
 | doc | design review table and notes |

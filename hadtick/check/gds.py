@@ -9,9 +9,10 @@ from hadtick.check import CheckError
 from hadtick.check.arrays import Unit
 
 # Layers that connect where they touch, conductors through their cuts. The heads are poly
-# without polyres, so the body keeps the two ends of a unit apart. A via3 on capm lands on the
-# top plate and one off it on met3, so capm and met3 meet only through the capacitor. The bulk
-# is a box over the whole cell, so the substrate is what the n-wells leave of it.
+# without the resistor body layer, so the body keeps the two ends of a unit apart. A via3 on capm
+# lands on the top plate and one off it on met3, so capm and met3 meet only through the
+# capacitor. The bulk is a box over the whole cell, so the substrate is what the n-wells leave
+# of it.
 stacks = {
     "sky130": {
         "derived": {
@@ -42,13 +43,71 @@ stacks = {
         "contact": "licon",
         "ring": "tap",
         "source_drain": "sd",
+        "poly": "poly",
+        "body": "polyres",
+        "well": "nwell",
+        "select": {"p": "psdm", "n": "nsdm"},
+        "n_select_drawn": True,
         # The first implant that covers a body names its kind
-        "implants": (("urpm", "res_xhigh_po"), ("rpm", "res_high_po")),
+        "implants": ((("urpm",), "res_xhigh_po"), (("rpm",), "res_high_po")),
         "bare": "res_generic_po",
         "plate": "capm",
         "plate_contact": "via3.top",
         "bottom": "met3",
     },
+    # Taps and source/drain are both Activ, told apart by pSD and the well. Activ under GatPoly
+    # is left out of every conductor, so the two sides of a gate stay apart. The MIM sits under
+    # TopMetal1, which reaches its top plate through Vmim, and its bottom plate is Metal5.
+    "sg13g2": {
+        "derived": {
+            "heads": ("GatPoly", "not", "PolyRes"),
+            "gate": ("heads", "and", "Activ"),
+            "sd": ("Activ", "not", "GatPoly"),
+            "pactiv": ("sd", "and", "pSD"),
+            "ptap": ("pactiv", "not", "NWell"),
+            "wellactiv": ("sd", "and", "NWell"),
+            "ntap": ("wellactiv", "not", "pSD"),
+            "tap": ("ptap", "or", "ntap"),
+            "substrate": ("bulk", "not", "NWell"),
+        },
+        "connections": [
+            ("heads", "Cont"), ("sd", "Cont"), ("sd", "tap"), ("tap", "ptap"), ("tap", "ntap"),
+            ("ntap", "NWell"), ("ptap", "substrate"),
+            ("Cont", "Metal1"), ("Metal1", "Via1"), ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3"),
+            ("Metal3", "Via3"), ("Via3", "Metal4"), ("Metal4", "Via4"), ("Via4", "Metal5"),
+            ("Metal5", "TopVia1"), ("TopVia1", "TopMetal1"), ("MIM", "Vmim"), ("Vmim", "TopMetal1"),
+        ],
+        "texts": {
+            "Metal1": ("Metal1.text", "Metal1.pin"),
+            "Metal2": ("Metal2.text", "Metal2.pin"),
+            "Metal3": ("Metal3.text", "Metal3.pin"),
+            "Metal4": ("Metal4.text", "Metal4.pin"),
+            "Metal5": ("Metal5.text", "Metal5.pin"),
+            "TopMetal1": ("TopMetal1.text", "TopMetal1.pin"),
+        },
+        "contact": "Cont",
+        "ring": "tap",
+        "source_drain": "sd",
+        "poly": "GatPoly",
+        "body": "PolyRes",
+        "well": "NWell",
+        # An n gate is one outside the well without pSD, and nSD need not be drawn over it
+        "select": {"p": "pSD", "n": "nSD"},
+        "n_select_drawn": False,
+        # The layers over a body must be exactly those of one kind, as the PCells draw them
+        "implants": ((("nSD", "pSD", "SalBlock"), "rhigh"), (("pSD", "SalBlock"), "rppd")),
+        "exact_implants": True,
+        "bare": "rsil",
+        "plate": "MIM",
+        "plate_contact": "Vmim",
+        "bottom": "Metal5",
+    },
+}
+
+operations = {
+    "and": lambda first, second: first & second,
+    "not": lambda first, second: first - second,
+    "or": lambda first, second: first + second,
 }
 
 
@@ -85,6 +144,12 @@ class Reading:
         return self.layout.dbu
 
     def flat(self, name):
+        derived = self.stack["derived"]
+        if name in derived:
+            first, operation, second = derived[name]
+            return operations[operation](self.flat(first), self.flat(second)).merged()
+        if name == "bulk":
+            return db.Region(self.top.bbox().enlarged(1, 1))
         number, datatype = self.kit.layers[name]
         found = self.layout.find_layer(number, datatype)
         if found is None:
@@ -114,15 +179,12 @@ def read(path, cell, kit):
     derived = stack["derived"]
     conductors = {name for pair in stack["connections"] for name in pair}
     operands = {name for first, _, second in derived.values() for name in (first, second)}
-    drawn = ((conductors | operands) - set(derived)) | {"psdm", "nsdm", "nwell", *kit.gate_markers}
+    drawn = ((conductors | operands) - set(derived)) | {stack["well"], *stack["select"].values(), *kit.gate_markers}
     for name in sorted(drawn):
         found = index(name)
         regions[name] = extractor.make_layer(found, name) if found is not None else extractor.make_layer(name)
     for name, (first, operation, second) in derived.items():
-        if operation == "and":
-            regions[name] = regions[first] & regions[second]
-        else:
-            regions[name] = regions[first] - regions[second]
+        regions[name] = operations[operation](regions[first], regions[second])
         extractor.register(regions[name], name)
     extract_transistors(extractor, regions, kit, stack, layout.dbu)
     for name in conductors:
@@ -154,19 +216,21 @@ def extract_transistors(extractor, regions, kit, stack, dbu):
     error rather than a device left out.
     """
     gates = regions["gate"]
+    well = regions[stack["well"]]
+    select = {kind: regions[name] for kind, name in stack["select"].items()}
     polarity = {
-        "p": gates & regions["psdm"] & regions["nwell"],
-        "n": (gates & regions["nsdm"]) - regions["nwell"],
+        "p": gates & select["p"] & well,
+        "n": ((gates & select["n"]) if stack["n_select_drawn"] else (gates - select["p"])) - well,
     }
-    for name in ("nwell", "psdm", "nsdm", *kit.gate_markers):
+    for name in (stack["well"], stack["select"]["p"], stack["select"]["n"], *kit.gate_markers):
         split = gates.overlapping(regions[name]) - gates.inside(regions[name])
         if not split.is_empty():
             raise CheckError(f"the gate at {place(split, dbu)} is only partly under {name}")
-    both = polarity["p"] & regions["nsdm"]
+    both = polarity["p"] & select["n"]
     if not both.is_empty():
         raise CheckError(f"the gate at {place(both, dbu)} is under both implants")
 
-    wells = {"p": regions["nwell"], "n": regions["substrate"]}
+    wells = {"p": well, "n": regions["substrate"]}
     claimed = db.Region()
     for model, (kind, markers) in kit.transistors.items():
         region = polarity[kind]
@@ -199,21 +263,49 @@ def units_of(reading):
     stack = reading.stack
     extractor, regions, dbu = reading.extractor, reading.regions, reading.dbu
     flat = reading.flat
-    heads = flat("poly") - flat("polyres")
-    bodies = flat("polyres")
-    kinds = [(bodies.inside(flat(implant)), kind) for implant, kind in stack["implants"]]
-    covered = [({polygon.bbox() for polygon in region.each()}, kind) for region, kind in kinds]
+    heads = flat(stack["poly"]) - flat(stack["body"])
+    bodies = flat(stack["body"])
+    implants = sorted({layer for layers, _ in stack["implants"] for layer in layers})
+    inside = {layer: boxes_of(bodies.inside(flat(layer))) for layer in implants}
+    under = {layer: boxes_of(bodies.overlapping(flat(layer))) for layer in implants}
 
     units = []
     for polygon in bodies.each():
         box = polygon.bbox()
-        kind = next((kind for boxes, kind in covered if box in boxes), stack["bare"])
+        kind = body_kind(box, inside, under, stack, dbu)
         units.append(read_unit(box, kind, extractor, regions, heads, stack, dbu))
 
     bottoms = flat(stack["bottom"])
     for polygon in flat(stack["plate"]).each():
         units.append(read_capacitor(polygon, reading.kit.mim["device"], bottoms, extractor, regions, stack, dbu))
     return units
+
+
+def boxes_of(region):
+    return {polygon.bbox() for polygon in region.each()}
+
+
+def body_kind(box, inside, under, stack, dbu):
+    """The resistor kind that the layers over a body name.
+
+    SKY130 takes the first implant that covers the body. Where the stack asks for exact
+    implants, the layers must cover the body whole and be exactly those of one kind, so that a
+    body that is partly under an implant or under a mix no kind has is an error.
+    """
+    covered = {layer for layer, boxes in inside.items() if box in boxes}
+    if not stack.get("exact_implants"):
+        return next((kind for layers, kind in stack["implants"] if set(layers) <= covered), stack["bare"])
+
+    where = f"the resistor body at ({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})"
+    partly = sorted(layer for layer, boxes in under.items() if box in boxes and layer not in covered)
+    if partly:
+        raise CheckError(f"{where} is only partly under {', '.join(partly)}")
+    if not covered:
+        return stack["bare"]
+    kind = next((kind for layers, kind in stack["implants"] if set(layers) == covered), None)
+    if kind is None:
+        raise CheckError(f"{where} is under {', '.join(sorted(covered))}, which is no resistor of the kit")
+    return kind
 
 
 def read_unit(box, kind, extractor, regions, heads, stack, dbu):

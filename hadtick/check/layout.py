@@ -70,8 +70,9 @@ def run(args):
 
 
 def cross_check(units, path, kit, transistors=()):
-    """The extractor's poly resistors, by model and length, and its MIM capacitors and
-    transistors, by model, w and l, must be the devices this check read.
+    """The extractor's poly resistors, by model and length (SKY130) or by model, w and l (a kit
+    whose resistor width is a parameter), and its MIM capacitors and transistors, by model, w
+    and l, must be the devices this check read.
 
     Returns the count of each (model, length) and (model, w, l) matched.
     """
@@ -82,22 +83,39 @@ def cross_check(units, path, kit, transistors=()):
     capacitor = kit.mim["device"]
     models = set(getattr(kit, "transistors", {}))
     pattern = getattr(kit, "transistor_pattern", None)
+    fixed, generic = netlist.resistor_models(kit)
+    suffix = getattr(kit, "extracted_suffix", "")
+    subckts = {words[1].lower() for words in map(str.split, text.splitlines())
+               if len(words) > 1 and words[0].lower() == ".subckt"}
     found = Counter()
     for number, line in enumerate(text.splitlines(), start=1):
         if line.startswith("*"):
             continue
-        match = re.match(r"^[xX]\S*\s.*?\s(sky130_fd_pr__res_(?:x?high)_po_(\d+p\d+))\s+l=([\d.]+)", line)
-        if match:
-            found[(match[1], round(float(match[3]), 3))] += 1
-        elif re.search(r"sky130_fd_pr__res_\w*po", line):
-            raise CheckError(f"{path}:{number}: cannot read the poly resistor in {line.strip()[:80]!r}")
-        elif re.search(r"cap_mim", line):
-            size = mim_size(line, capacitor)
+        if fixed:
+            match = re.match(r"^[xX]\S*\s.*?\s(sky130_fd_pr__res_(?:x?high)_po_(\d+p\d+))\s+l=([\d.]+)", line)
+            if match:
+                found[(match[1], round(float(match[3]), 3))] += 1
+                continue
+            if re.search(r"sky130_fd_pr__res_\w*po", line):
+                raise CheckError(f"{path}:{number}: cannot read the poly resistor in {line.strip()[:80]!r}")
+        elif resistor_line(line, generic, kit):
+            # A PCell keeps its model's name as a cell, which Magic writes as a subcircuit
+            # when the netlist is not flattened
+            if resistor_model(line).lower() in subckts:
+                raise CheckError(f"{path}:{number}: {resistor_model(line)} is a subcircuit of the netlist, "
+                                 "which must be flat for the cross check")
+            size = resistor_size(line, generic, suffix)
+            if size is None:
+                raise CheckError(f"{path}:{number}: cannot read the poly resistor in {line.strip()[:80]!r}")
+            found[size] += 1
+            continue
+        if re.search(r"cap_mim", line) or capacitor in line.split():
+            size = mim_size(line, capacitor, suffix)
             if size is None:
                 raise CheckError(f"{path}:{number}: cannot read the MIM capacitor in {line.strip()[:80]!r}")
             found[(capacitor, *size)] += 1
         elif pattern and re.search(pattern, line):
-            size = transistor_size(line, models)
+            size = transistor_size(line, models, suffix)
             if size is None:
                 raise CheckError(f"{path}:{number}: cannot read the transistor in {line.strip()[:80]!r}")
             found[size] += 1
@@ -105,8 +123,10 @@ def cross_check(units, path, kit, transistors=()):
     for unit in units:
         if unit.capacitor:
             read[(unit.kind, round(unit.width, 3), round(unit.length, 3))] += 1
-        else:
+        elif fixed:
             read[(kit.resistor_device(unit.kind, unit.width), round(unit.length, 3))] += 1
+        else:
+            read[(kit.resistor_device(unit.kind, unit.width), round(unit.width, 3), round(unit.length, 3))] += 1
     for transistor in transistors:
         read[transistor.size] += 1
     if found != read:
@@ -114,30 +134,72 @@ def cross_check(units, path, kit, transistors=()):
     return found
 
 
-def mim_size(line, model):
-    """(w, l) of a MIM as Magic writes it (X0 TOP BOTTOM model l=12 w=8), or None."""
+decimal = r"\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+
+def resistor_line(line, generic, kit):
+    """Whether a line is a device of the kit's resistor models, or of a model that looks like
+    one (kit.resistor_pattern), by the word that stands as its model."""
+    model = resistor_model(line)
+    if not model:
+        return False
+    if model.lower() in generic:
+        return True
+    return netlist.unreadable_model(kit, model, "resistor_pattern")
+
+
+def resistor_model(line):
+    """The last word before the parameters of an X line, or an empty string."""
+    words = line.split()
+    if not words or words[0][0] not in "xX":
+        return ""
+    positional = [word for word in words[1:] if "=" not in word]
+    return positional[-1] if positional else ""
+
+
+def resistor_size(line, generic, suffix):
+    """(model, w, l) of a resistor whose width is a parameter, as Magic writes it
+    (X0 P M SUB rhigh l=10u w=1u b=0 postsim=1), or None. Lengths carry the kit's suffix."""
+    words = line.split()
+    if len(words) < 7 or words[4].lower() not in generic or any("=" in word for word in words[1:5]):
+        return None
+    values = {}
+    for word in words[5:]:
+        match = re.fullmatch(rf"(w|l|b|m|postsim)=({decimal})([a-z]*)", word)
+        if match is None or match[1] in values or match[3] != (suffix if match[1] in ("w", "l") else ""):
+            return None
+        values[match[1]] = float(match[2])
+    if "w" not in values or "l" not in values or values.get("b", 0) != 0 or values.get("m", 1) != 1:
+        return None
+    return words[4], round(values["w"], 3), round(values["l"], 3)
+
+
+def mim_size(line, model, suffix=""):
+    """(w, l) of a MIM as Magic writes it (X0 TOP BOTTOM model l=12 w=8), or None. Lengths
+    carry the kit's suffix."""
     words = line.split()
     if len(words) != 6 or words[0][0] not in "xX" or words[3] != model:
         return None
     values = {}
     for word in words[4:]:
-        match = re.fullmatch(r"([wl])=(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", word)
+        match = re.fullmatch(rf"([wl])=({decimal}){re.escape(suffix)}", word)
         if match is None or match[1] in values:
             return None
         values[match[1]] = round(float(match[2]), 3)
     return values["w"], values["l"]
 
 
-def transistor_size(line, models):
+def transistor_size(line, models, suffix=""):
     """(model, w, l) of a transistor as Magic writes it (X0 D G S B model ad=.. pd=.. as=.. ps=..
-    w=8 l=5), or None."""
+    w=8 l=5), or None. Where lengths carry a suffix (w=1u), areas carry p for square um."""
     words = line.split()
     if len(words) < 8 or words[0][0] not in "xX" or words[5] not in models:
         return None
+    units = {"ad": "p", "as": "p", "pd": suffix, "ps": suffix, "w": suffix, "l": suffix} if suffix else {}
     values = {}
     for word in words[6:]:
-        match = re.fullmatch(r"(ad|pd|as|ps|w|l)=(\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", word)
-        if match is None or match[1] in values:
+        match = re.fullmatch(rf"(ad|pd|as|ps|w|l)=({decimal})([a-z]?)", word)
+        if match is None or match[1] in values or match[3] != units.get(match[1], ""):
             return None
         values[match[1]] = round(float(match[2]), 3)
     if "w" not in values or "l" not in values:

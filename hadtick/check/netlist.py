@@ -217,11 +217,23 @@ operators = {
 }
 
 
-def evaluate(text, scope, where):
-    """The value of a parameter, a number or an arithmetic expression of parameters."""
+# SPICE scale suffixes, taken only where a kit's netlists give sizes in metres
+suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+suffixed = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])(?![\w.])", re.IGNORECASE)
+
+
+def expression_of(text, scaled):
     expression = text.strip().strip("'\"{}")
+    if scaled:
+        expression = suffixed.sub(lambda match: f"({match[1]}*{suffixes[match[2].lower()]!r})", expression)
+    return ast.parse(expression, mode="eval")
+
+
+def evaluate(text, scope, where, scaled=False):
+    """The value of a parameter, a number or an arithmetic expression of parameters, with SPICE
+    suffixes (1.5u) when scaled."""
     try:
-        tree = ast.parse(expression, mode="eval")
+        tree = expression_of(text, scaled)
     except SyntaxError:
         raise CheckError(f"{where}: cannot read the value {text!r}") from None
 
@@ -240,7 +252,7 @@ def evaluate(text, scope, where):
             inner = scope[node.id.lower()]
             if isinstance(inner, float):
                 return inner
-            return value(ast.parse(str(inner).strip("'\"{}"), mode="eval"), depth + 1)
+            return value(expression_of(str(inner), scaled), depth + 1)
         raise CheckError(f"{where}: cannot evaluate {text!r}")
 
     try:
@@ -250,10 +262,15 @@ def evaluate(text, scope, where):
 
 
 def resistor_models(kit):
-    """Model name to (kind, width) for the fixed-width resistors, and the generic names."""
+    """Model name to (kind, width) for the fixed-width resistors, and the names whose width is
+    the instance's w: the generic names of the fixed-width ones, and the models of a kit whose
+    resistors take the width as a parameter."""
     fixed = {}
     generic = {}
     for kind, info in kit.resistors.items():
+        if "widths" not in info:
+            generic[kit.resistor_device(kind, info["wmin"]).lower()] = kind
+            continue
         for width in info["widths"]:
             name = kit.resistor_device(kind, width)
             fixed[name.lower()] = (kind, width)
@@ -261,11 +278,25 @@ def resistor_models(kit):
     return fixed, generic
 
 
+def lengths(kit):
+    """The factor from the schematic's w and l to um, and whether SPICE suffixes are read.
+
+    SKY130's models take um, SG13G2's take metres (w=1e-6 or w=1u)."""
+    scale = getattr(kit, "schematic_scale", 1.0)
+    return scale, scale != 1.0
+
+
+def unreadable_model(kit, model, pattern_name):
+    pattern = getattr(kit, pattern_name, None)
+    return bool(pattern and re.fullmatch(pattern, model, re.IGNORECASE))
+
+
 def declared_arrays(netlist, cell, kit, path="schematic"):
     """Every subcircuit instance holding two or more poly resistors or two or more MIM
     capacitors, from the top cell down. A subcircuit holding both declares two arrays."""
     fixed, generic = resistor_models(kit)
     capacitor = kit.mim["device"].lower()
+    scale = lengths(kit)
     subckts, top = top_subckt(netlist, cell, path)
     found = []
 
@@ -282,9 +313,11 @@ def declared_arrays(netlist, cell, kit, path="schematic"):
             if device in fixed or device in generic or device == capacitor:
                 raise CheckError(f"{local}: {instance.name} names {instance.device} without an X prefix")
             if model in fixed or model in generic:
-                units.extend(resistor_units(instance, model, fixed, generic, scope, local))
+                units.extend(resistor_units(instance, model, fixed, generic, scope, local, scale))
             elif model == capacitor:
-                units.extend(capacitor_units(instance, kit.mim["device"], subckt.pins, scope, local))
+                units.extend(capacitor_units(instance, kit.mim["device"], subckt.pins, scope, local, scale))
+            elif unreadable_model(kit, model, "resistor_pattern"):
+                raise CheckError(f"{local}: {instance.name} is a {instance.model}, which the check cannot read")
             elif model in subckts:
                 child = subckts[model]
                 if model in stack:
@@ -326,6 +359,8 @@ def declared_transistors(netlist, cell, kit, path="schematic"):
     multiple, on net names as the top cell sees them (x1/n for an inner net of instance x1)."""
     models = {name.lower(): name for name in getattr(kit, "transistors", {})}
     pattern = getattr(kit, "transistor_pattern", None)
+    scale = lengths(kit)
+    finger = getattr(kit, "finger_parameter", "nf")
     subckts, top = top_subckt(netlist, cell, path)
     global_nets = {name.lower() for name in netlist.globals}
     found = []
@@ -348,7 +383,7 @@ def declared_transistors(netlist, cell, kit, path="schematic"):
                 raise CheckError(f"{local}: {instance.name} names {instance.device} without an X prefix")
             if model in models:
                 place = f"{subckt.name or cell} ({where or '/'})"
-                for unit in transistor_units(instance, models[model], scope, local, net, place):
+                for unit in transistor_units(instance, models[model], scope, local, net, place, scale, finger):
                     unit.name = f"{where}{instance.name}"
                     found.append(unit)
             elif pattern and re.match(pattern, model, re.IGNORECASE):
@@ -370,20 +405,19 @@ def declared_transistors(netlist, cell, kit, path="schematic"):
     return found
 
 
-def transistor_units(instance, model, scope, where, net, place):
+def transistor_units(instance, model, scope, where, net, place, scale=(1.0, False), finger="nf"):
     if len(instance.nets) != 4:
         raise CheckError(f"{where}: transistor {instance.name} has {len(instance.nets)} nets, expected 4")
     params = instance.params
     for name in ("w", "l"):
         if name not in params:
             raise CheckError(f"{where}: transistor {instance.name} has no {name.upper()}")
-    width = evaluate(params["w"], scope, where)
-    length = evaluate(params["l"], scope, where)
+    width, length = (size(params[name], scope, where, scale) for name in ("w", "l"))
     if length <= 0 or width <= 0:
         raise CheckError(f"{where}: transistor {instance.name} has a size of {width:g} by {length:g}")
-    fingers = evaluate(params.get("nf", "1"), scope, where)
+    fingers = evaluate(params.get(finger, "1"), scope, where)
     if fingers < 1 or fingers != int(fingers):
-        raise CheckError(f"{where}: transistor {instance.name} has nf = {fingers:g}")
+        raise CheckError(f"{where}: transistor {instance.name} has {finger} = {fingers:g}")
     count = multiplier(instance, "transistor", scope, where)
 
     # W is the total over the fingers, and each finger is drawn as a gate of its own
@@ -395,19 +429,31 @@ def transistor_units(instance, model, scope, where, net, place):
     ]
 
 
-def resistor_units(instance, model, fixed, generic, scope, where):
+def size(text, scope, where, scale):
+    """A w or l in um."""
+    factor, scaled = scale
+    value = evaluate(text, scope, where, scaled) * factor
+    return round(value, 9) if scaled else value
+
+
+def resistor_units(instance, model, fixed, generic, scope, where, scale=(1.0, False)):
     if len(instance.nets) != 3:
         raise CheckError(f"{where}: resistor {instance.name} has {len(instance.nets)} pins, expected 3")
     params = instance.params
     if "l" not in params:
         raise CheckError(f"{where}: resistor {instance.name} has no L")
-    length = evaluate(params["l"], scope, where)
+    length = size(params["l"], scope, where, scale)
     if model in fixed:
         kind, width = fixed[model]
     else:
         if "w" not in params:
             raise CheckError(f"{where}: resistor {instance.name} has no W")
-        kind, width = generic[model], evaluate(params["w"], scope, where)
+        kind, width = generic[model], size(params["w"], scope, where, scale)
+
+    # A bent resistor (b above 0) is drawn as several bars, which the layout check does not join
+    if "b" in params and evaluate(params["b"], scope, where) != 0:
+        raise CheckError(f"{where}: resistor {instance.name} has {params['b']} bends, and only straight "
+                         "units are read")
 
     count = multiplier(instance, "resistor", scope, where)
     if length <= 0 or width <= 0:
@@ -419,15 +465,14 @@ def resistor_units(instance, model, fixed, generic, scope, where):
     return [Unit(kind, width, length, terminals, name=instance.name, tied=tied) for _ in range(int(count))]
 
 
-def capacitor_units(instance, kind, pins, scope, where):
+def capacitor_units(instance, kind, pins, scope, where, scale=(1.0, False)):
     if len(instance.nets) != 2:
         raise CheckError(f"{where}: capacitor {instance.name} has {len(instance.nets)} pins, expected 2")
     params = instance.params
     for name in ("w", "l"):
         if name not in params:
             raise CheckError(f"{where}: capacitor {instance.name} has no {name.upper()}")
-    width = evaluate(params["w"], scope, where)
-    length = evaluate(params["l"], scope, where)
+    width, length = (size(params[name], scope, where, scale) for name in ("w", "l"))
     if length <= 0 or width <= 0:
         raise CheckError(f"{where}: capacitor {instance.name} has a size of {width:g} by {length:g}")
 

@@ -464,7 +464,7 @@ def transistors_of(reading):
     """Every transistor the extractor found, with its terminal nets, gate centre and the
     outline of its diffusion."""
     dbu = reading.dbu
-    diffusion = reading.flat("diff")
+    diffusion = reading.flat(reading.kit.diffusion)
     found = []
     for circuit in reading.extractor.netlist().each_circuit():
         for device in circuit.each_device():

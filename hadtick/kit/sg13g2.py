@@ -171,3 +171,17 @@ roles = {
 
 # Devices come from the SG13_dev PCells in klayout -zz
 generator = "pcell"
+
+# Layout checks. Transistors by the gate's polarity and the markers over it: the check reads the
+# thin-oxide devices, and a gate under ThickGateOx is none of these. xschem writes w and l in
+# metres (w=1e-6 or w=1u), and Magic writes um with a u suffix (l=10u).
+transistors = {
+    "sg13_lv_nmos": ("n", ()),
+    "sg13_lv_pmos": ("p", ()),
+}
+gate_markers = ("ThickGateOx",)
+transistor_pattern = r"sg13_(?:lv|hv)_[np]mos|nmosi|nmoscl_"
+resistor_pattern = r"(?:rhigh|rppd|rsil)\w*|rparasitic"
+finger_parameter = "ng"
+schematic_scale = 1e6
+extracted_suffix = "u"

@@ -449,6 +449,44 @@ wide, h reads 0.119 %, which ``tests/test_mismatch.py`` holds past the line. The
 box and rppd 1.2 x 19.16 um in 1.60 x 20.38 um, so the units cover about 4,430 um² before spacing,
 dummies and wiring.
 
+The drawn array
+~~~~~~~~~~~~~~~
+
+``make layout KIT=sg13g2`` draws the array with the same primitive as on SKY130. The units come
+from the SG13_dev PCells, three rows of 44 to 45 units with an rppd dummy at each end, inside a
+ptap ring on VSS, and the whole cell is 13,344 um². The run of ``signoff run
+signoff/prims_sg13g2.toml`` on the extracted cell reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - T at tt and 27 C
+     - 245.2 kohm
+     - ±2 % of 242.5 kohm
+   * - T against 27 C, tt at -40, 0, 60 and 125 C
+     - +0.359, +0.089, -0.009, +0.301 %
+     - ±0.25 %, open
+   * - the same at ss (res_wcs)
+     - +0.504, +0.146, -0.075, +0.114 %
+     - ±0.25 %, open
+   * - the same at ff (res_bcs)
+     - +0.179, +0.019, +0.074, +0.532 %
+     - ±0.25 %, open
+   * - h against 27 C, every point
+     - -0.0003 to +0.0002 %
+     - ±0.1 %
+   * - sigma over mean of T and h, 40 samples at tt
+     - 0.063 % and 0.072 %
+     - 0.1 % each
+
+The extracted T is 1.2 % above the sizing's 242.4 kohm, the wiring's share. The drift follows the
+sizing's residual curve, so the series mix alone leaves the T row open until the parallel network
+is built. The kit's KLayout LVS (``make lvs-klayout KIT=sg13g2``) matches the array against its
+xschem netlist as well.
+
 Timing capacitor array on SKY130
 --------------------------------
 

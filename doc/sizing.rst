@@ -482,7 +482,9 @@ signoff/prims_sg13g2.toml`` on the extracted cell reads:
      - 0.063 % and 0.072 %
      - 0.1 % each
 
-The extracted T is 1.2 % above the sizing's 242.4 kohm, the wiring's share. The drift follows the
+The extracted T is 1.2 % above the sizing's 242.4 kohm. The same bench on the schematic
+(``signoff sim signoff/prims_sg13g2.toml resarray_tc --corner tt --schematic --at temp=27``) reads
+242.45 kohm, so the 1.2 % is the wiring and its vias. The drift follows the
 sizing's residual curve, so the series mix alone leaves the T row open until the parallel network
 is built. The kit's KLayout LVS (``make lvs-klayout KIT=sg13g2``) matches the array against its
 xschem netlist as well.

@@ -254,7 +254,7 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
        over temperature within the ±0.02 % switch line (0.052 mV), and h within ±0.1 %.
      - The rows mirror_ab_match (-0.0018 to -0.0011 %), mirror_ta_drift and mirror_tb_drift
        (-0.0086 to +0.0081 %), switch_v0_change (about 1e-9 mV) with switch_v0_change_mismatch
-       (-0.027 to +0.025 mV over 40 samples) and resarray_h_drift (-0.0032 to +0.0018 %) of
+       (-0.027 to +0.025 mV over 40 samples) and resarray_h_drift (-0.0029 to +0.0015 %) of
        prims_sky130, all on extracted cells. The fault twin_long draws the twin 0.21 um long in
        layout and schematic and fails switch_v0_change at all six points (-0.143 to +0.091 mV).
        ``tests/test_benches.py`` compares the new bench figures with separate runs.
@@ -283,7 +283,7 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - The sizing code computes sigma from each branch's sensitivity and sizes each branch's
        area to it, and the 40-sample run confirms it.
      - Not yet covered. The network is not built, and the landed series strings keep the
-       estimate from their total area (0.0685 % against 0.0686 % over 40 samples).
+       estimate from their total area (0.0685 % against 0.0667 % over 40 samples).
    * - 25
      - The planted quarter-moved fault was not defined for a network. Moving one unit of the
        res_xhigh_po branch drifts only 1.1 to 1.2 %, and moving the series part triples T.

@@ -154,7 +154,8 @@ further than the 60-unit bound, since libs.tech/combined gives the ends one.
 
 The wider res_xhigh_po costs drift and area. The continuous optimum moves from 1.313 % at 2.85 um
 to 1.327 % at 5.73 um, and the chosen mix leaves 0.001 points under the line. Its 30 um units set
-the height of every row, and the array grows from 16,960 to 26,266 um². Twelve 15 um units in
+the height of every row, and the array grew from 16,960 to 26,266 um² (24,543 um² since the
+channel router takes its pitches from the kit's rules). Twelve 15 um units in
 place of six 30 um ones would keep the rows low (21,967 um² when drawn) and leave 1.327 %, but
 they make 66 units in T, past the 60-unit bound.
 
@@ -190,7 +191,7 @@ width, so width is the lever, and the count of units changes nothing.
 
 Widening res_high_po to 2.85 um instead was tried with resmix: its mix (3 res_xhigh_po 2.85 x
 31.49 um and 48 res_high_po 2.85 x 30.70 um in T) drifts 1.44 % and leaves an estimate of 0.083 %. The
-row resarray_t_sigma of prims_sky130 reads 0.0686 % over 40 fixed-seed samples on the extracted
+row resarray_t_sigma of prims_sky130 reads 0.0667 % over 40 fixed-seed samples on the extracted
 array (``signoff run signoff/prims_sky130.toml``), against the estimate of 0.0685 % and the row's
 limit of 0.1 %.
 

@@ -62,7 +62,7 @@ drift rows of the resistor array open.
 | h | 0.75, from unit counts | the same resmix run |
 | drift of T over -40 to 125 C, worst corner | +1.31 % (ss, 125 C), libs.tech/ngspice, against the budget line of ±1.33 % | `make kitlib` |
 | drift of h over -40 to 125 C | below 0.001 % (row ±0.1 %) | `make kitlib` |
-| mismatch of the T string, sigma over mean | 0.0686 % over 40 samples, tt (Pelgrom estimate 0.0685 %) | signoff run |
+| mismatch of the T string, sigma over mean | 0.0667 % over 40 samples, tt (Pelgrom estimate 0.0685 %) | signoff run |
 | capacitor units | C_A and C_B 8 sky130_fd_pr__cap_mim_m3_1 10.89 x 10.89 um each, 20 dummies | hadtick/sizing/sky130_caparray.toml |
 | C_A and C_B on the extracted array, 27 C | 2.0105 pF each at tt (row ±2 % of 2 pF), 2.2723 pF at ss, 1.7662 pF at ff | signoff run |
 | C_A over C_B less one, no mismatch | below 1e-10 at every corner (row ±0.1 %) | signoff run |
@@ -88,8 +88,8 @@ drift rows of the resistor array open.
 | drift of T/A and T/B against 27 C, tt / ss / ff at -40 and 125 C | -0.0086 to +0.0081 % (rows ±0.02 %) | signoff run |
 | drift of T/A over mismatch, 40 samples, tt | sigma 0.030 % at -40 C and 0.026 % at 125 C (no row) | `signoff sim signoff/prims_sky130.toml mirror --corner tt --at temp=-40 --samples 40` |
 | change of the switch and twin V0 difference against 27 C | about 1e-9 mV at every corner, -0.027 to +0.025 mV over 40 samples at -40 and 125 C (rows ±0.052 mV) | signoff run |
-| drift of h over -40 to 125 C, extracted array on libs.tech/combined | -0.0032 to +0.0018 % (row ±0.1 %) | signoff run |
-| area | resistor array 26,266 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², diffpair_cmp 902 um², mirror_tree 12,762 um² | signoff run |
+| drift of h over -40 to 125 C, extracted array on libs.tech/combined | -0.0029 to +0.0015 % (row ±0.1 %) | signoff run |
+| area | resistor array 24,543 um², capacitor array 8,490 um², switch_twin 27.5 um², switch_swap 59.0 um², diffpair_cmp 902 um², mirror_tree 12,762 um² | signoff run |
 | DRC, LVS, PEX | clean on all six cells | signoff run |
 
 ### SG13G2

@@ -9,6 +9,7 @@ root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "tests" / "cases"))
 sys.path.insert(0, str(root))
 
+import check_output  # noqa: E402
 import check_caparray as cases  # noqa: E402
 import check_resarray  # noqa: E402
 from hadtick.check import CheckError, gds, layout, netlist  # noqa: E402
@@ -21,17 +22,7 @@ kit = load("sky130")
 
 
 def run(capsys, gds_path, schematic, top=cell, *extra):
-    code = layout.main(["--gds", str(gds_path), "--cell", top, "--schematic", str(schematic), *extra])
-    output, errors = capsys.readouterr()
-    figures = {}
-    notes = []
-    for line in output.splitlines():
-        if line.startswith("#"):
-            notes.append(line[2:])
-            continue
-        name, value = line.split(" = ")
-        figures[name] = int(value)
-    return code, figures, errors, notes
+    return check_output.run(capsys, ["--gds", str(gds_path), "--cell", top, "--schematic", str(schematic), *extra])
 
 
 def build(tmp_path, arrays, declared, top=cell):

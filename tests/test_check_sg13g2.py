@@ -12,6 +12,7 @@ root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "tests" / "cases"))
 sys.path.insert(0, str(root))
 
+import check_output  # noqa: E402
 import check_resarray_sg13g2 as cases  # noqa: E402
 from hadtick.check import CheckError, gds, layout, netlist, pairs  # noqa: E402
 from hadtick.check.arrays import Unit  # noqa: E402
@@ -22,18 +23,8 @@ kit = load("sg13g2")
 
 
 def run(capsys, gds_path, schematic, top=cell, *extra):
-    code = layout.main(["--kit", "sg13g2", "--gds", str(gds_path), "--cell", top, "--schematic", str(schematic),
+    return check_output.run(capsys, ["--kit", "sg13g2", "--gds", str(gds_path), "--cell", top, "--schematic", str(schematic),
                         *extra])
-    output, errors = capsys.readouterr()
-    figures = {}
-    notes = []
-    for line in output.splitlines():
-        if line.startswith("#"):
-            notes.append(line[2:])
-            continue
-        name, value = line.split(" = ")
-        figures[name] = int(value)
-    return code, figures, errors, notes
 
 
 def build(tmp_path, arrays, declared, top=cell):

@@ -7,6 +7,7 @@ root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "tests" / "cases"))
 sys.path.insert(0, str(root))
 
+import check_output  # noqa: E402
 import check_switch as cases  # noqa: E402
 from hadtick.check import CheckError, gds, layout, netlist, pairs, switches  # noqa: E402
 from hadtick.check.pairs import Transistor  # noqa: E402
@@ -19,17 +20,7 @@ Row = cases.Row
 
 
 def run(capsys, gds_path, schematic, cell="switch_twin", *extra):
-    code = layout.main(["--gds", str(gds_path), "--cell", cell, "--schematic", str(schematic), "--switch-row", *extra])
-    output, errors = capsys.readouterr()
-    figures = {}
-    notes = []
-    for line in output.splitlines():
-        if line.startswith("#"):
-            notes.append(line[2:])
-            continue
-        name, value = line.split(" = ")
-        figures[name] = int(value)
-    return code, figures, errors, notes
+    return check_output.run(capsys, ["--gds", str(gds_path), "--cell", cell, "--schematic", str(schematic), "--switch-row", *extra])
 
 
 def build(tmp_path, drawing, declared, cell="switch_twin"):

@@ -539,7 +539,7 @@ def caparray_symbol_text(kit_name):
 
 
 def caparray_files(kit_name, sizing_path=None, folder=None):
-    from hadtick.prim import caparray
+    from hadtick.block import caparray_timing as caparray
 
     kit = kits.load(kit_name)
     sizing_path = Path(sizing_path or root / "hadtick" / "sizing" / f"{kit_name}_caparray.toml")

@@ -6,7 +6,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hadtick import schematic
+from hadtick import device, schematic
+from hadtick import kit as kits
+from hadtick.block import caparray_timing
+from hadtick.device import DeviceCell
 from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import pinwheel, turn
@@ -99,7 +102,7 @@ def test_pinwheel_fills_a_grid_exactly():
 # Parameters
 
 def test_committed_table_reads():
-    params = caparray.read_params(TABLE, "sky130")
+    params = caparray_timing.read_params(TABLE, "sky130")
     params.check(load("sky130"))
     assert params.w == params.l and params.units == 8 and params.rings == 1
     assert (params.side, params.places, params.dummies) == (4, 6, 20)
@@ -115,16 +118,16 @@ def test_committed_table_reads():
     ({"rings": 0}, "ring"),
 ])
 def test_bad_parameters_raise_and_write_nothing(tmp_path, values, match):
-    params = caparray.read_params(write_table(tmp_path, **values))
+    params = caparray_timing.read_params(write_table(tmp_path, **values))
     output = tmp_path / "out"
     with pytest.raises(ValueError, match=match):
-        caparray.build(load("sky130"), params, output)
+        caparray_timing.build(load("sky130"), params, output)
     assert not output.exists()
 
 
 @pytest.mark.parametrize("w", [2.0, 30.0])
 def test_generator_bounds_themselves_pass(tmp_path, w):
-    caparray.read_params(write_table(tmp_path, w=w, l=w)).check(load("sky130"))
+    caparray_timing.read_params(write_table(tmp_path, w=w, l=w)).check(load("sky130"))
 
 
 @pytest.mark.parametrize("text", [
@@ -139,18 +142,18 @@ def test_garbled_table_raises(tmp_path, text):
     path = tmp_path / "caparray.toml"
     path.write_text(text)
     with pytest.raises(ValueError):
-        caparray.read_params(path)
+        caparray_timing.read_params(path)
 
 
 def test_table_of_another_kit_raises(tmp_path):
     with pytest.raises(ValueError, match="nokit"):
-        caparray.read_params(write_table(tmp_path, kit="nokit"), "sky130")
+        caparray_timing.read_params(write_table(tmp_path, kit="nokit"), "sky130")
 
 
 def test_main_fails_on_missing_table_and_unknown_kit(tmp_path, capsys):
     output = tmp_path / "out"
-    assert caparray.main(["--params", str(tmp_path / "none.toml"), "--out", str(output)]) == 1
-    assert caparray.main(["--kit", "nokit", "--out", str(output)]) == 1
+    assert caparray_timing.main(["--params", str(tmp_path / "none.toml"), "--out", str(output)]) == 1
+    assert caparray_timing.main(["--kit", "nokit", "--out", str(output)]) == 1
     assert "nokit" in capsys.readouterr().err
     assert not output.exists()
 
@@ -170,8 +173,8 @@ def test_cells_turn_in_quarters_only():
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("caparray")
-    params = caparray.read_params(TABLE, "sky130")
-    path, kinds = caparray.build(load("sky130"), params, folder)
+    params = caparray_timing.read_params(TABLE, "sky130")
+    path, kinds = caparray_timing.build(load("sky130"), params, folder)
     layout = db.Layout()
     layout.read(str(path))
     return layout, kinds, params
@@ -241,6 +244,81 @@ def test_contact_is_small(drawn):
     bodies = region(layout, "capm")
     assert (contacts & bodies).area() < 0.02 * bodies.area()
     assert region(layout, "via3").interacting(bodies).count() == 9 * params.places ** 2
+
+
+def stand_in(canvas, name="unit", side=11.0):
+    """A square MIM unit centred on its body, with a small top contact and a bottom-plate strip on
+    the right, both on metal 4, drawn in the canvas's layout."""
+    kit = canvas.kit
+    cell = canvas.layout.create_cell(name)
+    half = side / 2
+    canvas.rect(kit.capacitor, -half, -half, half, half, cell)
+    canvas.rect(canvas.metal(3), -half - 0.2, -half - 0.2, half + 1.6, half + 0.2, cell)
+    plate = db.DBox(-0.6, -0.6, 0.6, 0.6)
+    strip = db.DBox(half + 1.1, -half, half + 1.6, half)
+    for box in (plate, strip):
+        canvas.rect(canvas.metal(4), box.left, box.bottom, box.right, box.top, cell)
+    return DeviceCell(name, cell, {"TOP": (4, plate), "BOTTOM": (4, strip)}, db.DBox(-half, -half, half, half))
+
+
+@pytest.mark.parametrize("name", kits.kits)
+def test_array_from_a_stand_in_unit_on_either_kit(name):
+    canvas = Canvas(load(name), "array")
+    kinds = caparray.draw(canvas, stand_in(canvas), 8, 1, names=("XA", "XB"), net="SUB")
+    assert Counter(key for row in kinds for key in row) == {"A": 8, "B": 8, "dummy": 20}
+    texts = set()
+    for layer in canvas.layout.layer_indexes():
+        texts |= {shape.text_string for shape in canvas.top.shapes(layer).each() if shape.is_text()}
+    assert texts == {"XA", "XB", "SUB"}
+    assert sum(1 for _ in canvas.top.each_inst()) == 36
+    for index in (3, 4, 5):
+        layer = canvas.layer(canvas.metal(index))
+        shapes = db.Region(canvas.top.begin_shapes_rec(layer)).merged()
+        assert not shapes.is_empty()
+        assert (shapes ^ shapes.transformed(db.Trans(db.Trans.R90))).is_empty()
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"body": None}, "body"),
+    ({"ports": {"TOP": (4, db.DBox(-0.6, -0.6, 0.6, 0.6))}}, "BOTTOM"),
+    ({"ports": {"TOP": (4, db.DBox(-0.6, -0.6, 0.6, 0.6)), "BOTTOM": (4, db.DBox(-7.1, -5.5, -6.6, 5.5))}},
+     "right of the body"),
+    ({"ports": {"TOP": (4, db.DBox(-0.6, -0.6, 0.8, 0.6)), "BOTTOM": (4, db.DBox(6.6, -5.5, 7.1, 5.5))}},
+     "not centred"),
+    ({"ports": {"TOP": (4, db.DBox(-0.6, -0.6, 0.6, 0.6)), "BOTTOM": (3, db.DBox(6.6, -5.5, 7.1, 5.5))}},
+     "one metal"),
+    ({"body": db.DBox(-5.0, -5.5, 6.0, 5.5)}, "centred on its body"),
+    ({"body": db.DBox(-5.5, -5.0, 5.5, 5.0)}, "square"),
+])
+def test_array_refuses_a_unit_it_cannot_turn(change, message):
+    canvas = Canvas(load("sky130"), "array")
+    unit = stand_in(canvas)
+    for key, value in change.items():
+        setattr(unit, key, value)
+    with pytest.raises(ValueError, match=message):
+        caparray.draw(canvas, unit, 8, 1)
+
+
+def test_mim_of_a_kit_without_its_generator_is_not_drawn_yet(tmp_path):
+    canvas = Canvas(load("sg13g2"), "array")
+    with pytest.raises(ValueError, match="not drawn yet"):
+        device.mim(canvas, 11.0, 11.0, tmp_path)
+    assert not list(tmp_path.iterdir())
+
+
+def test_mim_ports_need_one_body_and_two_pads():
+    kit = load("sky130")
+    canvas = Canvas(kit, "bare")
+    cell = canvas.layout.create_cell("no_body")
+    canvas.rect("met4", -1.0, -1.0, 1.0, 1.0, cell)
+    with pytest.raises(ValueError, match="one body, not 0"):
+        device.mim_ports(kit, cell)
+    unit = stand_in(canvas)
+    ports, body = device.mim_ports(kit, unit.cell)
+    assert ports == unit.ports and body == unit.body
+    canvas.rect("met4", -6.0, -1.0, -5.8, 1.0, unit.cell)
+    with pytest.raises(ValueError, match="not 1 and 2"):
+        device.mim_ports(kit, unit.cell)
 
 
 # Schematic

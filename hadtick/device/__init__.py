@@ -1,6 +1,8 @@
 """Devices drawn by the kit's own generators, imported into a canvas with their terminals as ports."""
 
+import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -10,11 +12,13 @@ from hadtick import kit as kits
 @dataclass
 class DeviceCell:
     """A device cell in a canvas's layout. ports maps each terminal to (metal index, box in um) in
-    the cell's own coordinates."""
+    the cell's own coordinates, and body is the box of the device's core where a primitive needs it
+    (a MIM's capacitor layer)."""
 
     name: str
     cell: object
     ports: dict = field(default_factory=dict)
+    body: object = None
 
     @property
     def box(self):
@@ -38,6 +42,15 @@ def generated(kit, name, model, params, folder):
 
         return pcell.generate(kit, pcell.Device(name, model, params), folder)
     raise ValueError(f"{kit.name} names no device generator")
+
+
+def pieces(kit, cell, name):
+    """Boxes of the merged pieces of one layer in a cell and its children, none where it draws none."""
+    layout = cell.layout()
+    layer = layout.find_layer(*kit.layers[name])
+    if layer is None:
+        return []
+    return [polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(cell.begin_shapes_rec(layer)).merged().each()]
 
 
 def top_metal_pieces(kit, cell):
@@ -87,3 +100,96 @@ def resistor(canvas, kind, width, length, folder):
 def role_resistor(canvas, role, width, length, folder):
     """A resistor by its role (resistor.negative or resistor.positive)."""
     return resistor(canvas, kits.device(canvas.kit, role), width, length, folder)
+
+
+def mim_ports(kit, cell):
+    """TOP and BOTTOM of a MIM unit: its two pads on the highest metal it draws, the top plate's
+    over the capacitor's body and the bottom plate's beside it. Returns the ports and the body."""
+    bodies = pieces(kit, cell, kit.capacitor)
+    if len(bodies) != 1:
+        raise ValueError(f"{cell.name}: a MIM unit must have one body, not {len(bodies)}")
+    body = bodies[0]
+    index, pads = top_metal_pieces(kit, cell)
+    top = [box for box in pads if box.overlaps(body)]
+    bottom = [box for box in pads if not box.overlaps(body)]
+    if len(top) != 1 or len(bottom) != 1:
+        raise ValueError(f"{cell.name}: a MIM unit must have a top-plate pad over its body and a bottom-plate "
+                         f"pad beside it on {kit.metals[index]}, not {len(top)} and {len(bottom)}")
+    return {"TOP": (index, top[0]), "BOTTOM": (index, bottom[0])}, body
+
+
+def check_grid(canvas, cell):
+    kit = canvas.kit
+    layout = canvas.layout
+    step = round(kit.rules["grid"] / layout.dbu)
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            box = shape.bbox()
+            if any(value % step for value in (box.left, box.bottom, box.right, box.top)):
+                raise ValueError(f"{cell.name}: the unit is off the {kit.rules['grid']} um grid about its body's centre")
+
+
+def small_top_contact(canvas, cell, cuts, side):
+    """Replace the top plate's pad and its cut field over the body with a square of cuts x cuts cuts
+    centred on the body, its pad at least side wide.
+
+    Magic's sky130A extraction counts metal 4 over the MIM body as overlap to the metal 3 bottom
+    plate, although the MIM's own top plate shields it, so a full plate adds about 10 fF a unit
+    that the model already holds. A small square contact keeps that term small, and a quarter
+    turn maps it onto itself.
+    """
+    kit = canvas.kit
+    rules = kit.rules
+    body = pieces(kit, cell, kit.capacitor)[0]
+    index, _ = top_metal_pieces(kit, cell)
+    cut = kits.cut(kit, index - 1, index)
+    for name in (kits.metal(kit, index), cut):
+        shapes = cell.shapes(canvas.layer(name))
+        for shape in [shape for shape in shapes.each() if shape.dbox.overlaps(body)]:
+            shapes.erase(shape)
+
+    cut_rules = kits.cut_rules(kit, index - 1)
+    size, space = cut_rules["size"], cut_rules["space"]
+    span = cuts * size + (cuts - 1) * space
+    for row in range(cuts):
+        for column in range(cuts):
+            x = -span / 2 + size / 2 + column * (size + space)
+            y = -span / 2 + size / 2 + row * (size + space)
+            canvas.square(cut, x, y, size, cell)
+    half = math.ceil((span / 2 + cut_rules["above"]) / rules["grid"] - 1e-9) * rules["grid"]
+    half = max(half, side / 2)
+    canvas.rect(kits.metal(kit, index), -half, -half, half, half, cell=cell)
+
+
+def mim(canvas, w, l, folder, contact_cuts=None, contact_side=0.0):
+    """A MIM capacitor unit of body w by l um with ports TOP and BOTTOM, centred on its body.
+
+    With contact_cuts, the top plate's pad is a square of that many cuts a side, at least
+    contact_side wide, in place of the generator's full plate.
+    """
+    kit = canvas.kit
+    model = kits.device(kit, "mim")
+    if kit.generator != "magic":
+        raise ValueError(f"{kit.name}: the MIM unit from the {kit.generator} generator is not drawn yet")
+    name = f"mim_{w:.2f}x{l:.2f}".replace(".", "p")
+    if contact_cuts:
+        name += f"_contact{contact_cuts}"
+    path = Path(generated(kit, name, model, {"w": f"{w:g}", "l": f"{l:g}"}, folder))
+    fresh = path not in canvas.imported
+    cell = canvas.import_cell(path)
+    if fresh:
+        body = pieces(kit, cell, kit.capacitor)
+        if len(body) != 1:
+            raise ValueError(f"{name}: a MIM unit must have one body, not {len(body)}")
+        if round(body[0].width(), 3) != w or round(body[0].height(), 3) != l:
+            raise ValueError(f"{name}: the generator drew {body[0].width():g} x {body[0].height():g} um, "
+                             f"not {w:g} x {l:g}")
+        centre = body[0].center()
+        cell.transform(db.DTrans(-centre.x, -centre.y))
+        # Magic warns of a redefined boundary for every unit it flattens, so the unit's own goes
+        cell.shapes(canvas.layer("boundary")).clear()
+        check_grid(canvas, cell)
+        if contact_cuts:
+            small_top_contact(canvas, cell, contact_cuts, contact_side)
+    ports, body = mim_ports(kit, cell)
+    return DeviceCell(name, cell, ports, body)

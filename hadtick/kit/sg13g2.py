@@ -171,3 +171,8 @@ roles = {
 
 # Devices come from the SG13_dev PCells in klayout -zz
 generator = "pcell"
+
+# Layers and rules that the primitives ask for by role
+capacitor = "MIM"
+# Clearance on TopMetal1, where a MIM top plate is wired
+rules["mim.wiring.space"] = rule("TM1_b")

@@ -214,3 +214,8 @@ roles = {
 
 # Devices come from Magic's generators
 generator = "magic"
+
+# Layers and rules that the primitives ask for by role
+capacitor = "capm"
+# Clearance from anything to a MIM top plate's wiring, which is wide metal 4 (m4.5ab)
+rules["mim.wiring.space"] = 0.4

@@ -1,103 +1,54 @@
-"""Timing capacitor array: the MIM units of C_A and C_B in a pinwheel order inside tied dummies.
+"""Matched capacitor array: the MIM units of two capacitors in a pinwheel order inside tied dummies.
 
-A quarter turn about the array's centre maps every unit, wire and via of C_A onto C_B and back,
-so the two top plates see the same parasitics. Each capacitor's units are point-symmetric about
-that centre. The bottom plates sit on one sheet of metal 3 (VSS), which reaches the tap ring
-through via stacks, and every dummy's top plate is tied to its own bottom-plate contact.
+A quarter turn about the array's centre maps every unit, wire and via of the first capacitor
+onto the second and back, so the two top plates see the same parasitics. Each capacitor's units
+are point-symmetric about that centre. The bottom plates sit on one sheet of the metal below the
+wiring, which reaches the tap ring through via stacks, and every dummy's top plate is tied to its
+own bottom-plate contact.
 """
 
-import argparse
 import math
-import sys
-import tomllib
-from dataclasses import dataclass
-from pathlib import Path
 
-import klayout.db as db
-
-from hadtick.device.magic import Device, generate
-from hadtick.kit import load
-from hadtick.layout.canvas import Canvas
+from hadtick import kit as kits
 from hadtick.layout.patterns import pinwheel, turn
+from hadtick.prim import guardring
 
-ports = {"A": "CA", "B": "CB"}
 angles = {"right": 0, "top": 90, "left": 180, "bottom": 270}
 
 wire_width = 0.5
 stub_width = 1.0
+# The top plate's contact, as the unit is asked for: cuts a side, and wide enough for a stub
 contact_cuts = 3
-# Clearance from anything to a top plate, which is wide metal (m4.5ab)
-wide_space = 0.4
-# Via 4 pads sit this far from the wire they hop over, centre to centre
+contact_side = stub_width + 0.2
+# Pads of the cut above the wiring sit this far from the wire they hop over, centre to centre
 hop = 1.4
 
 
-@dataclass
-class Params:
-    w: float
-    l: float
-    units: int
-    rings: int
-
-    def check(self, kit):
-        low, high = kit.mim["wmin"], kit.mim["wmax"]
-        for name, value in (("w", self.w), ("l", self.l)):
-            if not low <= value <= high:
-                raise ValueError(f"unit {name} = {value:g} um is outside the generator's {low:g} to {high:g} um")
-            if abs(value * 100 - round(value * 100)) > 1e-6:
-                raise ValueError(f"unit {name} = {value} um is not on the 0.01 um grid")
-        if self.w != self.l:
-            # A square unit keeps w and l when it is turned
-            raise ValueError(f"units are placed in four orientations, so w and l must be equal, not {self.w:g} and {self.l:g}")
-        if self.units < 2 or self.units % 2:
-            raise ValueError(f"each capacitor needs an even number of units, at least 2, not {self.units}")
-        if self.rings < 1:
-            raise ValueError(f"the array needs at least one ring of dummies, not {self.rings}")
-
-    @property
-    def side(self):
-        """Core places per side: the wiring needs a multiple of 4."""
-        side = 4
-        while side * side < 2 * self.units:
-            side += 4
-        return side
-
-    @property
-    def places(self):
-        return self.side + 2 * self.rings
-
-    @property
-    def dummies(self):
-        return self.places ** 2 - 2 * self.units
+def side(count):
+    """Core places per side for count units of each capacitor: the wiring needs a multiple of 4."""
+    places = 4
+    while places * places < 2 * count:
+        places += 4
+    return places
 
 
-def read_params(path, kit_name=None):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-        values = (table["unit"]["w"], table["unit"]["l"], table["array"]["units"], table["array"]["dummy_rings"])
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"can't read the array's parameters from {path}: {error}") from error
-    w, l, units, rings = values
-    for name, value in (("unit.w", w), ("unit.l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ValueError(f"{path}: {name} must be a length in um, not {value!r}")
-    for name, value in (("array.units", units), ("array.dummy_rings", rings)):
-        if isinstance(value, bool) or not isinstance(value, int):
-            raise ValueError(f"{path}: {name} must be a whole number, not {value!r}")
-    if kit_name is not None and table.get("kit", kit_name) != kit_name:
-        raise ValueError(f"{path} is for kit {table['kit']!r}, not {kit_name!r}")
-    return Params(float(w), float(l), units, rings)
+def places(count, rings):
+    return side(count) + 2 * rings
 
 
-def grid(params):
+def dummies(count, rings):
+    return places(count, rings) ** 2 - 2 * count
+
+
+def grid(count, rings):
     """Kinds of all places, the dummy rings included: "A", "B" or "dummy"."""
-    core = pinwheel(params.units, params.side)
-    size = params.places
+    core = pinwheel(count, side(count))
+    size = places(count, rings)
     kinds = [["dummy"] * size for _ in range(size)]
     for row, keys in enumerate(core):
         for column, key in enumerate(keys):
             if key is not None:
-                kinds[row + params.rings][column + params.rings] = key
+                kinds[row + rings][column + rings] = key
     return kinds
 
 
@@ -126,110 +77,81 @@ def rectangle(x1, y1, x2, y2):
     return (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
+def edges(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
 class Unit:
-    """The generated MIM unit, moved so that its capacitor layer is centred on the origin."""
+    """The unit's body, top-plate contact and bottom-plate contact, about the body's centre."""
 
-    def __init__(self, canvas, path, params):
-        self.cell = canvas.import_cell(path)
-        layout = canvas.layout
-        capm = [shape.dbox for shape in self.cell.shapes(canvas.layer("capm")).each()]
-        if len(capm) != 1:
-            raise ValueError(f"{path}: expected one MIM body, found {len(capm)}")
-        if round(capm[0].width(), 3) != params.w or round(capm[0].height(), 3) != params.l:
-            raise ValueError(f"{path}: the generator drew {capm[0].width():g} x {capm[0].height():g} um, "
-                             f"not {params.w:g} x {params.l:g}")
-        centre = capm[0].center()
-        self.cell.transform(db.DTrans(-centre.x, -centre.y))
-        # Magic warns of a redefined boundary for every unit it flattens, so the unit's own goes
-        self.cell.shapes(canvas.layer("boundary")).clear()
-        grid = round(canvas.kit.rules["grid"] / layout.dbu)
-        for index in layout.layer_indexes():
-            for shape in self.cell.shapes(index).each():
-                box = shape.bbox()
-                if any(value % grid for value in (box.left, box.bottom, box.right, box.top)):
-                    raise ValueError(f"{path}: the unit is off the {canvas.kit.rules['grid']} um grid "
-                                     "about its body's centre")
-
-        def boxes(name):
-            return [(box.left, box.bottom, box.right, box.top)
-                    for box in (shape.dbox for shape in self.cell.shapes(canvas.layer(name)).each())]
-
-        self.body = boxes("capm")[0]
-        plates = [box for box in boxes("met4") if overlaps(box, self.body)]
-        strips = [box for box in boxes("met4") if not overlaps(box, self.body)]
-        if len(plates) != 1 or len(strips) != 1 or strips[0][0] <= self.body[2]:
-            raise ValueError(f"{path}: expected a top plate and a bottom-plate contact on the right in metal 4")
-        self.plate = self.trim_plate(canvas)
-        self.strip = strips[0]
+    def __init__(self, unit):
+        if unit.body is None or not {"TOP", "BOTTOM"} <= set(unit.ports):
+            raise ValueError(f"{unit.name}: a capacitor unit needs its body and the ports TOP and BOTTOM")
+        self.cell = unit.cell
+        self.body = edges(unit.body)
+        metal, plate = unit.ports["TOP"]
+        strip_metal, strip = unit.ports["BOTTOM"]
+        if strip_metal != metal:
+            raise ValueError(f"{unit.name}: the two plates' contacts must be on one metal")
+        self.metal = metal
+        self.plate = edges(plate)
+        self.strip = edges(strip)
+        if abs(unit.body.center().x) > 1e-6 or abs(unit.body.center().y) > 1e-6:
+            raise ValueError(f"{unit.name}: the unit must be centred on its body")
+        if self.strip[0] <= self.body[2]:
+            raise ValueError(f"{unit.name}: the bottom plate's contact must be right of the body")
         if self.plate != spin(self.plate, 90):
-            raise ValueError(f"{path}: the top plate is not centred on the MIM body")
+            raise ValueError(f"{unit.name}: the top plate's contact is not centred on the body")
         self.reach = self.strip[2] - self.body[2]
-
-
-    def trim_plate(self, canvas):
-        """Replace the generator's full top plate and its via 3 field with a small centred contact.
-
-        Magic's sky130A extraction counts metal 4 over the MIM body as overlap to the metal 3
-        bottom plate, although the MIM's own top plate shields it, so a full plate adds about
-        10 fF a unit that the model already holds. A contact of cuts x cuts via 3 keeps that
-        term small and the plate square, so the quarter turns still map it onto itself.
-        """
-        rules = canvas.kit.rules
-        body = db.DBox(*self.body)
-        for name in ("met4", "via3"):
-            shapes = self.cell.shapes(canvas.layer(name))
-            inside = [shape for shape in shapes.each() if shape.dbox.overlaps(body)]
-            for shape in inside:
-                shapes.erase(shape)
-
-        size, space = rules["via3.size"], rules["via3.space"]
-        span = contact_cuts * size + (contact_cuts - 1) * space
-        for row in range(contact_cuts):
-            for column in range(contact_cuts):
-                x = -span / 2 + size / 2 + column * (size + space)
-                y = -span / 2 + size / 2 + row * (size + space)
-                canvas.square("via3", x, y, size, self.cell)
-        half = math.ceil((span / 2 + rules["met4.via3.enclosure"]) / rules["grid"] - 1e-9) * rules["grid"]
-        half = max(half, stub_width / 2 + 0.1)
-        plate = (-half, -half, half, half)
-        canvas.rect("met4", *plate, cell=self.cell)
-        return plate
 
 
 class Drawing:
     """Shapes of the top-left quarter by net, to be turned into the other three."""
 
-    def __init__(self):
+    def __init__(self, nets):
         self.shapes = []
+        first, second, common = nets
+        self.swap = {first: second, second: first, common: common}
 
     def add(self, layer, box, net):
         self.shapes.append((layer, rectangle(*box), net))
 
     def turned(self):
-        swap = {"CA": "CB", "CB": "CA", "VSS": "VSS"}
         for times in range(4):
             for layer, box, net in self.shapes:
-                yield layer, quarter(box, times), net if times % 2 == 0 else swap[net]
+                yield layer, quarter(box, times), net if times % 2 == 0 else self.swap[net]
 
 
-def build(kit, params, folder, name="caparray_timing"):
-    """Generate the unit with Magic and draw the array into folder/NAME.gds."""
-    params.check(kit)
-    kinds = grid(params)
-    folder = Path(folder)
-    canvas = Canvas(kit, name)
+def draw(canvas, unit, count, rings, names=("CA", "CB"), net="VSS"):
+    """Draw count units of each of two capacitors, ringed by rings of dummies, into the canvas's top
+    cell, and return the grid of kinds.
+
+    unit is a square MIM DeviceCell centred on its body, with its top plate's contact TOP over the
+    body and its bottom plate's contact BOTTOM right of it, both on the wiring metal. The
+    capacitors' top plates leave as ports names, and the bottom plates and dummies are on net.
+    """
+    kit = canvas.kit
     rules = kit.rules
-    device = Device(f"mim_{params.w:.2f}x{params.l:.2f}".replace(".", "p"), kit.mim["device"],
-                    {"w": f"{params.w:g}", "l": f"{params.l:g}"})
-    unit = Unit(canvas, generate(kit, device, folder / "devices"), params)
+    unit = Unit(unit)
+    kinds = grid(count, rings)
+    ports = dict(zip(("A", "B"), names))
+    wiring = unit.metal
+    sheet_metal, hop_metal = wiring - 1, wiring + 1
+    hop_cut = kits.cut(kit, wiring, hop_metal)
+    hop_rules = kits.cut_rules(kit, wiring)
+    body_width = unit.body[2] - unit.body[0]
+    if abs((unit.body[3] - unit.body[1]) - body_width) > 1e-6:
+        raise ValueError("units are placed in four orientations, so the body must be square")
 
-    # Facing contacts of two neighbours keep wide-metal clearance
+    # Facing contacts of two neighbours keep the wide-metal clearance
+    wide_space = rules["mim.wiring.space"]
     gap = math.ceil((2 * unit.reach + wide_space + 0.1) * 10 - 1e-9) / 10
-    pitch = round(params.w + gap, 3)
-    size = params.places
+    pitch = round(body_width + gap, 3)
+    core_side = side(count)
+    size = places(count, rings)
     half = size // 2
-    core = params.side // 2 * pitch
-    last = (params.side // 2 - 1) * pitch
+    core = core_side // 2 * pitch
+    last = (core_side // 2 - 1) * pitch
     h = wire_width / 2
 
     def centre(place):
@@ -252,36 +174,38 @@ def build(kit, params, folder, name="caparray_timing"):
 
     # ring and the span of the port wires
     outer = half * pitch + 1.0
-    tap = rules["licon.size"] + 2 * rules["tap.licon.enclosure"]
-    ring_line = outer - rules["psdm.tap.enclosure"] - tap / 2
-    sheet = outer - rules["psdm.tap.enclosure"]
+    tap = guardring.tap_width(kit)
+    sheet = outer - guardring.edge(kit, "ptap")
+    ring_line = sheet - tap / 2
     end = outer + 1.0
 
-    drawing = Drawing()
+    drawing = Drawing((*names, net))
+    metal = canvas.metal(wiring)
 
-    # C_A: a wire in every odd row channel, closed at the core's sides, out through the middle channel
-    for k in range(1, params.side // 2, 2):
-        drawing.add("met4", (-core - h, k * pitch - h, 0, k * pitch + h), "CA")
-    drawing.add("met4", (-core - h, 0, -core + h, last + h), "CA")
-    drawing.add("met4", (-end, -h, -core, h), "CA")
+    # first capacitor: a wire in every odd row channel, closed at the core's sides, out through the middle channel
+    for k in range(1, core_side // 2, 2):
+        drawing.add(metal, (-core - h, k * pitch - h, 0, k * pitch + h), names[0])
+    drawing.add(metal, (-core - h, 0, -core + h, last + h), names[0])
+    drawing.add(metal, (-end, -h, -core, h), names[0])
 
-    # C_B: a wire in every odd column channel, closed at the core's top, hopping over C_A on metal 5
-    drawing.add("met4", (-last - h, core - h, 0, core + h), "CB")
-    pad = rules["via4.size"] + 2 * rules["met4.via4.enclosure"]
-    cap = rules["via4.size"] + 2 * rules["met5.via4.enclosure"]
-    for k in range(1, params.side // 2, 2):
+    # second capacitor: a wire in every odd column channel, closed at the core's top, hopping over the first
+    drawing.add(metal, (-last - h, core - h, 0, core + h), names[1])
+    pad = hop_rules["size"] + 2 * hop_rules["below"]
+    cap = hop_rules["size"] + 2 * hop_rules["above"]
+    for k in range(1, core_side // 2, 2):
         x = -k * pitch
-        crossings = [j * pitch for j in range(1, params.side // 2, 2)]
+        crossings = [j * pitch for j in range(1, core_side // 2, 2)]
         start = 0.0
         for y in crossings:
-            drawing.add("met4", (x - h, start, x + h, y - hop), "CB")
+            drawing.add(metal, (x - h, start, x + h, y - hop), names[1])
             for via_y in (y - hop, y + hop):
-                drawing.add("met4", grow((x, via_y, x, via_y), pad / 2), "CB")
-                drawing.add("via4", grow((x, via_y, x, via_y), rules["via4.size"] / 2), "CB")
-            width = max(cap, rules["met5.width"])
-            drawing.add("met5", (x - width / 2, y - hop - cap / 2, x + width / 2, y + hop + cap / 2), "CB")
+                drawing.add(metal, grow((x, via_y, x, via_y), pad / 2), names[1])
+                drawing.add(hop_cut, grow((x, via_y, x, via_y), hop_rules["size"] / 2), names[1])
+            bridge = max(cap, kits.metal_rules(kit, hop_metal)["width"])
+            drawing.add(canvas.metal(hop_metal), (x - bridge / 2, y - hop - cap / 2, x + bridge / 2, y + hop + cap / 2),
+                        names[1])
             start = y + hop
-        drawing.add("met4", (x - h, start, x + h, core + h), "CB")
+        drawing.add(metal, (x - h, start, x + h, core + h), names[1])
 
     # stubs from each active top plate of the quarter to its own wire
     stub_sides = {}
@@ -291,14 +215,14 @@ def build(kit, params, folder, name="caparray_timing"):
             continue
         x, y = centre(place)
         if kind == "A":
-            side = "top" if round((y + pitch / 2) / pitch) % 2 else "bottom"
+            stub_side = "top" if round((y + pitch / 2) / pitch) % 2 else "bottom"
         else:
-            side = "right" if round((x + pitch / 2) / pitch) % 2 else "left"
-        stub_sides[place] = side
-        stub = spin((unit.plate[2] - 0.2, -stub_width / 2, pitch / 2 + h, stub_width / 2), angles[side])
-        drawing.add("met4", (x + stub[0], y + stub[1], x + stub[2], y + stub[3]), ports[kind])
+            stub_side = "right" if round((x + pitch / 2) / pitch) % 2 else "left"
+        stub_sides[place] = stub_side
+        stub = spin((unit.plate[2] - 0.2, -stub_width / 2, pitch / 2 + h, stub_width / 2), angles[stub_side])
+        drawing.add(metal, (x + stub[0], y + stub[1], x + stub[2], y + stub[3]), ports[kind])
 
-    wires = [box for layer, box, _ in drawing.turned() if layer == "met4"]
+    wires = [box for layer, box, _ in drawing.turned() if layer == metal]
 
     # each unit's contact strip goes to a side whose channel has no wire near it
     orientation = {}
@@ -307,15 +231,15 @@ def build(kit, params, folder, name="caparray_timing"):
         x, y = centre(place)
         if kind == "dummy":
             row, column = place
-            outward = [side for side, test in (("left", column < params.rings), ("top", row < params.rings)) if test]
-            order = outward + [side for side in ("right", "bottom", "left", "top") if side not in outward]
+            outward = [name for name, test in (("left", column < rings), ("top", row < rings)) if test]
+            order = outward + [name for name in ("right", "bottom", "left", "top") if name not in outward]
         else:
-            order = [side for side in ("right", "bottom", "left", "top") if side != stub_sides[place]]
-        for side in order:
-            strip = spin(unit.strip, angles[side])
+            order = [name for name in ("right", "bottom", "left", "top") if name != stub_sides[place]]
+        for name in order:
+            strip = spin(unit.strip, angles[name])
             keepout = grow((x + strip[0], y + strip[1], x + strip[2], y + strip[3]), wide_space)
             if not any(overlaps(keepout, wire) for wire in wires):
-                orientation[place] = angles[side]
+                orientation[place] = angles[name]
                 break
         else:
             raise RuntimeError(f"no free side for the contact strip of the unit at {place}")
@@ -327,19 +251,18 @@ def build(kit, params, folder, name="caparray_timing"):
         x, y = centre(place)
         local = (unit.plate[2] - 0.2, unit.plate[1], unit.strip[0] + 0.2, unit.plate[3])
         tie = spin(local, orientation[place])
-        drawing.add("met4", (x + tie[0], y + tie[1], x + tie[2], y + tie[3]), "VSS")
+        drawing.add(metal, (x + tie[0], y + tie[1], x + tie[2], y + tie[3]), net)
 
     # bottom plates to the tap ring, a via stack under every outer place
     for index in range(half):
         along = (index + 0.5) * pitch
         for point in ((-ring_line, along), (-along, ring_line)):
-            drawing.add("via_stack", point + point, "VSS")
+            drawing.add("stack", point + point, net)
 
     # draw the four quarters
-    for layer, box, net in drawing.turned():
-        if layer == "via_stack":
-            canvas.via1(box[0], box[1])
-            canvas.via2(box[0], box[1])
+    for layer, box, _ in drawing.turned():
+        if layer == "stack":
+            canvas.via(box[0], box[1], 1, sheet_metal)
         else:
             canvas.rect(layer, *box)
     for place in quarter_places:
@@ -347,34 +270,9 @@ def build(kit, params, folder, name="caparray_timing"):
             x, y = centre(turned(place, times))
             canvas.place(unit.cell, x, y, angle=(orientation[place] - 90 * times) % 360)
 
-    canvas.rect("met3", -sheet, -sheet, sheet, sheet)
+    canvas.rect(canvas.metal(sheet_metal), -sheet, -sheet, sheet, sheet)
     canvas.ptap_ring(-outer, -outer, outer, outer)
-    canvas.label("CA", "met4", -end, -h, -end + 1.0, h)
-    canvas.label("CB", "met4", -h, end - 1.0, h, end)
-    canvas.label("VSS", "met3", -sheet, -sheet, -sheet + 1.0, -sheet + 1.0)
-    return canvas.write(folder / f"{name}.gds"), kinds
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the timing capacitor array.")
-    parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--params", default=None, help="sizing table, default hadtick/sizing/KIT_caparray.toml")
-    parser.add_argument("--out", default=None, help="output folder, default build/gds/KIT")
-    parser.add_argument("--name", default="caparray_timing")
-    args = parser.parse_args(argv)
-    try:
-        kit = load(args.kit)
-        table = args.params or Path(__file__).parent.parent / "sizing" / f"{args.kit}_caparray.toml"
-        params = read_params(table, kit.name)
-        path, kinds = build(kit, params, args.out or f"build/gds/{args.kit}", args.name)
-    except (ValueError, RuntimeError) as error:
-        print(f"caparray: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {path}")
-    for row in kinds:
-        print(" ".join({"A": "A", "B": "B", "dummy": "."}[key] for key in row))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    canvas.label(names[0], wiring, -end, -h, -end + 1.0, h)
+    canvas.label(names[1], wiring, -h, end - 1.0, h, end)
+    canvas.label(net, sheet_metal, -sheet, -sheet, -sheet + 1.0, -sheet + 1.0)
+    return kinds

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.prim import caparray
+from hadtick.block import caparray_timing as caparray
 from hadtick.sizing import capacitance, resmix
 
 folder = Path(__file__).resolve().parent

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.prim import diffpair, mirror, switch
+from hadtick.block import switch_cells as switch
+from hadtick.prim import diffpair, mirror
 
 root = Path(__file__).resolve().parent.parent
 cells = ("resarray_timing", "caparray_timing", *switch.cells, diffpair.cell_name, *mirror.cells)

@@ -388,7 +388,7 @@ def test_schematic_without_switches(capsys, tmp_path, declared, message):
 def drawn(tmp_path_factory):
     import xschem_netlist
     from hadtick import schematic
-    from hadtick.prim import switch
+    from hadtick.block import switch_cells as switch
 
     folder = tmp_path_factory.mktemp("switch")
     table = switch.default_table("sky130")

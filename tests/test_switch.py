@@ -4,7 +4,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hadtick import schematic
+from hadtick import device, schematic
+from hadtick import kit as kits
+from hadtick.block import switch_cells
+from hadtick.device import DeviceCell, Ring
 from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
 from hadtick.prim import switch
@@ -27,8 +30,8 @@ def write_table(folder, **values):
 
 
 def test_committed_table():
-    params = switch.read_params(table)
-    assert params == switch.Params("sky130", "sky130_fd_pr__nfet_01v8", 0.84, 0.15, 1)
+    params = switch_cells.read_params(table)
+    assert params == switch_cells.Params("sky130", "sky130_fd_pr__nfet_01v8", 0.84, 0.15, 1)
     params.check(load("sky130"))
 
 
@@ -42,12 +45,12 @@ def test_committed_table():
     ({"kit": "nokit"}, "nokit"),
 ])
 def test_bad_parameters_raise_and_write_nothing(tmp_path, values, message):
-    params = switch.read_params(write_table(tmp_path, **values))
+    params = switch_cells.read_params(write_table(tmp_path, **values))
     output = tmp_path / "out"
     with pytest.raises(ValueError, match=message):
-        switch.build(load("sky130"), params, output)
+        switch_cells.build(load("sky130"), params, output)
     assert not output.exists()
-    assert switch.main(["--params", str(tmp_path / "switch.toml"), "--out", str(output)]) == 1
+    assert switch_cells.main(["--params", str(tmp_path / "switch.toml"), "--out", str(output)]) == 1
     assert not output.exists()
 
 
@@ -64,45 +67,71 @@ def test_garbled_table_raises(tmp_path, text):
     path = tmp_path / "switch.toml"
     path.write_text(text)
     with pytest.raises(ValueError):
-        switch.read_params(path)
+        switch_cells.read_params(path)
     output = tmp_path / "out"
-    assert switch.main(["--params", str(path), "--out", str(output)]) == 1
+    assert switch_cells.main(["--params", str(path), "--out", str(output)]) == 1
     assert not output.exists()
 
 
 def test_missing_table_and_unknown_kit_fail(tmp_path):
     output = tmp_path / "out"
     with pytest.raises(ValueError, match="can't read"):
-        switch.read_params(tmp_path / "absent.toml")
-    assert switch.main(["--params", str(tmp_path / "absent.toml"), "--out", str(output)]) == 1
+        switch_cells.read_params(tmp_path / "absent.toml")
+    assert switch_cells.main(["--params", str(tmp_path / "absent.toml"), "--out", str(output)]) == 1
     with pytest.raises(ValueError, match="nokit"):
         load("nokit")
-    assert switch.main(["--kit", "nokit", "--out", str(output)]) == 1
+    assert switch_cells.main(["--kit", "nokit", "--out", str(output)]) == 1
     assert not output.exists()
 
 
 def test_unknown_cell_writes_nothing(tmp_path):
     with pytest.raises(ValueError, match="switch_pair"):
-        switch.build(load("sky130"), switch.read_params(table), tmp_path / "out", ("switch_pair",))
+        switch_cells.build(load("sky130"), switch_cells.read_params(table), tmp_path / "out", ("switch_pair",))
     assert not (tmp_path / "out").exists()
 
 
 def test_missing_magic_fails_without_a_cell(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert switch.main(["--out", str(tmp_path / "out")]) == 1
+    assert switch_cells.main(["--out", str(tmp_path / "out")]) == 1
     assert not list(tmp_path.glob("out/*.gds"))
 
 
-def test_sides_name_four_pads_and_refuse_others():
-    boxes = [db.DBox(-0.3, -0.2, -0.1, 0.2), db.DBox(0.1, -0.2, 0.3, 0.2),
-             db.DBox(-0.1, 0.4, 0.1, 0.6), db.DBox(-0.1, -0.6, 0.1, -0.4)]
-    named = switch.sides(boxes, "met1")
-    assert named == switch.sides(boxes[::-1], "met1")
-    assert named["left"].left == -0.3 and named["top"].bottom == 0.4
-    with pytest.raises(ValueError, match="two met1 pads on its left"):
-        switch.sides(boxes + [db.DBox(-0.5, -0.2, -0.4, 0.2)], "met1")
-    with pytest.raises(ValueError, match="not on four sides"):
-        switch.sides(boxes[:3], "met1")
+def nfet_like(canvas, name="device", rings=True, gates=2):
+    """The generated minimum nfet's pads, diffusion and ring on the kit's layers, in a cell of the canvas."""
+    kit = canvas.kit
+    cell = canvas.layout.create_cell(name)
+    if rings:
+        layer = kits.tap(kit, "ptap")["layer"]
+        for box in ((-0.875, -1.29, 0.875, -1.12), (-0.875, 1.12, 0.875, 1.29),
+                    (-0.875, -1.29, -0.705, 1.29), (0.705, -1.29, 0.875, 1.29)):
+            canvas.rect(layer, *box, cell)
+    canvas.rect(kit.diffusion, -0.365, -0.42, 0.365, 0.42, cell)
+    metal = [(-0.335, -0.42, -0.105, 0.42), (0.105, -0.42, 0.335, 0.42), (-0.145, 0.58, 0.145, 0.81),
+             (-0.145, -0.81, 0.145, -0.58)][:2 + gates]
+    local = [(-0.305, -0.44, -0.135, 0.44), (0.135, -0.44, 0.305, 0.44), (-0.165, 0.61, 0.165, 0.78),
+             (-0.165, -0.78, 0.165, -0.61)][:2 + gates]
+    for box in metal:
+        canvas.rect(canvas.metal(1), *box, cell)
+    for box in local:
+        canvas.rect(canvas.metal(0), *box, cell)
+    return cell
+
+
+def test_transistor_pads_are_named_by_place():
+    kit = load("sky130")
+    canvas = Canvas(kit, "bare")
+    cell = nfet_like(canvas)
+    ring = device.ring_of(kit, cell, "ptap")
+    assert (ring.outer, ring.width) == (db.DBox(-0.875, -1.29, 0.875, 1.29), pytest.approx(0.17))
+    ports, local, body = device.mos_ports(kit, cell, 1, ring)
+    assert body == db.DBox(-0.365, -0.42, 0.365, 0.42)
+    assert {name: port[1].center().x for name, port in ports.items()} == pytest.approx(
+        {"SD0": -0.22, "SD1": 0.22, "GT0": 0.0, "GB0": 0.0})
+    assert ports["GT0"][1].bottom == pytest.approx(0.58) and ports["GB0"][1].top == pytest.approx(-0.58)
+    assert {port[0] for port in ports.values()} == {1}
+    assert local["GT0"] == (0, db.DBox(-0.165, 0.61, 0.165, 0.78))
+    unit = DeviceCell("device", cell, ports, body, local, ring)
+    assert switch.footprint_of(unit).metal["left"] == ports["SD0"][1]
 
 
 def test_a_device_without_its_ring_or_pads_is_refused():
@@ -111,20 +140,93 @@ def test_a_device_without_its_ring_or_pads_is_refused():
     solid = canvas.layout.create_cell("solid_tap")
     canvas.rect("tap", -1.0, -1.0, 1.0, 1.0, solid)
     with pytest.raises(ValueError, match="closed guard ring"):
-        switch.measure(kit, canvas.layout, solid)
+        device.ring_of(kit, solid, "ptap")
+    with pytest.raises(ValueError, match="closed guard ring"):
+        device.ring_of(kit, canvas.layout.create_cell("empty"), "ptap")
 
-    ring = canvas.layout.create_cell("ring_only")
-    for box in ((-1, -1, 1, -0.8), (-1, 0.8, 1, 1), (-1, -1, -0.8, 1), (0.8, -1, 1, 1)):
-        canvas.rect("tap", *box, ring)
-    with pytest.raises(ValueError, match="no li1"):
-        switch.measure(kit, canvas.layout, ring)
-    canvas.rect("li1", -0.3, -0.2, -0.1, 0.2, ring)
-    with pytest.raises(ValueError, match="no met1"):
-        switch.measure(kit, canvas.layout, ring)
-    for box in ((-0.3, -0.2, -0.1, 0.2), (0.1, -0.2, 0.3, 0.2), (-0.1, 0.4, 0.1, 0.6), (-0.1, -0.6, 0.1, -0.4)):
-        canvas.rect("met1", *box, ring)
-    with pytest.raises(ValueError, match="li1 pads on"):
-        switch.measure(kit, canvas.layout, ring)
+    bare = nfet_like(canvas, "one_gate", gates=1)
+    with pytest.raises(ValueError, match="2 diffusion contacts and 1 \\+ 0 gate contacts, not 2 and 1"):
+        device.mos_ports(kit, bare, 1, device.ring_of(kit, bare, "ptap"))
+    bare = nfet_like(canvas, "no_diffusion")
+    bare.shapes(canvas.layer("diff")).clear()
+    with pytest.raises(ValueError, match="one diffusion, not 0"):
+        device.mos_ports(kit, bare, 1)
+    bare = nfet_like(canvas, "no_local")
+    bare.shapes(canvas.layer("li1")).clear()
+    canvas.rect("li1", -0.305, -0.44, -0.135, 0.44, bare)
+    with pytest.raises(ValueError, match="0 pads on li1 under SD1"):
+        device.mos_ports(kit, bare, 1, device.ring_of(kit, bare, "ptap"))
+
+
+def guarded(canvas, name="device"):
+    cell = nfet_like(canvas, name)
+    kit = canvas.kit
+    ring = Ring(db.DBox(-0.875, -1.29, 0.875, 1.29), db.DBox(-0.705, -1.12, 0.705, 1.12), 0.17, "ptap")
+    ports, local, body = device.mos_ports(kit, cell, 1, ring)
+    return DeviceCell(name, cell, ports, body, local, ring)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"ring": None}, "own guard ring"),
+    ({"ports": {}}, "one finger"),
+    ({"local": {}}, "over a pad on metal 0"),
+])
+def test_a_row_refuses_a_device_it_cannot_wire(change, message):
+    canvas = Canvas(load("sky130"), "row")
+    unit = guarded(canvas)
+    for key, value in change.items():
+        setattr(unit, key, value)
+    with pytest.raises(ValueError, match=message):
+        switch.draw_twin(canvas, unit, switch_cells.slots["switch_twin"])
+
+
+@pytest.mark.parametrize("slots, above, below, message", [
+    ((("A", "S", "P"),), (("A",),), (("S",),), "diffusions on tracks above"),
+    ((("A", "S", "P"),), (("A", "P"), ("A",)), (("S",),), "the tracks carry"),
+    ((("A", "S", "P"),), (("A", "P"),), (("S", "X"),), "the tracks carry"),
+    ((("A", "S", "P"),), (("A", "P", "S"),), (), "gate on a track below"),
+    ((), (("A", "P"),), (("S",),), "the tracks carry"),
+])
+def test_swap_refuses_tracks_that_miss_its_nets(slots, above, below, message):
+    canvas = Canvas(load("sky130"), "row")
+    with pytest.raises(ValueError, match=message):
+        switch.draw_swap(canvas, guarded(canvas), slots, above, below)
+
+
+def test_twin_refuses_a_source_off_the_rail():
+    canvas = Canvas(load("sky130"), "row")
+    with pytest.raises(ValueError, match="on VSS, not D"):
+        switch.draw_twin(canvas, guarded(canvas), (("VSS", "G", "D"), ("D", "VDD", "DT")))
+
+
+def texts_of(canvas):
+    found = set()
+    for layer in canvas.layout.layer_indexes():
+        found |= {shape.text_string for shape in canvas.top.shapes(layer).each() if shape.is_text()}
+    return found
+
+
+@pytest.mark.parametrize("name", kits.kits)
+def test_rows_from_a_stand_in_device_on_either_kit(name):
+    twin = Canvas(load(name), "twin")
+    switch.draw_twin(twin, guarded(twin), (("SUB", "X", "Y"), ("SUB", "Z", "W"), ("SUB", "U", "V")), rail="SUB")
+    assert texts_of(twin) == {"X", "Y", "Z", "W", "U", "V", "SUB"}
+    assert sum(1 for _ in twin.top.each_inst()) == 5
+
+    swap = Canvas(load(name), "swap")
+    slots = (("A1", "K", "B1"), ("A2", "K", "B1"))
+    switch.draw_swap(swap, guarded(swap), slots, (("A1", "A2"), ("B1",)), (("K",),), ring_net="SUB")
+    assert texts_of(swap) == {"A1", "A2", "B1", "K", "SUB"}
+    assert sum(1 for _ in swap.top.each_inst()) == 4
+
+
+def test_transistor_of_a_kit_without_its_generator_is_not_drawn_yet(tmp_path):
+    canvas = Canvas(load("sg13g2"), "row")
+    with pytest.raises(ValueError, match="not drawn yet"):
+        device.mos(canvas, "nmos", 0.84, 0.15, tmp_path, guard=True)
+    with pytest.raises(ValueError, match="transistor role"):
+        device.mos(Canvas(load("sky130"), "row"), "mim", 1.0, 1.0, tmp_path)
+    assert not list(tmp_path.iterdir())
 
 
 def labels(layout, cell):
@@ -143,20 +245,20 @@ def labels(layout, cell):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("switch")
-    paths = switch.build(load("sky130"), switch.read_params(table), folder)
+    paths = switch_cells.build(load("sky130"), switch_cells.read_params(table), folder)
     return folder, paths
 
 
 def test_build_writes_both_cells_with_every_port_on_metal(built):
     folder, paths = built
     assert paths == [folder / "switch_twin.gds", folder / "switch_swap.gds"]
-    for name, path in zip(switch.cells, paths):
+    for name, path in zip(switch_cells.cells, paths):
         layout = db.Layout()
         layout.read(str(path))
         top = layout.top_cell()
         assert top.name == name
         found = labels(layout, top)
-        assert sorted(found) == sorted(switch.ports[name])
+        assert sorted(found) == sorted(switch_cells.ports[name])
         assert all(metal.startswith("met") for metal in found.values())
 
 
@@ -244,8 +346,11 @@ def test_twin_vss_port_is_halfway_between_the_sources(built):
     kit = load("sky130")
     top = layout.top_cell()
     xs = sorted(instance.dcplx_trans.disp.x for instance in top.each_inst())
-    device = next(top.each_inst()).cell
-    row = switch.Row(Canvas(kit, "probe"), device, switch.measure(kit, layout, device), 0)
+    cell = next(top.each_inst()).cell
+    ring = device.ring_of(kit, cell, "ptap")
+    ports, local, body = device.mos_ports(kit, cell, 1, ring)
+    unit = DeviceCell(cell.name, cell, ports, body, local, ring)
+    row = switch.Row(Canvas(kit, "probe"), cell, switch.footprint_of(unit), 0)
     sources = [row.column(x, "left") for x in xs[1:3]]
     box = label_boxes(layout, "met1")["VSS"]
     assert box.center().x * layout.dbu == pytest.approx(sum(sources) / 2)
@@ -280,15 +385,15 @@ def test_swap_schematic_connects_by_phase(tmp_path):
     assert closed["VSS"] == {frozenset(["VSS"])}
 
 
-@pytest.mark.parametrize("cell", switch.cells)
+@pytest.mark.parametrize("cell", switch_cells.cells)
 def test_symbol_port_order(tmp_path, cell):
     schematic.generate("sky130", cell, table, tmp_path)
     symbol = (tmp_path / f"{cell}.sym").read_text()
     pins = [line.split("name=")[1].split()[0] for line in symbol.splitlines() if line.startswith("B 5")]
-    assert tuple(pins) == switch.ports[cell]
+    assert tuple(pins) == switch_cells.ports[cell]
 
 
-@pytest.mark.parametrize("cell", switch.cells)
+@pytest.mark.parametrize("cell", switch_cells.cells)
 def test_committed_switch_schematic_matches_the_table(tmp_path, cell):
     schematic.generate("sky130", cell, folder=tmp_path)
     for suffix in (".sch", ".sym"):

@@ -9,16 +9,30 @@ import klayout.db as db
 from hadtick import kit as kits
 
 
+@dataclass(frozen=True)
+class Ring:
+    """A device's own guard ring: the outer and inner boxes of its tap, the tap's width on the left
+    and its kind (ptap or ntap)."""
+
+    outer: object
+    hole: object
+    width: float
+    kind: str
+
+
 @dataclass
 class DeviceCell:
     """A device cell in a canvas's layout. ports maps each terminal to (metal index, box in um) in
-    the cell's own coordinates, and body is the box of the device's core where a primitive needs it
-    (a MIM's capacitor layer)."""
+    the cell's own coordinates, and local maps a port to the pad under it on metal 0 where the
+    device draws one. body is the box of the device's core (a MIM's capacitor layer, a
+    transistor's diffusion), and ring the device's own guard ring, if it has one."""
 
     name: str
     cell: object
     ports: dict = field(default_factory=dict)
     body: object = None
+    local: dict = field(default_factory=dict)
+    ring: object = None
 
     @property
     def box(self):
@@ -193,3 +207,87 @@ def mim(canvas, w, l, folder, contact_cuts=None, contact_side=0.0):
             small_top_contact(canvas, cell, contact_cuts, contact_side)
     ports, body = mim_ports(kit, cell)
     return DeviceCell(name, cell, ports, body)
+
+
+def polarity(role):
+    """n or p for a transistor role (nmos, pmos, pmos_lvt)."""
+    for prefix in ("n", "p"):
+        if role.startswith(f"{prefix}mos"):
+            return prefix
+    raise ValueError(f"{role!r} is not a transistor role")
+
+
+def ring_of(kit, cell, kind):
+    """The device's own closed ring on the tap layer of kind."""
+    layout = cell.layout()
+    layer = layout.find_layer(*kit.layers[kits.tap(kit, kind)["layer"]])
+    tap = db.Region(cell.begin_shapes_rec(layer)).merged() if layer is not None else db.Region()
+    outer = tap.bbox()
+    holes = db.Region(outer) - tap
+    if tap.count() != 1 or holes.count() != 1:
+        raise ValueError(f"{cell.name}: the device has no closed guard ring")
+    inner = holes.bbox()
+    return Ring(outer.to_dtype(layout.dbu), inner.to_dtype(layout.dbu), (inner.left - outer.left) * layout.dbu, kind)
+
+
+def mos_ports(kit, cell, fingers, ring=None):
+    """The pads of a transistor of fingers gates, in its own frame with the gates upright.
+
+    The diffusion contacts are SD0 to SDn from the left, so finger k lies between SDk and SDk+1,
+    and GTk and GBk are its gate contacts above and below the diffusion. Each is a pad on the
+    highest metal that the device draws inside its ring. Returns the ports, the metal-0 pad
+    under each port, and the diffusion's box.
+    """
+    hole = ring.hole if ring is not None else None
+
+    def inside(boxes):
+        return [box for box in boxes if hole is None or box.inside(hole)]
+
+    diffusions = inside(pieces(kit, cell, kit.diffusion))
+    if len(diffusions) != 1:
+        raise ValueError(f"{cell.name}: a transistor must have one diffusion, not {len(diffusions)}")
+    body = diffusions[0]
+    index, pads = top_metal_pieces(kit, cell)
+    pads = inside(pads)
+
+    def along(boxes):
+        return sorted(boxes, key=lambda box: box.center().x)
+
+    contacts = along(box for box in pads if body.bottom <= box.center().y <= body.top)
+    above = along(box for box in pads if box.center().y > body.top)
+    below = along(box for box in pads if box.center().y < body.bottom)
+    if len(contacts) != fingers + 1 or len(above) != fingers or len(below) != fingers:
+        raise ValueError(f"{cell.name}: the generated device has {len(contacts)} diffusion contacts and "
+                         f"{len(above)} + {len(below)} gate contacts, not {fingers + 1} and {fingers} on each side")
+    ports = {f"SD{k}": (index, box) for k, box in enumerate(contacts)}
+    ports.update({f"GT{k}": (index, box) for k, box in enumerate(above)})
+    ports.update({f"GB{k}": (index, box) for k, box in enumerate(below)})
+
+    local = {}
+    if index > 0:
+        lower = inside(pieces(kit, cell, kits.metal(kit, 0)))
+        for name, (_, box) in ports.items():
+            under = [piece for piece in lower if piece.overlaps(box)]
+            if len(under) != 1:
+                raise ValueError(f"{cell.name}: {len(under)} pads on {kit.metals[0]} under {name}, not one")
+            local[name] = (0, under[0])
+    return ports, local, body
+
+
+def mos(canvas, role, w, l, folder, fingers=1, guard=False):
+    """A transistor of a role (nmos, pmos, pmos_lvt), w and l in um a finger, with gate contacts
+    above and below every finger, and with guard its own tap ring, imported into the canvas."""
+    kit = canvas.kit
+    model = kits.device(kit, role)
+    kind = "ptap" if polarity(role) == "n" else "ntap"
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"a transistor has a whole number of fingers, at least 1, not {fingers!r}")
+    if kit.generator != "magic":
+        raise ValueError(f"{kit.name}: transistors from the {kit.generator} generator are not drawn yet")
+    parts = [role, f"w{w:g}", f"l{l:g}"] + ([f"nf{fingers}"] if fingers > 1 else []) + (["ring"] if guard else [])
+    name = variant_name(*parts)
+    params = {"w": w, "l": l, "nf": fingers, "guard": 1 if guard else 0, "topc": 1, "botc": 1}
+    cell = canvas.import_cell(generated(kit, name, model, params, folder))
+    ring = ring_of(kit, cell, kind) if guard else None
+    ports, local, body = mos_ports(kit, cell, fingers, ring)
+    return DeviceCell(name, cell, ports, body, local, ring)

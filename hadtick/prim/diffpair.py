@@ -20,8 +20,7 @@ from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import common_centroid
 from hadtick.prim import guardring
-from hadtick.prim.switch import sides
-from hadtick.prim.table import check_device, entries, read_table, whole
+from hadtick.block.table import check_device, entries, read_table, whole
 
 cell_name = "diffpair_cmp"
 ports = ("INP", "INN", "DP", "DN", "S", "B")
@@ -73,6 +72,23 @@ def read_params(path):
 
 def default_table(kit_name):
     return Path(__file__).parent.parent / "sizing" / f"{kit_name}_diffpair.toml"
+
+
+def sides(boxes, what):
+    """Name four pads by where they sit: left and right diffusion, gate above and below."""
+    named = {}
+    for box in boxes:
+        centre = box.center()
+        if abs(centre.x) < 1e-3:
+            side = "top" if centre.y > 0 else "bottom"
+        else:
+            side = "right" if centre.x > 0 else "left"
+        if side in named:
+            raise ValueError(f"the generated device has two {what} pads on its {side}")
+        named[side] = box
+    if len(named) != 4:
+        raise ValueError(f"the generated device has {what} pads on {sorted(named)}, not on four sides")
+    return named
 
 
 @dataclass

@@ -14,7 +14,7 @@ from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import mirror_row
 from hadtick.prim import guardring
-from hadtick.prim.table import check_device, entries, read_table, whole
+from hadtick.block.table import check_device, entries, read_table, whole
 
 cells = ("mirror_tree",)
 reference = "P"

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.prim import switch as cell_table
+from hadtick.block import switch_cells as cell_table
 from hadtick.sizing import rtc
 
 folder = Path(__file__).resolve().parent

@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.block import switch_cells as switch
-from hadtick.prim import diffpair, mirror
+from hadtick.block import diffpair_cmp as diffpair, switch_cells as switch
+from hadtick.prim import mirror
 
 root = Path(__file__).resolve().parent.parent
 cells = ("resarray_timing", "caparray_timing", *switch.cells, diffpair.cell_name, *mirror.cells)

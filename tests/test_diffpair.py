@@ -4,8 +4,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hadtick import schematic
+from hadtick import device, schematic
+from hadtick import kit as kits
+from hadtick.block import diffpair_cmp
+from hadtick.device import DeviceCell
 from hadtick.kit import load
+from hadtick.layout.canvas import Canvas
 from hadtick.prim import diffpair
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -29,8 +33,8 @@ def write_table(folder, **values):
 
 
 def test_committed_table():
-    params = diffpair.read_params(table)
-    assert params == diffpair.Params("sky130", "sky130_fd_pr__pfet_01v8_lvt", 8.0, 5.0, 1, 4, 1)
+    params = diffpair_cmp.read_params(table)
+    assert params == diffpair_cmp.Params("sky130", "sky130_fd_pr__pfet_01v8_lvt", 8.0, 5.0, 1, 4, 1)
     params.check(kit)
     assert "".join(kind[0] for kind in params.row()) == "dABBAABBAd"
 
@@ -50,15 +54,15 @@ def test_committed_table():
 def test_bad_parameters_fail_the_check_and_write_nothing(tmp_path, values, message):
     path = write_table(tmp_path, **values)
     with pytest.raises(ValueError, match=message):
-        diffpair.read_params(path).check(kit)
+        diffpair_cmp.read_params(path).check(kit)
     output = tmp_path / "out"
-    assert diffpair.main(["--params", str(path), "--out", str(output)]) == 1
+    assert diffpair_cmp.main(["--params", str(path), "--out", str(output)]) == 1
     assert not output.exists()
 
 
 @pytest.mark.parametrize("values", [{"w": "0.42"}, {"l": "0.35"}, {"units": "2"}, {"dummies": "2"}])
 def test_parameters_at_their_limits_pass(tmp_path, values):
-    diffpair.read_params(write_table(tmp_path, **values)).check(kit)
+    diffpair_cmp.read_params(write_table(tmp_path, **values)).check(kit)
 
 
 @pytest.mark.parametrize("text", [
@@ -80,31 +84,31 @@ def test_garbled_table_fails(tmp_path, text):
     path = tmp_path / "diffpair.toml"
     path.write_text(text)
     with pytest.raises(ValueError):
-        diffpair.read_params(path)
+        diffpair_cmp.read_params(path)
     output = tmp_path / "out"
-    assert diffpair.main(["--params", str(path), "--out", str(output)]) == 1
+    assert diffpair_cmp.main(["--params", str(path), "--out", str(output)]) == 1
     assert not output.exists()
 
 
 def test_missing_table_and_unknown_kit_fail(tmp_path):
     output = tmp_path / "out"
     with pytest.raises(ValueError, match="can't read"):
-        diffpair.read_params(tmp_path / "absent.toml")
-    assert diffpair.main(["--params", str(tmp_path / "absent.toml"), "--out", str(output)]) == 1
-    assert diffpair.main(["--kit", "nokit", "--out", str(output)]) == 1
+        diffpair_cmp.read_params(tmp_path / "absent.toml")
+    assert diffpair_cmp.main(["--params", str(tmp_path / "absent.toml"), "--out", str(output)]) == 1
+    assert diffpair_cmp.main(["--kit", "nokit", "--out", str(output)]) == 1
     assert not output.exists()
 
 
 def test_missing_magic_fails_without_a_cell(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert diffpair.main(["--out", str(tmp_path / "out")]) == 1
+    assert diffpair_cmp.main(["--out", str(tmp_path / "out")]) == 1
     assert not list(tmp_path.glob("out/*.gds"))
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("diffpair")
-    path = diffpair.build(kit, diffpair.read_params(table), folder)
+    path = diffpair_cmp.build(kit, diffpair_cmp.read_params(table), folder)
     layout = db.Layout()
     layout.read(str(path))
     return path, layout, layout.top_cell()
@@ -140,7 +144,7 @@ def test_gds_holds_ten_units_in_one_row(built):
 def test_every_port_is_labelled_once_on_metal_over_metal(built):
     _, layout, top = built
     found = texts(layout, top)
-    assert sorted(found) == sorted(diffpair.ports)
+    assert sorted(found) == sorted(diffpair_cmp.ports)
     for net, places in found.items():
         assert len(places) == 1, net
         metal, position = places[0]
@@ -221,7 +225,7 @@ def test_symbol_port_order(tmp_path):
     schematic.generate("sky130", "diffpair_cmp", table, tmp_path)
     symbol = (tmp_path / "diffpair_cmp.sym").read_text()
     pins = [line.split("name=")[1].split()[0] for line in symbol.splitlines() if line.startswith("B 5")]
-    assert tuple(pins) == diffpair.ports
+    assert tuple(pins) == diffpair_cmp.ports
 
 
 @pytest.mark.parametrize("values", [{"kit": "nokit"}, {"model": "sky130_fd_pr__pfet_01v8"}, {"w": "8.0025"}])
@@ -241,28 +245,51 @@ def test_symbol_pins_refuse_a_missing_or_foreign_symbol():
         schematic.symbol_pins("sky130", "sky130_fd_pr/res_high_po_1p41.sym")
 
 
-def test_a_unit_without_its_layers_or_pads_is_refused():
-    from hadtick.layout.canvas import Canvas
+def pfet_like(canvas, name="unit", implant=True):
+    """A one-finger pMOS unit as the generator draws it at w = 8, l = 5: pads, diffusion, implant and well."""
+    kit = canvas.kit
+    cell = canvas.layout.create_cell(name)
+    canvas.rect(kit.well, -2.97, -4.5, 2.97, 4.5, cell)
+    canvas.rect(kit.diffusion, -2.79, -4.0, 2.79, 4.0, cell)
+    if implant:
+        canvas.rect(kit.implants["p"], -2.915, -4.125, 2.915, 4.125, cell)
+    canvas.rect(kit.poly, -2.5, -4.485, 2.5, 4.485, cell)
+    for box in ((-2.48, -4.435, 2.48, -4.205), (-2.76, -4.0, -2.53, 4.0), (2.53, -4.0, 2.76, 4.0),
+                (-2.48, 4.205, 2.48, 4.435)):
+        canvas.rect(canvas.metal(1), *box, cell)
+        canvas.rect(canvas.metal(0), *box, cell)
+    ports, local, body = device.mos_ports(kit, cell, 1)
+    return DeviceCell(name, cell, ports, body, local)
 
+
+def test_a_unit_without_its_implant_or_pads_is_refused():
     canvas = Canvas(kit, "bare")
-    unit = canvas.layout.create_cell("unit")
-    with pytest.raises(ValueError, match="no met1"):
-        diffpair.measure(kit, canvas.layout, unit)
-    for box in ((-0.3, -0.2, -0.1, 0.2), (0.1, -0.2, 0.3, 0.2), (-0.1, 0.4, 0.1, 0.6)):
-        canvas.rect("met1", *box, unit)
-    with pytest.raises(ValueError, match="not on four sides"):
-        diffpair.measure(kit, canvas.layout, unit)
-    canvas.rect("met1", -0.1, -0.6, 0.1, -0.4, unit)
-    with pytest.raises(ValueError, match="no diff"):
-        diffpair.measure(kit, canvas.layout, unit)
-    canvas.rect("diff", -0.3, -0.3, -0.05, 0.3, unit)
-    canvas.rect("diff", 0.05, -0.3, 0.3, 0.3, unit)
-    with pytest.raises(ValueError, match="2 diffusions"):
-        diffpair.measure(kit, canvas.layout, unit)
-    canvas.rect("diff", -0.3, -0.3, 0.3, 0.3, unit)
-    with pytest.raises(ValueError, match="no psdm"):
-        diffpair.measure(kit, canvas.layout, unit)
-    canvas.rect("psdm", -0.4, -0.4, 0.4, 0.4, unit)
-    footprint = diffpair.measure(kit, canvas.layout, unit)
-    assert footprint.diff.width() == pytest.approx(0.6)
-    assert footprint.pads["right"].left == pytest.approx(0.1)
+    unit = pfet_like(canvas, implant=False)
+    with pytest.raises(ValueError, match="0 p implants, not one"):
+        diffpair.draw(canvas, unit, 4, 1, diffpair_cmp.groups)
+    unit = pfet_like(canvas, "two_fingers")
+    unit.ports["SD2"] = unit.ports["SD1"]
+    with pytest.raises(ValueError, match="one finger"):
+        diffpair.draw(canvas, unit, 4, 1, diffpair_cmp.groups)
+    unit = pfet_like(canvas, "low_pads")
+    unit.ports = {name: (0, box) for name, (_, box) in unit.ports.items()}
+    with pytest.raises(ValueError, match="pads on metal 1"):
+        diffpair.draw(canvas, unit, 4, 1, diffpair_cmp.groups)
+    with pytest.raises(ValueError, match="groups A, B"):
+        diffpair.draw(canvas, pfet_like(canvas, "third"), 4, 1, {"A": ("X", "Y"), "C": ("Z", "W")})
+    with pytest.raises(ValueError, match="even number"):
+        diffpair.draw(canvas, pfet_like(canvas, "odd"), 3, 1, diffpair_cmp.groups)
+
+
+@pytest.mark.parametrize("name", kits.kits)
+def test_pair_from_a_stand_in_unit_on_either_kit(name):
+    canvas = Canvas(load(name), "pair")
+    kinds = diffpair.draw(canvas, pfet_like(canvas), 2, 2, {"A": ("GP", "OP"), "B": ("GN", "ON")}, "TAIL", "WELL")
+    assert "".join(kind[0] for kind in kinds) == "ddABBAdd"
+    found = set()
+    for layer in canvas.layout.layer_indexes():
+        found |= {shape.text_string for shape in canvas.top.shapes(layer).each() if shape.is_text()}
+    assert found == {"GP", "OP", "GN", "ON", "TAIL", "WELL"}
+    assert sum(1 for _ in canvas.top.each_inst()) == 8
+    well = db.Region(canvas.top.begin_shapes_rec(canvas.layer(load(name).well))).merged()
+    assert well.count() == 1

@@ -174,5 +174,7 @@ generator = "pcell"
 
 # Layers and rules that the primitives ask for by role
 capacitor = "MIM"
+# The kit's nmos PCell draws its Activ without an implant, the pmos PCell draws pSD
+implants = {"n": None, "p": "pSD"}
 # Clearance on TopMetal1, where a MIM top plate is wired
 rules["mim.wiring.space"] = rule("TM1_b")

@@ -217,5 +217,6 @@ generator = "magic"
 
 # Layers and rules that the primitives ask for by role
 capacitor = "capm"
+implants = {"n": "nsdm", "p": "psdm"}
 # Clearance from anything to a MIM top plate's wiring, which is wide metal 4 (m4.5ab)
 rules["mim.wiring.space"] = 0.4

@@ -15,7 +15,7 @@ setup:
 include mk/netlist.mk
 
 # Layout generators of each kit, in build order
-LAYOUT_sky130 := block.timing_array block.switch_cells block.caparray_timing block.diffpair_cmp prim.mirror
+LAYOUT_sky130 := block.timing_array block.switch_cells block.caparray_timing block.diffpair_cmp block.mirror_tree
 LAYOUT_sg13g2 := block.timing_array
 
 layout:

@@ -7,8 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.block import diffpair_cmp as diffpair, switch_cells as switch
-from hadtick.prim import mirror
+from hadtick.block import diffpair_cmp as diffpair, mirror_tree as mirror, switch_cells as switch
 
 root = Path(__file__).resolve().parent.parent
 cells = ("resarray_timing", "caparray_timing", *switch.cells, diffpair.cell_name, *mirror.cells)

@@ -16,7 +16,7 @@ from hadtick import schematic as sheets  # noqa: E402
 from hadtick.check import gds, layout, mirrors, netlist, pairs  # noqa: E402
 from hadtick.check.pairs import Transistor  # noqa: E402
 from hadtick.kit import load  # noqa: E402
-from hadtick.prim import mirror as generator  # noqa: E402
+from hadtick.block import mirror_tree as generator  # noqa: E402
 
 cell = "mirror_tree"
 model = "sky130_fd_pr__pfet_01v8_lvt"

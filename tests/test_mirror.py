@@ -6,7 +6,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hadtick import schematic
+from hadtick import device, schematic
+from hadtick import kit as kits
+from hadtick.block import mirror_tree
+from hadtick.device import DeviceCell
 from hadtick.kit import load
 from hadtick.layout.canvas import Canvas
 from hadtick.layout.patterns import mirror_row
@@ -34,7 +37,7 @@ def write_table(folder, **values):
 
 
 def read_and_check(path):
-    params = mirror.read_params(path)
+    params = mirror_tree.read_params(path)
     params.check(load("sky130"))
     return params
 
@@ -94,7 +97,7 @@ def test_bad_groups_are_refused(counts):
 
 def test_committed_table():
     params = read_and_check(committed_table)
-    assert params == mirror.Params("sky130", "sky130_fd_pr__pfet_01v8_lvt", 8.0, 20.0, 4, 2, 1, False,
+    assert params == mirror_tree.Params("sky130", "sky130_fd_pr__pfet_01v8_lvt", 8.0, 20.0, 4, 2, 1, False,
                                    (("P", 1), ("A", 1), ("B", 1), ("T", 1), ("C", 2)))
     assert params.ports() == ("VDD", "G", "P", "A", "B", "T", "C")
     assert params.order() == list("CABTPCCPTBAC")
@@ -117,12 +120,12 @@ def test_committed_table():
     ({"outputs": "P = 1\nA = 1\n", "copies": "1"}, "odd counts"),
 ])
 def test_bad_parameters_raise_and_write_nothing(tmp_path, values, message):
-    params = mirror.read_params(write_table(tmp_path, **values))
+    params = mirror_tree.read_params(write_table(tmp_path, **values))
     output = tmp_path / "out"
     with pytest.raises(ValueError, match=message):
-        mirror.build(load("sky130"), params, output)
+        mirror_tree.build(load("sky130"), params, output)
     assert not output.exists()
-    assert mirror.main(["--params", str(tmp_path / "mirror.toml"), "--out", str(output)]) == 1
+    assert mirror_tree.main(["--params", str(tmp_path / "mirror.toml"), "--out", str(output)]) == 1
     assert not output.exists()
 
 
@@ -153,25 +156,49 @@ def test_garbled_table_raises(tmp_path, text):
     path = tmp_path / "mirror.toml"
     path.write_text(text)
     with pytest.raises(ValueError):
-        mirror.read_params(path)
+        mirror_tree.read_params(path)
     output = tmp_path / "out"
-    assert mirror.main(["--params", str(path), "--out", str(output)]) == 1
+    assert mirror_tree.main(["--params", str(path), "--out", str(output)]) == 1
     assert not output.exists()
 
 
 def test_missing_table_and_unknown_kit_fail(tmp_path):
     output = tmp_path / "out"
     with pytest.raises(ValueError, match="can't read"):
-        mirror.read_params(tmp_path / "absent.toml")
-    assert mirror.main(["--params", str(tmp_path / "absent.toml"), "--out", str(output)]) == 1
-    assert mirror.main(["--kit", "nokit", "--out", str(output)]) == 1
+        mirror_tree.read_params(tmp_path / "absent.toml")
+    assert mirror_tree.main(["--params", str(tmp_path / "absent.toml"), "--out", str(output)]) == 1
+    assert mirror_tree.main(["--kit", "nokit", "--out", str(output)]) == 1
     assert not output.exists()
 
 
 def test_missing_magic_fails_without_a_cell(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert mirror.main(["--out", str(tmp_path / "out")]) == 1
+    assert mirror_tree.main(["--out", str(tmp_path / "out")]) == 1
     assert not list(tmp_path.glob("out/*.gds"))
+
+
+def stack_like(canvas, name="stack", fingers=2, length=3.0):
+    """A pMOS stack of fingers gates as the generator draws it, gates upright: contacts between the
+    fingers and a gate contact above and below each, on metals 1 and 0, over one diffusion in a well."""
+    kit = canvas.kit
+    cell = canvas.layout.create_cell(name)
+    pitch = length + 0.6
+    span = fingers * pitch
+    canvas.rect(kit.well, -span / 2 - 0.5, -2.5, span / 2 + 0.5, 2.5, cell)
+    canvas.rect(kit.diffusion, -span / 2 - 0.3, -2.0, span / 2 + 0.3, 2.0, cell)
+    boxes = []
+    for k in range(fingers + 1):
+        x = -span / 2 + k * pitch
+        boxes.append((x - 0.115, -2.0, x + 0.115, 2.0))
+    for k in range(fingers):
+        x = -span / 2 + (k + 0.5) * pitch
+        canvas.rect(kit.poly, x - length / 2, -2.3, x + length / 2, 2.3, cell)
+        boxes += [(x - length / 2, 2.2, x + length / 2, 2.43), (x - length / 2, -2.43, x + length / 2, -2.2)]
+    for box in boxes:
+        canvas.rect(canvas.metal(1), *box, cell)
+        canvas.rect(canvas.metal(0), *box, cell)
+    ports, local, body = device.mos_ports(kit, cell, fingers)
+    return DeviceCell(name, cell, ports, body, local)
 
 
 def test_a_device_without_its_contacts_is_refused():
@@ -179,15 +206,41 @@ def test_a_device_without_its_contacts_is_refused():
     canvas = Canvas(kit, "bare")
     cell = canvas.layout.create_cell("no_metal")
     canvas.rect("diff", -1.0, -4.0, 1.0, 4.0, cell)
-    with pytest.raises(ValueError, match="no met1"):
-        mirror.Unit(canvas, cell, 1)
+    with pytest.raises(ValueError, match="no_metal draws no metal"):
+        device.mos_ports(kit, cell, 1)
 
-    cell = canvas.layout.create_cell("one_gate")
-    for box in ((-0.6, -4.0, -0.4, 4.0), (0.4, -4.0, 0.6, 4.0), (-0.3, 4.2, 0.3, 4.4), (-0.3, -4.4, 0.3, -4.2)):
-        canvas.rect("met1", *box, cell)
-    mirror.Unit(canvas, cell, 1)
+    unit = stack_like(canvas, "one_gate", fingers=1)
     with pytest.raises(ValueError, match="2 diffusion contacts and 1 \\+ 1 gate contacts, not 4 and 3"):
-        mirror.Unit(canvas, cell, 3)
+        device.mos_ports(kit, unit.cell, 3)
+    mirror.Unit(canvas, unit)
+    del unit.ports["GB0"]
+    with pytest.raises(ValueError, match="gate contacts above and below"):
+        mirror.Unit(canvas, unit)
+    with pytest.raises(ValueError, match="two fingers"):
+        mirror.draw(canvas, stack_like(canvas, "short", fingers=1), ["P", "P"], ["P"], 1, cascode=True)
+    with pytest.raises(ValueError, match="must differ"):
+        mirror.draw(canvas, stack_like(canvas, "clash"), ["P", "P"], ["P", "G"], 1)
+    with pytest.raises(ValueError, match="among them"):
+        mirror.draw(canvas, stack_like(canvas, "stray"), ["P", "Q"], ["P"], 1)
+    with pytest.raises(ValueError, match="at least one dummy"):
+        mirror.draw(canvas, stack_like(canvas, "bare_ends"), ["P", "P"], ["P"], 0)
+
+
+@pytest.mark.parametrize("name", kits.kits)
+@pytest.mark.parametrize("cascode", [False, True])
+def test_mirror_from_a_stand_in_stack_on_either_kit(name, cascode):
+    canvas = Canvas(load(name), "mirror")
+    order = mirror_row({"X": 2, "REF": 2})
+    row = mirror.draw(canvas, stack_like(canvas), order, ["REF", "X"], 1, cascode, "SUP", "GATE", "BIAS")
+    assert row.slots == ["dummy", "X", "REF", "REF", "X", "dummy"]
+    found = set()
+    for layer in canvas.layout.layer_indexes():
+        found |= {shape.text_string for shape in canvas.top.shapes(layer).each() if shape.is_text()}
+    assert found == {"SUP", "GATE", "REF", "X"} | ({"BIAS"} if cascode else set())
+    assert sum(1 for _ in canvas.top.each_inst()) == 6
+    # The ring and strips only: on SG13G2 the units' diffusions share the tap layer
+    tap = db.Region(canvas.top.shapes(canvas.layer(kits.tap(load(name), "ntap")["layer"]))).merged()
+    assert tap.count() == 1 and list(tap.each())[0].holes() == 6
 
 
 # Layout
@@ -219,8 +272,8 @@ def read(path):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirror")
-    params = mirror.read_params(table)
-    path, row = mirror.build(load("sky130"), params, folder)
+    params = mirror_tree.read_params(table)
+    path, row = mirror_tree.build(load("sky130"), params, folder)
     return read(path), row, params
 
 
@@ -319,7 +372,7 @@ def test_ring_and_strips_enclose_every_unit_in_one_well(built):
 @pytest.mark.parametrize("cascode", ["false", "true"])
 def test_shortest_gates_keep_the_least_metal_area(tmp_path, cascode):
     params = read_and_check(write_table(tmp_path, w="0.42", l="0.35", stack="2", cascode=cascode))
-    path, _ = mirror.build(load("sky130"), params, tmp_path / "out")
+    path, _ = mirror_tree.build(load("sky130"), params, tmp_path / "out")
     layout = read(path)
     least = load("sky130").rules["met1.area"]
     areas = [polygon.area() * layout.dbu ** 2 for polygon in region(layout, "met1").each()]
@@ -334,7 +387,7 @@ def cascode(tmp_path_factory):
     path = folder / "mirror.toml"
     path.write_text(table.read_text().replace("cascode = false", "cascode = true"))
     params = read_and_check(path)
-    gds, row = mirror.build(load("sky130"), params, folder)
+    gds, row = mirror_tree.build(load("sky130"), params, folder)
     return folder, path, gds, params
 
 
@@ -404,7 +457,7 @@ def test_schematic_units_are_series_stacks_in_row_order(tmp_path):
     dummies = [nets for name, nets in devices.items() if name.startswith("Mdummy")]
     assert len(dummies) == 6 and all(set(nets.values()) == {"VDD"} for nets in dummies)
     drains = [nets["D"] for name, nets in devices.items() if name.endswith("_3") and not name.startswith("Mdummy")]
-    assert drains == mirror.read_params(table).order()
+    assert drains == mirror_tree.read_params(table).order()
 
 
 def test_symbol_port_order(tmp_path):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.prim import diffpair, mirror, switch
+from hadtick.block import diffpair_cmp as diffpair, mirror_tree as mirror, switch_cells as switch
 
 root = Path(__file__).resolve().parent.parent
 cells = ("resarray_timing", "caparray_timing", *switch.cells, diffpair.cell_name, *mirror.cells)
@@ -625,7 +625,7 @@ def caparray_symbol_text(kit_name):
 
 
 def caparray_files(kit_name, sizing_path=None, folder=None):
-    from hadtick.prim import caparray
+    from hadtick.block import caparray_timing as caparray
 
     kit = kits.load(kit_name)
     sizing_path = Path(sizing_path or root / "hadtick" / "sizing" / f"{kit_name}_caparray.toml")

@@ -15,22 +15,22 @@ xschem/$(KIT)/resarray_timing.sch xschem/$(KIT)/resarray_timing.sym &: $(resmix)
 endif
 
 # Generated from the switch device table
-xschem/$(KIT)/switch_twin.sch xschem/$(KIT)/switch_twin.sym &: hadtick/sizing/$(KIT)_switch.toml hadtick/schematic.py hadtick/prim/switch.py
+xschem/$(KIT)/switch_twin.sch xschem/$(KIT)/switch_twin.sym &: hadtick/sizing/$(KIT)_switch.toml hadtick/schematic.py hadtick/block/switch_cells.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) switch_twin
 
-xschem/$(KIT)/switch_swap.sch xschem/$(KIT)/switch_swap.sym &: hadtick/sizing/$(KIT)_switch.toml hadtick/schematic.py hadtick/prim/switch.py
+xschem/$(KIT)/switch_swap.sch xschem/$(KIT)/switch_swap.sym &: hadtick/sizing/$(KIT)_switch.toml hadtick/schematic.py hadtick/block/switch_cells.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) switch_swap
 
 # Generated from the capacitor array's sizing
-xschem/$(KIT)/caparray_timing.sch xschem/$(KIT)/caparray_timing.sym &: hadtick/sizing/$(KIT)_caparray.toml hadtick/schematic.py hadtick/prim/caparray.py
+xschem/$(KIT)/caparray_timing.sch xschem/$(KIT)/caparray_timing.sym &: hadtick/sizing/$(KIT)_caparray.toml hadtick/schematic.py hadtick/block/caparray_timing.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) caparray_timing
 
 # Generated from the comparator pair's device table
-xschem/$(KIT)/diffpair_cmp.sch xschem/$(KIT)/diffpair_cmp.sym &: hadtick/sizing/$(KIT)_diffpair.toml hadtick/schematic.py hadtick/prim/diffpair.py
+xschem/$(KIT)/diffpair_cmp.sch xschem/$(KIT)/diffpair_cmp.sym &: hadtick/sizing/$(KIT)_diffpair.toml hadtick/schematic.py hadtick/block/diffpair_cmp.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) diffpair_cmp
 
 # Generated from the mirror table
-xschem/$(KIT)/mirror_tree.sch xschem/$(KIT)/mirror_tree.sym &: hadtick/sizing/$(KIT)_mirror.toml hadtick/schematic.py hadtick/prim/mirror.py hadtick/layout/patterns.py
+xschem/$(KIT)/mirror_tree.sch xschem/$(KIT)/mirror_tree.sym &: hadtick/sizing/$(KIT)_mirror.toml hadtick/schematic.py hadtick/block/mirror_tree.py hadtick/layout/patterns.py
 	$(PYTHON) -m hadtick.schematic --kit $(KIT) mirror_tree
 
 # xschem can exit 1 without a netlist where ~/.xschem is missing, so the folder is made first.

@@ -427,7 +427,8 @@ def test_nokit_raises_for_the_sg13g2_table(tmp_path):
 
 
 def test_other_sg13g2_sheets_are_refused():
-    from hadtick.prim import caparray, diffpair, mirror, switch
+    from hadtick.block import caparray_timing as caparray, diffpair_cmp as diffpair, mirror_tree as mirror
+    from hadtick.block import switch_cells as switch
 
     sizing = root / "hadtick" / "sizing"
     refused = "is not drawn for kit 'sg13g2'"

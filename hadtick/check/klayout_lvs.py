@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 
 from hadtick.check import CheckError
+from hadtick.check.netlist import join_continuations
 from hadtick.kit import sg13g2 as kit
 
 gds_pattern = "build/gds/sg13g2/{cell}.gds"
@@ -46,17 +47,7 @@ def element_letters():
     return letters
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
-
-
-def deck_form(text):
+def deck_form(text, path="schematic"):
     """The xschem netlist with every kit device as a device line rather than a subcircuit call.
 
     xschem writes the IHP devices with spiceprefix X (XR1 A M VSS rppd ...), and the deck's
@@ -64,7 +55,7 @@ def deck_form(text):
     we rename XR1 to RXR1 (device XR1 in the report). A call of a subcircuit that the netlist
     does not define would vanish the same way, so it is refused.
     """
-    lines = logical_lines(text)
+    lines = [line for _, line in join_continuations(text, path)]
     defined = {line.split()[1].lower() for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1}
     letters = element_letters()
 
@@ -190,7 +181,7 @@ def run_cell(cell, gds, netlist, folder, deck=kit.run_lvs):
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
         schematic = folder / f"{cell}.schematic.spice"
-        schematic.write_text(deck_form(netlist.read_text(errors="replace")))
+        schematic.write_text(deck_form(netlist.read_text(errors="replace"), netlist))
 
         with open(folder / "run_lvs.out", "w") as console:
             run = subprocess.run(command(deck, gds.resolve(), schematic.resolve(), folder.resolve(), cell),

@@ -69,15 +69,10 @@ def pieces(kit, cell, name):
 
 def top_metal_pieces(kit, cell):
     """The merged pieces of the highest metal that the cell draws, and that metal's index."""
-    layout = cell.layout()
     for index in range(len(kit.metals) - 1, -1, -1):
-        number, datatype = kit.layers[kit.metals[index]]
-        layer = layout.find_layer(number, datatype)
-        if layer is None:
-            continue
-        region = db.Region(cell.begin_shapes_rec(layer)).merged()
-        if not region.is_empty():
-            return index, [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+        found = pieces(kit, cell, kit.metals[index])
+        if found:
+            return index, found
     raise ValueError(f"{cell.name} draws no metal")
 
 

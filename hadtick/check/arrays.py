@@ -1,8 +1,11 @@
 """Matched arrays: clusters of units, their strings, centroid order and dummies."""
 
+import hashlib
 import math
 from collections import Counter, defaultdict
 from dataclasses import dataclass
+
+from hadtick.check import CheckError
 
 
 @dataclass
@@ -133,14 +136,39 @@ def strings(units, ports):
     return found
 
 
+def centre_of(units):
+    active = [unit for unit in units if not unit.shorted]
+    return (sum(unit.centre[0] for unit in active) / len(active),
+            sum(unit.centre[1] for unit in active) / len(active))
+
+
+def off_centre(units, string_of, tolerance):
+    """Groups of one size in one string whose mean position misses the array centre, with that miss."""
+    active = [unit for unit in units if not unit.shorted]
+    if not active:
+        return []
+    centre_x, centre_y = centre_of(active)
+    groups = defaultdict(list)
+    for unit in active:
+        groups[(string_of[id(unit)], unit.size)].append(unit)
+    found = []
+    for (position, size), members in sorted(groups.items()):
+        dx = sum(unit.centre[0] for unit in members) / len(members) - centre_x
+        dy = sum(unit.centre[1] for unit in members) / len(members) - centre_y
+        if math.hypot(dx, dy) > tolerance + 1e-9:
+            found.append((position, size, dx, dy))
+    return found
+
+
 def out_of_order(units, string_of, tolerance):
     """Active units whose point reflection about the array centre misses a unit of their group."""
     active = [unit for unit in units if not unit.shorted]
     if not active:
         return []
-    centre_x = sum(unit.centre[0] for unit in active) / len(active)
-    centre_y = sum(unit.centre[1] for unit in active) / len(active)
+    centre_x, centre_y = centre_of(active)
 
+    # A group is one size in one string, and the strings end at branch nets, so every branch
+    # of a network is a group of its own even where two branches share a unit size
     groups = defaultdict(list)
     for unit in active:
         groups[unit.size + (string_of[id(unit)],)].append(unit)
@@ -162,7 +190,11 @@ def end_names(string, names):
 
 
 def pair_strings(layout_strings, layout_names, declared_strings, declared_names):
-    """Pair each declared string with a layout string, by port names first, then by content."""
+    """Pair each declared string with a layout string, by port names first, then by content,
+    and among equal contents by their places in the network."""
+    known = labelled_pins(declared_names, layout_names)
+    declared_marks = dict(zip(map(id, declared_strings), marks(declared_strings, declared_names, known)))
+    layout_marks = dict(zip(map(id, layout_strings), marks(layout_strings, layout_names, known)))
     pairs = []
     free = list(layout_strings)
     remaining = []
@@ -190,10 +222,13 @@ def pair_strings(layout_strings, layout_names, declared_strings, declared_names)
         declared, candidate = pair
         return (
             difference(candidate.sizes(), declared.sizes()),
+            declared_marks[id(declared)] != layout_marks[id(candidate)],
             declared.content(),
             candidate.content(),
             string_label(declared, declared_names),
             string_label(candidate, layout_names),
+            declared_marks[id(declared)],
+            layout_marks[id(candidate)],
         )
 
     while remaining and free:
@@ -205,6 +240,173 @@ def pair_strings(layout_strings, layout_names, declared_strings, declared_names)
         pairs.append((declared, match))
     pairs.extend((declared, None) for declared in remaining)
     return pairs, free
+
+
+def meeting(string_list):
+    """The strings, by position, that end on each net. Closed loops and capacitors have no ends here."""
+    found = defaultdict(set)
+    for position, string in enumerate(string_list):
+        if string.ends is None or string.units[0].capacitor:
+            continue
+        for net in string.ends:
+            found[net].add(position)
+    return found
+
+
+def labelled_pins(declared_names, layout_names):
+    """The schematic's pins that the layout labels somewhere, the only names both sides can compare."""
+    labels = set().union(*layout_names.values()) if layout_names else set()
+    return set(declared_names) & labels
+
+
+def pins_on(net, names, known):
+    return frozenset(set(names.get(net, ())) & known)
+
+
+def marks(string_list, names, known):
+    """A mark for each string that two networks of the same shape share: its content, then the
+    pins and the marks met at each end, refined three times."""
+    found = [repr(string.content()) for string in string_list]
+    nodes = meeting(string_list)
+    for _ in range(3):
+        node_marks = {
+            net: repr((sorted(pins_on(net, names, known)), sorted(found[member] for member in members)))
+            for net, members in nodes.items()
+        }
+        refined = []
+        for string, mark in zip(string_list, found):
+            ends = [] if string.ends is None else sorted(node_marks.get(net, "") for net in string.ends)
+            text = repr((string.content(), ends))
+            refined.append(hashlib.sha1(text.encode()).hexdigest()[:16])
+        found = refined
+    return found
+
+
+def content_text(string):
+    return " + ".join(f"{describe(size)} x{count}" for size, count in sorted(string.sizes().items()))
+
+
+def networks(string_list, names, pins):
+    """One line for each network of resistor strings. A chain of segments reads from the end with
+    the first pin to the other, each segment giving its parallel branches; any other shape lists
+    its strings with their ends."""
+    nodes = meeting(string_list)
+    parent = {net: net for net in nodes}
+
+    def root(net):
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for string in string_list:
+        if string.ends is not None and not string.units[0].capacitor:
+            parent[root(string.ends[0])] = root(string.ends[1])
+    components = defaultdict(list)
+    for position, string in enumerate(string_list):
+        if string.ends is not None and not string.units[0].capacitor:
+            components[root(string.ends[0])].append(position)
+
+    order = {pin: index for index, pin in enumerate(pins)}
+
+    def name(net):
+        return "/".join(sorted(names.get(net, ()))) or "?"
+
+    def rank(net):
+        return (min((order.get(label, len(order)) for label in names.get(net, ())), default=len(order) + 1),
+                name(net))
+
+    lines = []
+    for members in components.values():
+        segments = defaultdict(list)
+        for position in members:
+            segments[frozenset(string_list[position].ends)].append(position)
+        touching = Counter(net for ends in segments for net in ends)
+        ends = [net for net, count in touching.items() if count == 1]
+        chain = (all(len(pair) == 2 for pair in segments) and all(count <= 2 for count in touching.values())
+                 and len(ends) == 2)
+        if not chain:
+            parts = sorted(f"{content_text(string_list[position])} ({'-'.join(sorted(map(name, string_list[position].ends)))})"
+                           for position in members)
+            lines.append(f"network of {len(members)} strings that is no chain of segments: {', '.join(parts)}")
+            continue
+
+        readings = []
+        for start in ends:
+            net, taken, texts = start, set(), []
+            while True:
+                following = [pair for pair in segments if net in pair and pair not in taken]
+                if not following:
+                    break
+                taken.add(following[0])
+                branches = sorted(content_text(string_list[position]) for position in segments[following[0]])
+                texts.append(branches)
+                net = next(other for other in following[0] if other != net)
+            readings.append((rank(start), texts, start, net))
+        _, texts, start, stop = min(readings)
+        label = f"{name(start)}-{name(stop)}"
+        if len(texts) == 1 and len(texts[0]) == 1:
+            lines.append(f"string {label}: {texts[0][0]}")
+            continue
+        parts = []
+        for number, branches in enumerate(texts, start=1):
+            if len(branches) == 1:
+                parts.append(f"segment {number} {branches[0]}")
+            else:
+                parts.append(f"segment {number} branches {' | '.join(branches)}")
+        lines.append(f"string {label}: {', '.join(parts)}")
+    return sorted(lines)
+
+
+def dangling(string_list, pins, where):
+    """A schematic string that ends on a net no pin and no other unit reaches is a broken
+    schematic, which the layout must not be matched against."""
+    for net, members in meeting(string_list).items():
+        ends = sum(string_list[member].ends.count(net) for member in members)
+        if ends == 1 and net not in pins:
+            string = string_list[next(iter(members))]
+            raise CheckError(f"{where}: the string of {content_text(string)} ends on {net}, "
+                             "which reaches no pin and no other resistor")
+
+
+def junctions(pairs, layout_strings, names, declared_strings, pins):
+    """Nets of the schematic whose strings do not meet at one net of the layout, carrying the
+    same labelled pins. Every string is taken through its pairing, so strings in parallel must
+    share both ends and strings in series exactly one.
+
+    Returns one fault for each such net, and the notes that name them.
+    """
+    declared_names = {pin: {pin} for pin in pins}
+    known = labelled_pins(declared_names, names)
+    position_of = {id(string): position for position, string in enumerate(layout_strings)}
+    partner = {id(declared): position_of[id(found)] for declared, found in pairs if found is not None}
+    taken = set(partner.values())
+    layout_nodes = {
+        net: (frozenset(members & taken), pins_on(net, names, known))
+        for net, members in meeting(layout_strings).items()
+    }
+
+    faults = 0
+    notes = []
+    for net, members in sorted(meeting(declared_strings).items()):
+        wanted = frozenset(partner[id(declared_strings[member])] for member in members
+                           if id(declared_strings[member]) in partner)
+        if not wanted:
+            continue
+        wanted_pins = pins_on(net, declared_names, known)
+        if (wanted, wanted_pins) in layout_nodes.values():
+            continue
+        faults += 1
+        where = f"pin {net}" if net in pins else f"net {net}"
+        ends = []
+        for position in sorted(wanted, key=lambda position: content_text(layout_strings[position])):
+            string = layout_strings[position]
+            labels = ["/".join(sorted(pins_on(end, names, known))) or "?" for end in string.ends]
+            ends.append(f"{content_text(string)} ({'-'.join(labels)})")
+        count = "one string" if len(wanted) == 1 else f"{len(wanted)} strings"
+        notes.append(f"{where} of the schematic joins {count}, which meet at no one net of the layout: "
+                     f"{', '.join(ends)}")
+    return faults, notes
 
 
 def ends_match(wanted, ends, reverse=False):
@@ -241,8 +443,12 @@ def reversed_plates(wanted_string, declared_names, found_string, names):
 def compare(string_list, names, declared):
     """Groups whose unit count differs from the schematic, one fault per group and size,
     and one for each capacitor drawn with its plates reversed."""
-    declared_strings = strings(declared.units, set(declared.pins))
+    # Both sides end their strings at the pins the layout labels, because a port that meets two
+    # units and carries no label reads as a net inside a string
     declared_names = {pin: {pin} for pin in declared.pins}
+    declared_strings = strings(declared.units, labelled_pins(declared_names, names))
+    if not declared.units[0].capacitor:
+        dangling(declared_strings, set(declared.pins), f"{declared.subckt} ({declared.path})")
     pairs, extra = pair_strings(string_list, names, declared_strings, declared_names)
 
     faults = 0
@@ -270,7 +476,17 @@ def compare(string_list, names, declared):
                 f"{group_word(found_string)} {string_label(found_string, names)}: {count} units of "
                 f"{describe(size)} that the schematic does not have"
             )
-    return faults, notes
+    if declared.units[0].capacitor:
+        return faults, notes
+
+    # Resistor networks, the layout's always and the schematic's beside it when they differ
+    joint_faults, joint_notes = junctions(pairs, string_list, names, declared_strings, declared.pins)
+    faults += joint_faults
+    found_lines = networks(string_list, names, declared.pins)
+    lines = found_lines
+    if faults:
+        lines = lines + [f"schematic {line}" for line in networks(declared_strings, declared_names, declared.pins)]
+    return faults, lines + notes + joint_notes
 
 
 def describe(size):
@@ -320,11 +536,23 @@ def shorted_notes(units, names):
     return notes
 
 
+def readable(unit):
+    """A unit with exactly two terminals, each on a net."""
+    where = unit.name or f"({unit.centre[0]:.3f}, {unit.centre[1]:.3f})"
+    terminals = tuple(unit.terminals) if isinstance(unit.terminals, (tuple, list)) else ()
+    if len(terminals) != 2 or any(net is None or net == "" for net in terminals):
+        raise CheckError(f"the {unit.describe()} at {where} has terminals {unit.terminals!r}, "
+                         "where it must have two nets")
+
+
 def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
     """Match the layout's clusters to the declared arrays and check each one found.
 
     Returns the figures and the notes that explain them.
     """
+    for unit in list(units) + [unit for array in declared_arrays for unit in array.units]:
+        readable(unit)
+
     # Resistors and capacitors cluster apart, so that one kind's dummies never join the other's array
     clusters = []
     for capacitors in (False, True):
@@ -364,7 +592,8 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
             continue
 
         members = clusters[index]
-        string_list = strings(members, set(names))
+        pins = labelled_pins({pin: {pin} for pin in array.pins}, names)
+        string_list = strings(members, {net for net, labels in names.items() if set(labels) & pins})
         string_of = {}
         for position, string in enumerate(string_list):
             for unit in string.units:
@@ -401,6 +630,12 @@ def check(units, names, declared_arrays, spacing=20.0, tolerance=0.01):
             notes.append(
                 f"  out of order: {unit.describe()} of {group_word(group)} {string_label(group, names)} "
                 f"at ({unit.centre[0]:.3f}, {unit.centre[1]:.3f})"
+            )
+        for position, size, dx, dy in off_centre(members, string_of, tolerance):
+            group = string_list[position]
+            notes.append(
+                f"  centroid of {describe(size)} in {group_word(group)} {string_label(group, names)} "
+                f"lies ({dx:.3f}, {dy:.3f}) from the array centre"
             )
         notes.extend(f"  {note}" for note in group_notes)
 

@@ -12,6 +12,7 @@ sys.path.insert(0, str(root / "tests" / "cases"))
 sys.path.insert(0, str(root))
 
 import check_resarray as cases  # noqa: E402
+import check_resnetwork as networks  # noqa: E402
 from hadtick.check import CheckError, layout  # noqa: E402
 from hadtick.kit import load  # noqa: E402
 
@@ -421,3 +422,148 @@ def test_strings_without_names_pair_by_content_in_any_order(declared_order, layo
         id(declared[0]): id(found[1]),
         id(declared[1]): id(found[0]),
     }
+
+
+# Resistor networks, from unit lists
+
+def network_check(layout_units, declared, labelled=True):
+    from hadtick.check import arrays
+    return arrays.check(layout_units, networks.names(labelled), [declared])
+
+
+def rewired(**strings):
+    return {**networks.network, **strings}
+
+
+@pytest.mark.parametrize("labelled", [True, False])
+def test_clean_network_passes(labelled):
+    figures, notes = network_check(networks.layout_units(), networks.declared(), labelled)
+    assert figures == {"arrays_checked": 1, "centroid_faults": 0, "dummy_mismatch": 0}
+    if labelled:
+        assert notes[1:] == [
+            "  string RP-RN: segment 1 branches res_high_po 0.69x20 x6 | res_xhigh_po 2.85x30 x2, "
+            "segment 2 res_high_po 1.41x20 x6",
+            "  string TP-TN: segment 1 branches res_high_po 0.69x20 x4 | res_xhigh_po 2.85x30 x2, "
+            "segment 2 res_high_po 1.41x20 x4",
+        ]
+
+
+# One P unit, or a mirrored pair of them, taken from the parallel branch into the series part
+@pytest.mark.parametrize("rows, moved, faults", [
+    (["DXQSxpspsD", "DPSpsspSPD", "DspspxSPXD"], 1, 4),
+    (["DXQSxpspsD", "DPSpsspSPD", "DspspxSQXD"], 2, 2),
+])
+def test_unit_moved_from_the_parallel_branch(rows, moved, faults):
+    figures, notes = network_check(networks.layout_units(rows, rewired(T=[["X", "P"], ["SQ"]])),
+                                   networks.declared())
+    assert figures == {"arrays_checked": 1, "centroid_faults": faults, "dummy_mismatch": 0}
+    assert f"  string TP-TN: segment 1 branches res_high_po 0.69x20 x{4 - moved} | res_xhigh_po 2.85x30 x2, " \
+           f"segment 2 res_high_po 0.69x20 x{moved} + res_high_po 1.41x20 x4" in notes
+
+
+# The contents stay as drawn, so only the nets the strings meet at tell these apart
+@pytest.mark.parametrize("labelled", [True, False])
+def test_parallel_branch_reconnected_in_series(labelled):
+    figures, notes = network_check(networks.layout_units(wired=rewired(T=[["X"], ["P", "S"]])),
+                                   networks.declared(), labelled)
+    assert figures["centroid_faults"] == (2 if labelled else 3)
+    if labelled:
+        assert "  pin TP of the schematic joins 2 strings, and no one net of the layout joins the same: " \
+               "res_high_po 0.69x20 x4 (?-TN), res_xhigh_po 2.85x30 x2 (TP-?)" in notes
+
+
+@pytest.mark.parametrize("wired", [
+    rewired(T=[["XP"], ["S"]]),
+    rewired(T=[["X"], ["PS"]]),
+    rewired(R=[["x"], ["p", "s"]]),
+    rewired(T=[["X", "P", "S"]]),
+])
+def test_branch_moved_into_another(wired):
+    figures, _ = network_check(networks.layout_units(wired=wired), networks.declared())
+    assert figures["arrays_checked"] == 1
+    assert figures["centroid_faults"] > 0
+    assert figures["dummy_mismatch"] == 0
+
+
+# A P unit of T and a p unit of R have the same size, and so have T's parallel P and a series
+# part drawn in E units. Swapped, each group's multiset of places by size alone stays symmetric.
+series_of_one_size = rewired(T=[["X", "P"], ["E"]])
+
+
+@pytest.mark.parametrize("rows, clean, wired, faults", [
+    (["DXPExpspsD", "DPEpsspEPD", "DspspxEPXD"], ["DXPExpspsD", "DPEpsspEPD", "DspspxEPXD"], series_of_one_size, 0),
+    (["DXEPxpspsD", "DPEpsspEPD", "DspspxEPXD"], ["DXPExpspsD", "DPEpsspEPD", "DspspxEPXD"], series_of_one_size, 4),
+    (["DXpSxPspsD", "DPSpsspSPD", "DspspxSPXD"], networks.clean, networks.network, 4),
+])
+def test_branches_of_one_size_stay_apart(rows, clean, wired, faults):
+    declared = networks.declared(clean, wired)
+    figures, notes = network_check(networks.layout_units(rows, wired), declared)
+    assert figures == {"arrays_checked": 1, "centroid_faults": faults, "dummy_mismatch": 0}
+    assert len([note for note in notes if note.startswith("  out of order")]) == faults
+
+
+# Segments between T's parallel pair and its series part cut open, and one end off its pin
+# Cut off T1, X and P meet at TP alone and read as one loop, which also counts its two sizes
+@pytest.mark.parametrize("cut, note, faults", [
+    (("n:T1", "n:T1b", "S"), "net T1 of the schematic joins 3 strings", 3),
+    (("n:TN", "n:open", "S"), "pin TN of the schematic joins one string", 1),
+])
+def test_network_one_net_off(cut, note, faults):
+    old, new, letter = cut
+    units = networks.layout_units()
+    kind = networks.kind(letter)
+    moved = next(unit for unit in units if old in unit.terminals and unit.size == (kind[0], kind[1], kind[2]))
+    moved.terminals = tuple(new if net == old else net for net in moved.terminals)
+    figures, notes = network_check(units, networks.declared())
+    assert figures == {"arrays_checked": 1, "centroid_faults": faults, "dummy_mismatch": 0}
+    assert any(line.startswith(f"  {note}") for line in notes)
+
+
+@pytest.mark.parametrize("labelled", [True, False])
+@pytest.mark.parametrize("wired", [networks.network, rewired(T=[["X"], ["P", "S"]])])
+def test_network_in_any_order(wired, labelled):
+    units = networks.layout_units(wired=wired)
+    results = []
+    for order in (1, -1):
+        for strings in (("T", "R"), ("R", "T")):
+            declared_network = {string: networks.network[string] for string in strings}
+            segments = {string: [branches[::order] for branches in segments]
+                        for string, segments in declared_network.items()}
+            declared = networks.declared(wired=segments, order=order)
+            results.append(network_check(units[::order], declared, labelled))
+    assert all(result == results[0] for result in results)
+
+
+def test_unit_with_one_terminal_fails():
+    units = networks.layout_units()
+    units[3].terminals = units[3].terminals[:1]
+    with pytest.raises(CheckError, match="must have two nets"):
+        network_check(units, networks.declared())
+
+
+def test_schematic_unit_with_one_terminal_fails():
+    declared = networks.declared()
+    declared.units[0].terminals = (declared.units[0].terminals[0], None)
+    with pytest.raises(CheckError, match="must have two nets"):
+        network_check(networks.layout_units(), declared)
+
+
+def test_schematic_string_ending_nowhere_fails():
+    declared = networks.declared()
+    unit = next(unit for unit in declared.units if "TN" in unit.terminals)
+    unit.terminals = tuple("open" if net == "TN" else net for net in unit.terminals)
+    with pytest.raises(CheckError, match="ends on open, which reaches no pin"):
+        network_check(networks.layout_units(), declared)
+
+
+# R drawn with T's counts, so each string of T has a twin in R that only its nets tell apart
+equal_strings = ["DXPSxpspsD", "DPS....SPD", "DspspxSPXD"]
+
+
+@pytest.mark.parametrize("labelled", [True, False])
+@pytest.mark.parametrize("wired, faults", [(networks.network, 0), (rewired(T=[["X"], ["P", "S"]]), 2)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_strings_pair_by_their_nets(labelled, wired, faults, order):
+    units = networks.layout_units(equal_strings, wired)[::order]
+    figures, _ = network_check(units, networks.declared(equal_strings, order=order), labelled)
+    assert figures["centroid_faults"] == (faults if labelled or not faults else 3)

@@ -1,6 +1,5 @@
 """Matched arrays: clusters of units, their strings, centroid order and dummies."""
 
-import hashlib
 import math
 from collections import Counter, defaultdict
 from dataclasses import dataclass
@@ -190,11 +189,7 @@ def end_names(string, names):
 
 
 def pair_strings(layout_strings, layout_names, declared_strings, declared_names):
-    """Pair each declared string with a layout string, by port names first, then by content,
-    and among equal contents by their places in the network."""
-    known = labelled_pins(declared_names, layout_names)
-    declared_marks = dict(zip(map(id, declared_strings), marks(declared_strings, declared_names, known)))
-    layout_marks = dict(zip(map(id, layout_strings), marks(layout_strings, layout_names, known)))
+    """Pair each declared string with a layout string, by port names first, then by content."""
     pairs = []
     free = list(layout_strings)
     remaining = []
@@ -222,13 +217,10 @@ def pair_strings(layout_strings, layout_names, declared_strings, declared_names)
         declared, candidate = pair
         return (
             difference(candidate.sizes(), declared.sizes()),
-            declared_marks[id(declared)] != layout_marks[id(candidate)],
             declared.content(),
             candidate.content(),
             string_label(declared, declared_names),
             string_label(candidate, layout_names),
-            declared_marks[id(declared)],
-            layout_marks[id(candidate)],
         )
 
     while remaining and free:
@@ -261,25 +253,6 @@ def labelled_pins(declared_names, layout_names):
 
 def pins_on(net, names, known):
     return frozenset(set(names.get(net, ())) & known)
-
-
-def marks(string_list, names, known):
-    """A mark for each string that two networks of the same shape share: its content, then the
-    pins and the marks met at each end, refined three times."""
-    found = [repr(string.content()) for string in string_list]
-    nodes = meeting(string_list)
-    for _ in range(3):
-        node_marks = {
-            net: repr((sorted(pins_on(net, names, known)), sorted(found[member] for member in members)))
-            for net, members in nodes.items()
-        }
-        refined = []
-        for string, mark in zip(string_list, found):
-            ends = [] if string.ends is None else sorted(node_marks.get(net, "") for net in string.ends)
-            text = repr((string.content(), ends))
-            refined.append(hashlib.sha1(text.encode()).hexdigest()[:16])
-        found = refined
-    return found
 
 
 def content_text(string):
@@ -328,7 +301,8 @@ def networks(string_list, names, pins):
         if not chain:
             parts = sorted(f"{content_text(string_list[position])} ({'-'.join(sorted(map(name, string_list[position].ends)))})"
                            for position in members)
-            lines.append(f"network of {len(members)} strings that is no chain of segments: {', '.join(parts)}")
+            count = "one string" if len(members) == 1 else f"{len(members)} strings"
+            lines.append(f"network of {count} that is no chain of segments: {', '.join(parts)}")
             continue
 
         readings = []
@@ -369,6 +343,53 @@ def dangling(string_list, pins, where):
                              "which reaches no pin and no other resistor")
 
 
+def count_faults(pairs, extra):
+    """One for each size whose count differs in a pair, and one for each size of a spare string."""
+    faults = sum(len(spare.sizes()) for spare in extra)
+    for wanted, found in pairs:
+        have = found.sizes() if found else Counter()
+        faults += sum(wanted.sizes()[size] != have[size] for size in set(wanted.sizes()) | set(have))
+    return faults
+
+
+def settle(pairs, extra, layout_strings, names, declared_strings, pins):
+    """Swap partners between two pairs, or a partner for a spare layout string, wherever that
+    lowers the faults of counts and nets together, then the units that differ. Taken by content
+    alone, equal strings of two networks pair in the order they came, and a swap across the
+    networks would then read as nets joined wrongly."""
+    pairs = list(pairs)
+    spare = list(extra)
+
+    def cost():
+        units = sum(difference(found.sizes() if found else Counter(), wanted.sizes()) for wanted, found in pairs)
+        joints = junctions(pairs, layout_strings, names, declared_strings, pins)[0]
+        return (count_faults(pairs, spare) + joints, units)
+
+    best = cost()
+    improved = True
+    while best[0] and improved:
+        improved = False
+        for first in range(len(pairs)):
+            for second in range(first + 1, len(pairs) + len(spare)):
+                wanted, found = pairs[first]
+                if second < len(pairs):
+                    other_wanted, other = pairs[second]
+                    pairs[first], pairs[second] = (wanted, other), (other_wanted, found)
+                else:
+                    other = spare[second - len(pairs)]
+                    if found is None:
+                        continue
+                    pairs[first], spare[second - len(pairs)] = (wanted, other), found
+                now = cost()
+                if now < best:
+                    best, improved = now, True
+                elif second < len(pairs):
+                    pairs[first], pairs[second] = (wanted, found), (other_wanted, other)
+                else:
+                    pairs[first], spare[second - len(pairs)] = (wanted, found), other
+    return pairs, spare
+
+
 def junctions(pairs, layout_strings, names, declared_strings, pins):
     """Nets of the schematic whose strings do not meet at one net of the layout, carrying the
     same labelled pins. Every string is taken through its pairing, so strings in parallel must
@@ -403,8 +424,8 @@ def junctions(pairs, layout_strings, names, declared_strings, pins):
             string = layout_strings[position]
             labels = ["/".join(sorted(pins_on(end, names, known))) or "?" for end in string.ends]
             ends.append(f"{content_text(string)} ({'-'.join(labels)})")
-        count = "one string" if len(wanted) == 1 else f"{len(wanted)} strings"
-        notes.append(f"{where} of the schematic joins {count}, which meet at no one net of the layout: "
+        count = "one string" if len(members) == 1 else f"{len(members)} strings"
+        notes.append(f"{where} of the schematic joins {count}, and no one net of the layout joins the same: "
                      f"{', '.join(ends)}")
     return faults, notes
 
@@ -441,8 +462,9 @@ def reversed_plates(wanted_string, declared_names, found_string, names):
 
 
 def compare(string_list, names, declared):
-    """Groups whose unit count differs from the schematic, one fault per group and size,
-    and one for each capacitor drawn with its plates reversed."""
+    """Groups whose unit count differs from the schematic, one fault per group and size, one
+    for each capacitor drawn with its plates reversed, and one for each net of a resistor
+    network that the layout does not join as the schematic does."""
     # Both sides end their strings at the pins the layout labels, because a port that meets two
     # units and carries no label reads as a net inside a string
     declared_names = {pin: {pin} for pin in declared.pins}
@@ -450,6 +472,8 @@ def compare(string_list, names, declared):
     if not declared.units[0].capacitor:
         dangling(declared_strings, set(declared.pins), f"{declared.subckt} ({declared.path})")
     pairs, extra = pair_strings(string_list, names, declared_strings, declared_names)
+    if not declared.units[0].capacitor:
+        pairs, extra = settle(pairs, extra, string_list, names, declared_strings, declared.pins)
 
     faults = 0
     notes = []
@@ -482,10 +506,12 @@ def compare(string_list, names, declared):
     # Resistor networks, the layout's always and the schematic's beside it when they differ
     joint_faults, joint_notes = junctions(pairs, string_list, names, declared_strings, declared.pins)
     faults += joint_faults
-    found_lines = networks(string_list, names, declared.pins)
-    lines = found_lines
+    # Plain series strings say nothing that the array's line does not
+    lines = []
+    if faults or any(len(here) > 1 for here in meeting(string_list).values()):
+        lines = networks(string_list, names, declared.pins)
     if faults:
-        lines = lines + [f"schematic {line}" for line in networks(declared_strings, declared_names, declared.pins)]
+        lines += [f"schematic {line}" for line in networks(declared_strings, declared_names, declared.pins)]
     return faults, lines + notes + joint_notes
 
 

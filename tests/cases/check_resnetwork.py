@@ -4,12 +4,14 @@ from hadtick.check.arrays import Unit
 from hadtick.check.netlist import DeclaredArray
 
 # One letter per unit type: T's groups in capitals, R's in lower case, D a dummy. Q and q are
-# units of the parallel type that a faulty layout wires elsewhere.
+# units of the parallel type that a faulty layout wires elsewhere, and E a series unit of the
+# parallel unit's size.
 kinds = {
     "X": ("res_xhigh_po", 2.85, 30.0),
     "P": ("res_high_po", 0.69, 20.0),
     "Q": ("res_high_po", 0.69, 20.0),
     "S": ("res_high_po", 1.41, 20.0),
+    "E": ("res_high_po", 0.69, 20.0),
     "D": ("res_high_po", 1.41, 20.0),
 }
 pins = ["RP", "RN", "TP", "TN", "VSS"]

@@ -567,3 +567,14 @@ def test_equal_strings_pair_by_their_nets(labelled, wired, faults, order):
     units = networks.layout_units(equal_strings, wired)[::order]
     figures, _ = network_check(units, networks.declared(equal_strings, order=order), labelled)
     assert figures["centroid_faults"] == (faults if labelled or not faults else 3)
+
+
+# T's two res_xhigh_po units joined end to end on a net of their own, a loop with no ends
+def test_branch_drawn_as_a_closed_loop():
+    units = networks.layout_units()
+    for unit in units:
+        if unit.size[0] == "res_xhigh_po" and any(net.startswith("n:T") for net in unit.terminals):
+            unit.terminals = tuple("n:loop" if net in ("n:TP", "n:T1") else net for net in unit.terminals)
+    figures, notes = network_check(units, networks.declared())
+    assert figures["centroid_faults"] == 4
+    assert any("(a closed loop)" in note for note in notes)

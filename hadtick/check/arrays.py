@@ -299,8 +299,10 @@ def networks(string_list, names, pins):
         chain = (all(len(pair) == 2 for pair in segments) and all(count <= 2 for count in touching.values())
                  and len(ends) == 2)
         if not chain:
-            parts = sorted(f"{content_text(string_list[position])} ({'-'.join(sorted(map(name, string_list[position].ends)))})"
-                           for position in members)
+            parts = sorted(
+                f"{content_text(string_list[position])} ({'-'.join(sorted(map(name, string_list[position].ends)))})"
+                for position in members
+            )
             count = "one string" if len(members) == 1 else f"{len(members)} strings"
             lines.append(f"network of {count} that is no chain of segments: {', '.join(parts)}")
             continue
@@ -422,8 +424,8 @@ def junctions(pairs, layout_strings, names, declared_strings, pins):
         ends = []
         for position in sorted(wanted, key=lambda position: content_text(layout_strings[position])):
             string = layout_strings[position]
-            labels = ["/".join(sorted(pins_on(end, names, known))) or "?" for end in string.ends]
-            ends.append(f"{content_text(string)} ({'-'.join(labels)})")
+            labels = ["/".join(sorted(pins_on(end, names, known))) or "?" for end in string.ends or ()]
+            ends.append(f"{content_text(string)} ({'-'.join(labels) or 'a closed loop'})")
         count = "one string" if len(members) == 1 else f"{len(members)} strings"
         notes.append(f"{where} of the schematic joins {count}, and no one net of the layout joins the same: "
                      f"{', '.join(ends)}")

@@ -223,3 +223,68 @@ def pair_offset_sigma(coefficient, w, l, units):
     if units < 1 or units != int(units):
         raise ValueError(f"{units} units per side can't be placed")
     return math.sqrt(2) * coefficient / math.sqrt(units * w * l)
+
+
+@dataclass(frozen=True)
+class Branch:
+    """One group of a network: count units of kind, w by l um, in series."""
+
+    kind: str
+    width: float
+    length: float
+    count: int
+
+
+@dataclass(frozen=True)
+class NetworkSigma:
+    """Resistance of a network and its mismatch sigma in % of its value, with each branch's part.
+
+    sensitivity holds d ln R / d ln R_branch and parts each branch's sigma contribution in %,
+    both in the order of the network's branches, segment by segment.
+    """
+
+    ohm: float
+    sigma_pct: float
+    sensitivity: tuple
+    parts: tuple
+
+
+def branch_checked(branch):
+    kind, width, length, count = branch
+    if isinstance(count, bool) or count != int(count) or count < 1:
+        raise ValueError(f"{count} units of {kind} can't be placed")
+    return Branch(kind, float(width), float(length), int(count))
+
+
+def network_sigma(segments, coefficients):
+    """Resistance and mismatch of a series of segments, each a parallel set of branches.
+
+    A branch is (kind, width, length, count) units in series. Every unit draws on its own, so a
+    branch's variance is count times the unit's, and it reaches the network through its
+    sensitivity: a segment of resistance G in a network of R gives a branch of resistance B in
+    it (G / R) (G / B).
+    """
+    if not segments or any(not segment for segment in segments):
+        raise ValueError("a network needs at least one segment, and every segment a branch")
+    branches = [[branch_checked(branch) for branch in segment] for segment in segments]
+    values, variances = [], []
+    for segment in branches:
+        values.append([branch.count * sum(unit_parts(branch.kind, branch.width, branch.length, coefficients))
+                       for branch in segment])
+        variances.append([branch.count * unit_variance(branch.kind, branch.width, branch.length, coefficients)
+                          for branch in segment])
+    segment_ohm = [1 / sum(1 / value for value in segment) for segment in values]
+    total = sum(segment_ohm)
+
+    sensitivity, parts = [], []
+    for group, segment, spread in zip(segment_ohm, values, variances):
+        for value, variance in zip(segment, spread):
+            share = (group / total) * (group / value)
+            sensitivity.append(share)
+            parts.append(100 * share * math.sqrt(variance) / value)
+    return NetworkSigma(total, math.sqrt(sum(part ** 2 for part in parts)), tuple(sensitivity), tuple(parts))
+
+
+def ratio_sigma_pct(top, bottom):
+    """Sigma in % of the ratio of two networks drawn from separate units."""
+    return math.hypot(top.sigma_pct, bottom.sigma_pct)

@@ -18,10 +18,10 @@ def sizing():
 
 
 def strings(table, stretch=1.0):
+    """Each string as segments of (kind, w, l, count) branches."""
     units = {name: (unit["kind"], unit["w"], unit["l"] * stretch) for name, unit in table["unit"].items()}
-    counts = table["count"]
-    return {string: [(*units[name], counts[f"{string.lower()}_{name}"]) for name in ("xhigh", "high")]
-            for string in ("T", "R")}
+    return {string: [[(*units[branch["unit"]], branch["count"]) for branch in segment]
+                     for segment in table["string"][string]] for string in ("T", "R")}
 
 
 def test_coefficients_are_the_kit_values():
@@ -44,7 +44,7 @@ def test_formulas_agree_with_the_simulated_strings():
     """T and R from the subcircuit equations against the sizing table's libs.tech/combined figures."""
     table = sizing()
     for string in ("T", "R"):
-        formula = mismatch.string_ohm(strings(table)[string], coefficients)
+        formula = mismatch.network_sigma(strings(table)[string], coefficients).ohm
         simulated = table["result"][f"{string.lower()}_ohm"]
         assert formula == pytest.approx(simulated, rel=0.01)
 
@@ -54,9 +54,12 @@ def test_long_units_fail_the_resistance_row():
     limits = tomllib.loads((root / "signoff" / "prims_sky130.limits.toml").read_text())
     row = {row["name"]: row for row in limits["spec"]}["resarray_t_ohm"]
     table = sizing()
-    assert row["min"] <= mismatch.string_ohm(strings(table)["T"], coefficients) <= row["max"]
-    assert mismatch.string_ohm(strings(table, 1.3)["T"], coefficients) > row["max"]
-    assert mismatch.string_ohm(strings(table, 1.03)["T"], coefficients) > row["max"]
+    def t_ohm(stretch):
+        return mismatch.network_sigma(strings(table, stretch)["T"], coefficients).ohm
+
+    assert row["min"] <= t_ohm(1.0) <= row["max"]
+    assert t_ohm(1.3) > row["max"]
+    assert t_ohm(1.03) > row["max"]
 
 
 def test_pelgrom_estimate_of_one_unit():
@@ -74,7 +77,7 @@ def test_pelgrom_estimate_of_one_unit():
 
 def test_committed_sizing_meets_the_mismatch_target():
     table = sizing()
-    estimate = mismatch.string_sigma_pct(strings(table)["T"], coefficients)
+    estimate = mismatch.network_sigma(strings(table)["T"], coefficients).sigma_pct
     assert estimate == pytest.approx(table["result"]["t_sigma_estimate_pct"], abs=1e-4)
     assert estimate <= mismatch.target_pct
 
@@ -160,3 +163,50 @@ def test_sg13g2_narrow_units_miss_the_line():
     assert sigma["T"] < mismatch.line_pct
     assert math.hypot(sigma["T"], sigma["R"]) == pytest.approx(0.119, abs=0.001)
     assert math.hypot(sigma["T"], sigma["R"]) > mismatch.line_pct
+
+
+def test_one_branch_segments_are_a_series_string():
+    units = [("res_xhigh_po", 2.85, 22.83, 9), ("res_high_po", 1.41, 24.92, 24)]
+    found = mismatch.network_sigma([[units[0]], [units[1]]], coefficients)
+    assert found.ohm == pytest.approx(mismatch.string_ohm(units, coefficients), rel=1e-12)
+    assert found.sigma_pct == pytest.approx(mismatch.string_sigma_pct(units, coefficients), rel=1e-12)
+    assert sum(found.sensitivity) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_two_equal_branches_in_parallel():
+    # Each branch carries half of the sensitivity, so sigma is the branch's over sqrt(2)
+    branch = ("res_high_po", 1.41, 20.0, 10)
+    alone = mismatch.network_sigma([[branch]], coefficients)
+    pair = mismatch.network_sigma([[branch, branch]], coefficients)
+    assert pair.ohm == pytest.approx(alone.ohm / 2, rel=1e-12)
+    assert pair.sensitivity == pytest.approx((0.5, 0.5), rel=1e-12)
+    assert pair.sigma_pct == pytest.approx(alone.sigma_pct / math.sqrt(2), rel=1e-12)
+
+
+def test_small_branch_carries_more_than_its_area():
+    # The review's network: 5 res_xhigh_po in parallel with 59 res_high_po, plus 29 in series,
+    # all 1.41 x 20 um. The xhigh branch holds 5 of 93 units but some 27 % of the sensitivity.
+    found = mismatch.network_sigma([[("res_xhigh_po", 1.41, 20.0, 5), ("res_high_po", 1.41, 20.0, 59)],
+                                    [("res_high_po", 1.41, 20.0, 29)]], coefficients)
+    assert found.sensitivity[0] == pytest.approx(0.27, abs=0.005)
+    assert found.parts[0] == max(found.parts)
+    as_string = mismatch.string_sigma_pct([("res_xhigh_po", 1.41, 20.0, 5), ("res_high_po", 1.41, 20.0, 88)],
+                                          coefficients)
+    assert found.sigma_pct > as_string
+
+
+@pytest.mark.parametrize("segments", [[], [[]], [[("res_high_po", 1.41, 20.0, 0)]],
+                                      [[("res_high_po", 1.41, 20.0, 1.5)]], [[("res_high_po", 1.41, 20.0, True)]],
+                                      [[("res_generic_po", 1.41, 20.0, 2)]]])
+def test_unusable_networks_fail(segments):
+    with pytest.raises(ValueError):
+        mismatch.network_sigma(segments, coefficients)
+
+
+def test_sg13g2_committed_network():
+    table = tomllib.loads((root / "hadtick" / "sizing" / "sg13g2_resmix.toml").read_text())
+    found = {string: mismatch.network_sigma(segments, r3) for string, segments in strings(table).items()}
+    assert found["T"].ohm == pytest.approx(table["result"]["t_formula_ohm"], abs=0.1)
+    h_sigma = mismatch.ratio_sigma_pct(found["T"], found["R"])
+    assert h_sigma == pytest.approx(table["result"]["h_sigma_estimate_pct"], abs=1e-4)
+    assert h_sigma <= mismatch.target_pct

@@ -119,11 +119,19 @@ def test_sg13g2_takes_the_plans_capacitor(tmp_path):
     assert "C = 2 pF, the plan's figure" in text
 
 
-def test_sg13g2_command_reads_the_committed_mix(capsys):
-    assert period.main(["--kit", "sg13g2"]) == 0
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
+def test_command_follows_the_committed_network(capsys, name):
+    # The half period stays within the row of 500 ns less the 15 ns td budget plus td
+    assert period.main(["--kit", name]) == 0
     out = capsys.readouterr().out
-    assert "at res_typ and 27 C in libs.tech/ngspice" in out
-    assert "T/2 499.90 ns" in out
+    assert "from the resistor mix" in out
+    t_ohm, h = period.read_mix(period.folder / f"{name}_resmix.toml")
+    assert h == 0.75
+    if name == "sg13g2":
+        assert "at res_typ and 27 C in libs.tech/ngspice" in out
+        assert f"T/2 {(t_ohm * 2e-12 + 15e-9) * 1e9:.2f} ns" in out
+    half = float(out.split("= T/2 ")[1].split(" ns")[0])
+    assert abs(half - 500) <= 500 * period.nominal_tolerance_pct / 100
 
 
 def test_sky130_needs_its_array(tmp_path):

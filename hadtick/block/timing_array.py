@@ -4,6 +4,7 @@ import argparse
 import sys
 import tomllib
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 from hadtick import device
@@ -26,17 +27,17 @@ class Unit:
 
 @dataclass
 class Params:
+    """Unit types, and each string as its segments of (unit type, count) branches."""
+
     units: dict
-    counts: dict
+    strings: dict
     rows: int
     dummy: str
+    h: Fraction = Fraction(3, 4)
 
-    def order(self):
-        """Unit type names, the negative coefficient first."""
-        return sorted(self.units, key=lambda name: signs.index(self.units[name].tc))
-
-    def runs(self):
-        return {string: [(name, self.counts[(string, name)]) for name in self.order()] for string in strings}
+    @property
+    def counts(self):
+        return resarray.groups(self.strings)
 
     def check(self, kit):
         for name, unit in self.units.items():
@@ -48,31 +49,73 @@ class Params:
             if unit.tc != kit.resistors[unit.kind]["tc"]:
                 raise ValueError(f"unit {name}: {unit.kind} has a {kit.resistors[unit.kind]['tc']} coefficient, "
                                  f"not {unit.tc}")
-        for key, count in self.counts.items():
-            if count < 1:
-                raise ValueError(f"string {key[0]} needs at least one {key[1]} unit, not {count}")
-        if self.rows < 1:
-            raise ValueError(f"the array needs at least one row, not {self.rows}")
-        if self.dummy not in self.units:
-            raise ValueError(f"dummy type {self.dummy!r} is not a unit type")
+        if sorted(self.strings) != sorted(strings):
+            raise ValueError(f"the array holds strings {', '.join(strings)}, not {', '.join(sorted(self.strings))}")
+        resarray.check(self.strings, self.units, self.rows, self.dummy)
+        scaled(self.strings, self.h)
+
+
+def scaled(network, h):
+    """Refuse a T that isn't h times R branch by branch, in the same segments and unit types."""
+    shape = {name: [[unit for unit, _ in branches] for branches in network[name]] for name in strings}
+    if shape["R"] != shape["T"]:
+        raise ValueError(f"strings R and T need the same segments, branches and unit types, not {shape['R']} "
+                         f"and {shape['T']}")
+    for segment, (r_branches, t_branches) in enumerate(zip(network["R"], network["T"])):
+        for (unit, r_count), (_, t_count) in zip(r_branches, t_branches):
+            if Fraction(t_count) != h * r_count:
+                raise ValueError(f"segment {segment}: T has {t_count} {unit} units, not h = {h} times R's "
+                                 f"{r_count}")
+
+
+def read_network(table, units):
+    given = table["string"]
+    if not isinstance(given, dict):
+        raise ValueError("string must be a table of R and T")
+    stray = sorted(set(given) - set(strings))
+    if stray:
+        raise ValueError(f"strings {', '.join(stray)} are not drawn; the array holds {', '.join(strings)}")
+    network = {}
+    for name in strings:
+        segments = given[name]
+        if not isinstance(segments, list) or not segments:
+            raise ValueError(f"string {name} must list its segments")
+        network[name] = []
+        for segment, branches in enumerate(segments):
+            if not isinstance(branches, list) or not branches:
+                raise ValueError(f"string {name}: segment {segment} must list its branches")
+            parsed = []
+            for branch in branches:
+                if not isinstance(branch, dict) or set(branch) != {"unit", "count"}:
+                    raise ValueError(f"string {name}: segment {segment} has a branch {branch!r}, "
+                                     "not a table of unit and count")
+                if branch["unit"] not in units:
+                    raise ValueError(f"string {name} uses unit {branch['unit']!r}, which is not a unit type")
+                count = branch["count"]
+                if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                    raise ValueError(f"string {name} needs at least one {branch['unit']} unit, not {count!r}")
+                parsed.append((branch["unit"], count))
+            network[name].append(parsed)
+    return network
 
 
 def read_params(path):
-    """Units, counts, rows and the dummy type from a resistor mix table."""
+    """Units, the strings' networks, rows and the dummy type from a resistor mix table."""
     try:
         table = tomllib.loads(Path(path).read_text())
+        if "count" in table:
+            raise ValueError("the [count] table gave way to [string], which lists each string's segments")
         units = {name: Unit(entry["kind"], float(entry["w"]), float(entry["l"]), entry["tc"])
                  for name, entry in table["unit"].items()}
-        if sorted(unit.tc for unit in units.values()) != sorted(signs):
-            raise ValueError("the mix needs one unit type of each coefficient sign, "
-                             f"not {sorted(unit.tc for unit in units.values())}")
-        counts = {(string, name): int(table["count"][f"{string.lower()}_{name}"])
-                  for string in strings for name in units}
-        known = {f"{string.lower()}_{name}" for string in strings for name in units}
-        stray = sorted(set(table["count"]) - known)
-        if stray:
-            raise ValueError(f"counts {', '.join(stray)} name no unit type")
-        return Params(units, counts, int(table["array"]["rows"]), table["array"]["dummy"])
+        given = sorted({unit.tc for unit in units.values()})
+        if given != sorted(signs):
+            raise ValueError(f"the mix needs unit types of each coefficient sign, not {given}")
+        network = read_network(table, units)
+        h = Fraction(str(table["h"]))
+        params = Params(units, network, int(table["array"]["rows"]), table["array"]["dummy"], h)
+        resarray.check(params.strings, params.units, params.rows, params.dummy)
+        scaled(network, h)
+        return params
     except (OSError, KeyError, TypeError, ValueError, AttributeError, tomllib.TOMLDecodeError) as error:
         raise ValueError(f"can't read the array's parameters from {path}: {error}") from error
 
@@ -84,7 +127,7 @@ def build(kit, params, folder, name="resarray_timing"):
     canvas = Canvas(kit, name)
     units = {key: device.resistor(canvas, unit.kind, unit.w, unit.l, folder / "devices")
              for key, unit in params.units.items()}
-    grid = resarray.draw(canvas, params.runs(), units, params.rows, params.dummy)
+    grid = resarray.draw(canvas, params.strings, units, params.rows, params.dummy)
     return canvas.write(folder / f"{name}.gds"), grid
 
 
@@ -104,11 +147,15 @@ def main(argv=None):
         print(f"timing_array: {error}", file=sys.stderr)
         return 1
     print(f"wrote {path}")
-    names = list(params.units)
-    first = next((index for index in range(min(map(len, names))) if len({name[index] for name in names}) > 1), 0)
-    short = {name: name[first].upper() for name in names}
+    places = sorted({key[2:] for key in params.counts})
+    letters = {place: chr(ord("A") + index) for index, place in enumerate(places)}
+    for place, letter in letters.items():
+        found = {key[0]: (key[1], count) for key, count in params.counts.items() if key[2:] == place}
+        units = ", ".join(f"{string} {count} {unit}" for string, (unit, count) in sorted(found.items()))
+        print(f"{letter}: segment {place[0]} branch {place[1]}, {units}")
+    print(f"dummies d: {params.dummy}")
     for row in grid:
-        print(" ".join(f"{key[0]}{short[key[1]]}" for key in row))
+        print(" ".join(["d", *(f"{key[0]}{letters[key[2:]]}" for key in row), "d"]))
     return 0
 
 

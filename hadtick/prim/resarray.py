@@ -1,5 +1,5 @@
-"""Matched resistor array: series strings of unit resistors interleaved in common-centroid rows,
-with a dummy at each row's ends and a substrate ring."""
+"""Matched resistor array: strings of unit resistors as series-parallel networks, interleaved in
+common-centroid rows, with a dummy at each row's ends and a substrate ring."""
 
 from dataclasses import dataclass
 
@@ -21,35 +21,69 @@ def ports(strings):
     return {name: (f"{name}P", f"{name}N") for name in strings}
 
 
+def whole(count):
+    return not isinstance(count, bool) and isinstance(count, int)
+
+
 def check(strings, units, rows, dummy):
-    if not strings:
+    if not isinstance(strings, dict) or not strings:
         raise ValueError("the array needs at least one string")
-    for name, runs in strings.items():
+    for name, segments in strings.items():
         if not isinstance(name, str) or not name.isidentifier():
             raise ValueError(f"a string is named by a short identifier, not {name!r}")
-        if not runs:
+        if name == "dummy":
+            raise ValueError("the name dummy is kept for the dummies' key")
+        if not isinstance(segments, (list, tuple)) or not segments:
             raise ValueError(f"string {name} has no units")
-        for unit, count in runs:
-            if unit not in units:
-                raise ValueError(f"string {name} uses unit type {unit!r}, which is not drawn")
-            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-                raise ValueError(f"string {name} needs at least one {unit} unit, not {count!r}")
-    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1:
+        used = {}
+        for segment, branches in enumerate(segments):
+            if not isinstance(branches, (list, tuple)) or not branches:
+                raise ValueError(f"string {name}: segment {segment} is empty")
+            for branch, entry in enumerate(branches):
+                if not isinstance(entry, (list, tuple)) or len(entry) != 2:
+                    raise ValueError(f"string {name}: segment {segment} lists (unit type, count) branches, "
+                                     f"not {entry!r}")
+                unit, count = entry
+                if not isinstance(unit, str) or unit not in units:
+                    raise ValueError(f"string {name} uses unit type {unit!r}, which is not drawn")
+                if not whole(count) or count < 1:
+                    raise ValueError(f"string {name} needs at least one {unit} unit, not {count!r}")
+                if unit in used:
+                    raise ValueError(f"string {name} uses unit type {unit} in two branches, "
+                                     f"{used[unit]} and {(segment, branch)}")
+                used[unit] = (segment, branch)
+    if not whole(rows) or rows < 1:
         raise ValueError(f"the array needs at least one row, not {rows!r}")
     if dummy not in units:
         raise ValueError(f"dummy type {dummy!r} is not a unit type")
 
 
-def draw(canvas, strings, units, rows, dummy, ring_net="VSS", gap=1.0, margin=3.0):
-    """Draw the array into the canvas's top cell and return its grid of (string, unit type) keys.
+def groups(strings):
+    """Each branch's key, (string, unit type, segment, branch), and its unit count."""
+    return {(name, unit, segment, branch): count
+            for name, segments in strings.items()
+            for segment, branches in enumerate(segments)
+            for branch, (unit, count) in enumerate(branches)}
 
-    strings maps each string's name to its runs, (unit type, count) in the order they are chained.
-    units maps each unit type to a DeviceCell whose ports P and M are the pads at its top and
-    bottom ends. Every unit sits upright, and each string runs from port NAMEP to NAMEN.
+
+def nodes(name, segments):
+    """The nets between the segments of a string, its ports at the two ends."""
+    start, end = ports([name])[name]
+    return [start, *(f"{name}_node{index}" for index in range(1, len(segments))), end]
+
+
+def draw(canvas, strings, units, rows, dummy, ring_net="VSS", gap=1.0, margin=3.0):
+    """Draw the array into the canvas's top cell and return its grid of group keys.
+
+    strings maps each string's name to its segments, from port NAMEP to NAMEN. A segment lists
+    its branches in parallel, (unit type, count) each, whose units are chained in series; a
+    segment of one branch is a plain series group. Every branch is one group of the
+    common-centroid arrangement, keyed (string, unit type, segment, branch), and the dummies
+    are keyed ("dummy", type). units maps each unit type to a DeviceCell whose ports P and M are
+    the pads at its top and bottom ends. Every unit sits upright in rows as tall as the tallest.
     """
     check(strings, units, rows, dummy)
-    counts = {(name, unit): count for name, runs in strings.items() for unit, count in runs}
-    grid = arrangement(counts, rows)
+    grid = arrangement(groups(strings), rows)
     heights = {key: unit.box.height() for key, unit in units.items()}
     widths = {key: unit.box.width() for key, unit in units.items()}
     row_height = max(heights.values())
@@ -66,23 +100,27 @@ def draw(canvas, strings, units, rows, dummy, ring_net="VSS", gap=1.0, margin=3.
             x += widths[key[1]] + gap
         placed_rows.append(placed)
 
-    # chains: each run in order, row by row in a snake
+    # chains: each branch row by row in a snake, from its segment's first node to the next
     ends = ports(strings)
     links = {}
-    for name, runs in strings.items():
-        chain = []
-        for unit_type, _ in runs:
-            for row, placed in enumerate(placed_rows):
-                members = [unit for unit in placed if unit.key == (name, unit_type)]
-                chain += members if row % 2 == 0 else members[::-1]
-        previous = None
-        for order, unit in enumerate(chain):
-            enter = exit_side if previous is not None and previous.row == unit.row else "top"
-            exit_side = "bottom" if enter == "top" else "top"
-            entry_net = ends[name][0] if order == 0 else f"{name}{order}"
-            exit_net = ends[name][1] if order == len(chain) - 1 else f"{name}{order + 1}"
-            links[id(unit)] = ((enter, entry_net), (exit_side, exit_net))
-            previous = unit
+    for name, segments in strings.items():
+        joints = nodes(name, segments)
+        for segment, branches in enumerate(segments):
+            for branch, (unit_type, _) in enumerate(branches):
+                key = (name, unit_type, segment, branch)
+                chain = []
+                for row, placed in enumerate(placed_rows):
+                    members = [unit for unit in placed if unit.key == key]
+                    chain += members if row % 2 == 0 else members[::-1]
+                previous = None
+                for order, unit in enumerate(chain):
+                    enter = exit_side if previous is not None and previous.row == unit.row else "top"
+                    exit_side = "bottom" if enter == "top" else "top"
+                    entry_net = joints[segment] if order == 0 else f"{name}_{segment}_{branch}_{order}"
+                    exit_net = joints[segment + 1] if order == len(chain) - 1 else \
+                        f"{name}_{segment}_{branch}_{order + 1}"
+                    links[id(unit)] = ((enter, entry_net), (exit_side, exit_net))
+                    previous = unit
 
     # channel plan, then the row pitch that fits it
     router = Router(canvas)

@@ -11,12 +11,26 @@ import xschem_netlist  # noqa: E402
 
 root = Path(__file__).resolve().parent.parent
 xhigh = "res_xhigh_po_2p85"
-high = "res_high_po_1p41"
+high = "res_high_po_0p69"
+series = "res_high_po_1p41"
+default_strings = {
+    "R": [[("xhigh", 2), ("high", 10)], [("high_series", 3)]],
+    "T": [[("xhigh", 9), ("high", 1)], [("high_series", 5)]],
+}
 
 
-def sizing_text(r_xhigh=2, r_high=10, t_xhigh=9, t_high=1, rows=2, dummy="xhigh",
-                xhigh_device=f"sky130_fd_pr__{xhigh}"):
+def string_text(strings):
+    lines = []
+    for name, segments in strings.items():
+        text = ", ".join("[" + ", ".join(f'{{unit = "{unit}", count = {count}}}' for unit, count in branches) + "]"
+                         for branches in segments)
+        lines.append(f"{name} = [{text}]")
+    return "\n".join(lines)
+
+
+def sizing_text(strings=None, rows=2, dummy="xhigh", xhigh_device=f"sky130_fd_pr__{xhigh}"):
     return f"""kit = "sky130"
+h = 0.75
 
 [unit.xhigh]
 kind = "res_xhigh_po"
@@ -28,15 +42,19 @@ tc = "negative"
 [unit.high]
 kind = "res_high_po"
 device = "sky130_fd_pr__{high}"
-w = 1.41
+w = 0.69
 l = 12.5
 tc = "positive"
 
-[count]
-r_xhigh = {r_xhigh}
-r_high = {r_high}
-t_xhigh = {t_xhigh}
-t_high = {t_high}
+[unit.high_series]
+kind = "res_high_po"
+device = "sky130_fd_pr__{series}"
+w = 1.41
+l = 16.0
+tc = "positive"
+
+[string]
+{string_text(strings or default_strings)}
 
 [array]
 rows = {rows}
@@ -50,33 +68,70 @@ def write_sizing(folder, **values):
     return path
 
 
-def walk(devices, start, end):
-    """Models and nets along the series string from net start to net end."""
-    models = []
-    nets = [start]
-    net = start
-    remaining = list(devices)
-    while net != end:
-        step = [device for device in remaining if net in device["terminals"]]
-        assert len(step) == 1, f"net {net} does not continue in exactly one unit"
-        device = step[0]
-        remaining.remove(device)
-        models.append(device["model"])
-        first, second = device["terminals"]
-        net = second if first == net else first
-        nets.append(net)
-    return models, nets, remaining
+def network(devices, start, end):
+    """The segments from net start to net end, each its branches as (model, count) in order of
+    model, and the nets between the segments. A segment ends where the nets branch or at a net
+    named as a node, so that a series mix shows its segments too. Every device must lie in
+    exactly one branch."""
+    attached = {}
+    for index, device in enumerate(devices):
+        for net in device["terminals"]:
+            attached.setdefault(net, []).append(index)
+    stops = {net for net, members in attached.items()
+             if len(members) != 2 or net in (start, end) or "_node" in net}
+
+    # Chains of devices between stop nets
+    chains = []
+    seen = set()
+    for net in sorted(stops):
+        for index in attached.get(net, []):
+            if index in seen:
+                continue
+            models, here, current = [], net, index
+            while True:
+                seen.add(current)
+                models.append(devices[current]["model"])
+                first, second = devices[current]["terminals"]
+                here = second if first == here else first
+                if here in stops:
+                    break
+                current = next(other for other in attached[here] if other != current)
+            chains.append((net, here, models))
+    assert len(seen) == len(devices), "some devices lie on no branch between the string's nets"
+
+    segments, nodes, node = [], [start], start
+    remaining = list(chains)
+    while node != end:
+        leaving = [chain for chain in remaining if node in chain[:2]]
+        assert leaving, f"net {node} does not continue"
+        following = {chain[1] if chain[0] == node else chain[0] for chain in leaving}
+        assert len(following) == 1, f"the branches from {node} end on {following}"
+        for chain in leaving:
+            remaining.remove(chain)
+            assert len(set(chain[2])) == 1, f"a branch of {node} mixes {set(chain[2])}"
+        segments.append(sorted((chain[2][0], len(chain[2])) for chain in leaving))
+        node = following.pop()
+        nodes.append(node)
+    assert remaining == []
+    return segments, nodes
 
 
-def assert_series_order(strings):
-    """Both strings run xhigh units first, with the mid node exactly at the change of type."""
-    models, nets, rest = walk(strings, "RP", "RN")
-    assert models == [xhigh] * 2 + [high] * 10
-    assert nets[2] == "r_mid"
-    models, nets, rest = walk(rest, "TP", "TN")
-    assert models == [xhigh] * 9 + [high]
-    assert nets[9] == "t_mid"
-    assert rest == []
+def expected(strings, models):
+    return {name: [sorted((models[unit], count) for unit, count in branches) for branches in segments]
+            for name, segments in strings.items()}
+
+
+sky130_models = {"xhigh": xhigh, "high": high, "high_series": series}
+
+
+def assert_networks(devices, strings=None, models=None):
+    """Both strings have exactly the declared segments, with nodes r_node1 and t_node1 between them."""
+    want = expected(strings or default_strings, models or sky130_models)
+    for name, prefix in (("R", "RR"), ("T", "RT")):
+        members = [device for device in devices if device["name"].startswith(prefix)]
+        segments, nodes = network(members, f"{name}P", f"{name}N")
+        assert segments == want[name]
+        assert nodes == [f"{name}P", *(f"{name.lower()}_node{k}" for k in range(1, len(segments))), f"{name}N"]
 
 
 def sheet_devices(sheet):
@@ -86,23 +141,32 @@ def sheet_devices(sheet):
             for instance in sheet.devices()]
 
 
-def test_units_dummies_and_series_order(tmp_path):
+def test_units_dummies_and_network(tmp_path):
     sheet = schematic.generate("sky130", "resarray_timing", write_sizing(tmp_path), tmp_path)
     devices = sheet_devices(sheet)
 
     strings = [device for device in devices if device["name"].startswith(("RR", "RT"))]
     dummies = [device for device in devices if device["name"].startswith("RD")]
-    assert len(devices) == 2 + 10 + 9 + 1 + 4
+    assert len(devices) == 2 + 10 + 3 + 9 + 1 + 5 + 4
     assert Counter((device["name"][:2], device["model"]) for device in strings) == {
-        ("RR", xhigh): 2, ("RR", high): 10, ("RT", xhigh): 9, ("RT", high): 1}
+        ("RR", xhigh): 2, ("RR", high): 10, ("RR", series): 3, ("RT", xhigh): 9, ("RT", high): 1,
+        ("RT", series): 5}
     assert all(device["body"] == "VSS" for device in devices)
 
     assert len(dummies) == 4
     assert {device["model"] for device in dummies} == {xhigh}
     assert all(device["terminals"] == ("VSS", "VSS") for device in dummies)
 
-    assert_series_order(strings)
+    assert_networks(strings)
     assert {device["length"] for device in devices if device["model"] == high} == {12.5}
+    assert {device["length"] for device in devices if device["model"] == series} == {16.0}
+
+
+def test_series_mix_and_three_segments(tmp_path):
+    strings = {"R": [[("xhigh", 4)], [("high", 12)], [("high_series", 2)]],
+               "T": [[("high_series", 2)], [("xhigh", 3), ("high", 9)]]}
+    sheet = schematic.generate("sky130", "resarray_timing", write_sizing(tmp_path, strings=strings), tmp_path)
+    assert_networks(sheet_devices(sheet), strings)
 
 
 def test_files_carry_the_note_and_port_order(tmp_path):
@@ -126,30 +190,61 @@ def test_committed_schematic_matches_the_sizing(tmp_path):
             f"{committed} is stale, run python3 -m hadtick.schematic --kit sky130 resarray_timing"
 
 
-@pytest.mark.parametrize("key", ["r_xhigh", "r_high", "t_xhigh", "t_high", "rows"])
-def test_zero_units_raise(tmp_path, key):
-    path = write_sizing(tmp_path, **{key: 0})
+@pytest.mark.parametrize("string, segment, branch", [("R", 0, 0), ("R", 0, 1), ("R", 1, 0), ("T", 1, 0)])
+@pytest.mark.parametrize("count", [0, -1, 2.5, '"ten"', "true"])
+def test_bad_counts_raise(tmp_path, string, segment, branch, count):
+    strings = {name: [list(branches) for branches in segments] for name, segments in default_strings.items()}
+    unit = strings[string][segment][branch][0]
+    strings[string][segment][branch] = (unit, count)
+    path = write_sizing(tmp_path, strings=strings)
     output = tmp_path / "out"
-    with pytest.raises(ValueError, match=key):
+    with pytest.raises(ValueError, match=f"string.{string} segment {segment + 1}: the {unit} count"):
         schematic.generate("sky130", "resarray_timing", path, output)
     assert not output.exists()
 
 
+def test_zero_rows_raise(tmp_path):
+    with pytest.raises(ValueError, match="rows"):
+        schematic.generate("sky130", "resarray_timing", write_sizing(tmp_path, rows=0), tmp_path / "out")
+
+
 def test_one_unit_is_enough(tmp_path):
-    path = write_sizing(tmp_path, r_xhigh=1, r_high=1, t_xhigh=1, t_high=1, rows=1)
+    strings = {"R": [[("xhigh", 1)], [("high", 1)]], "T": [[("xhigh", 1)], [("high", 1)]]}
+    path = write_sizing(tmp_path, strings=strings, rows=1)
     assert len(schematic.generate("sky130", "resarray_timing", path, tmp_path).devices()) == 6
 
 
+@pytest.mark.parametrize("strings, message", [
+    ({**default_strings, "S": [[("xhigh", 2)]]}, "string.S names no string"),
+    ({"R": default_strings["R"]}, "string.T is missing"),
+    ({**default_strings, "R": []}, "string.R must list its segments"),
+    ({**default_strings, "R": [[("xhigh", 2), ("high", 10)], []]}, "segment 2 must list its branches"),
+    ({**default_strings, "R": [[("xhigh", 2), ("poly", 10)]]}, "no unit type with 'poly'"),
+    ({**default_strings, "R": [[("xhigh", 2), ("high", 10)], [("high", 3)]]}, "high in two branches"),
+    ({**default_strings, "T": [[("xhigh", 2), ("xhigh", 10)]]}, "xhigh in two branches"),
+])
+def test_bad_networks_raise(tmp_path, strings, message):
+    path = write_sizing(tmp_path, strings=strings)
+    output = tmp_path / "out"
+    with pytest.raises(ValueError, match=message):
+        schematic.generate("sky130", "resarray_timing", path, output)
+    assert not output.exists()
+
+
 @pytest.mark.parametrize("text", [
-    "[count\nr_xhigh = 4\n",
-    "kit = \"sky130\"\n[count]\nr_xhigh = 4\n",
-    sizing_text().replace("r_high = 10", "r_high = \"ten\""),
+    "[string\nR = 4\n",
+    "kit = \"sky130\"\n[string]\nR = 4\n",
+    sizing_text().replace('count = 10', 'count = 10, w = 1'),
+    sizing_text().replace('T = [[', 'T = [4, ['),
+    sizing_text().replace("[string]\n", "[string]\nR = 4\n[x]\n"),
     sizing_text().replace("l = 12.5", "l = -12.5"),
     sizing_text().replace("w = 1.41\n", ""),
     sizing_text(dummy="poly"),
     sizing_text(xhigh_device=f"sky130_fd_pr__{xhigh.replace('2p85', '1p41')}"),
     sizing_text(xhigh_device="sky130_fd_pr__res_xhigh_po_2p85_nothing"),
     sizing_text().replace('kit = "sky130"', 'kit = "nokit"'),
+    sizing_text().replace('tc = "negative"', 'tc = "positive"'),
+    sizing_text().replace("[string]\n", "[count]\nr_xhigh = 2\n\n[string]\n"),
 ])
 def test_garbled_sizing_raises(tmp_path, text):
     path = tmp_path / "resmix.toml"
@@ -158,6 +253,12 @@ def test_garbled_sizing_raises(tmp_path, text):
     with pytest.raises(ValueError):
         schematic.generate("sky130", "resarray_timing", path, output)
     assert not output.exists()
+
+
+def test_old_count_table_is_refused(tmp_path):
+    with pytest.raises(ValueError, match=r"\[count\] table gave way to \[string\]"):
+        schematic.generate("sg13g2", "resarray_timing", root / "tests" / "cases" / "sg13g2_resmix.toml",
+                           tmp_path / "out")
 
 
 def test_missing_sizing_raises(tmp_path):
@@ -206,7 +307,7 @@ def test_xschem_netlist(tmp_path):
 
     header, devices = parse_netlist(path.read_text())
     assert header == ["resarray_timing", "RP", "RN", "TP", "TN", "VSS"]
-    assert len(devices) == 26
+    assert len(devices) == 34
     assert all(device["body"] == "VSS" for device in devices)
     assert {device["length"] for device in devices if device["model"] == xhigh} == {20.0}
 
@@ -214,26 +315,32 @@ def test_xschem_netlist(tmp_path):
     assert [device["terminals"] for device in dummies] == [("VSS", "VSS")] * 4
     assert {device["model"] for device in dummies} == {xhigh}
 
-    assert_series_order([device for device in devices if device not in dummies])
+    assert_networks([device for device in devices if device not in dummies])
 
 
-# SG13G2, from the stand-in resistor mix
+# SG13G2, from the stand-in resistor network
 
-standin = root / "tests" / "cases" / "sg13g2_resmix.toml"
+standin = root / "tests" / "cases" / "sg13g2_resmix_network.toml"
+sg13g2_models = {"rhigh": "rhigh", "rppd": "rppd", "rppd_series": "rppd"}
+standin_strings = {
+    "R": [[("rhigh", 4), ("rppd", 8)], [("rppd_series", 72)]],
+    "T": [[("rhigh", 3), ("rppd", 6)], [("rppd_series", 54)]],
+}
 
 
-def sg13g2_text(units=None, counts=None, dummy="rppd", kit="sg13g2"):
+def sg13g2_text(units=None, strings=None, dummy="rppd", kit="sg13g2"):
     units = units if units is not None else [
         ("rhigh", "rhigh", 1.0, 20.0, '"negative"'),
         ("rppd", "rppd", 2.0, 10.0, '"positive"'),
     ]
-    counts = counts if counts is not None else {"r_rhigh": 2, "r_rppd": 10, "t_rhigh": 9, "t_rppd": 1}
+    strings = strings if strings is not None else {"R": [[("rhigh", 2)], [("rppd", 10)]],
+                                                   "T": [[("rhigh", 9)], [("rppd", 1)]]}
     lines = [f'kit = "{kit}"']
     for name, kind, width, length, tc in units:
         lines += [f"[unit.{name}]", f'kind = "{kind}"', f'device = "{kind}"', f"w = {width}", f"l = {length}"]
         if tc is not None:
             lines.append(f"tc = {tc}")
-    lines += ["[count]", *(f"{key} = {value}" for key, value in counts.items())]
+    lines += ["[string]", string_text(strings)]
     lines += ["[array]", "rows = 2", f'dummy = "{dummy}"']
     return "\n".join(lines) + "\n"
 
@@ -251,23 +358,16 @@ def test_sg13g2_sheet_from_the_standin(tmp_path):
     strings = [device for device in devices if not device["name"].startswith("RD")]
     dummies = [device for device in devices if device["name"].startswith("RD")]
 
-    assert len(devices) == 8 + 72 + 6 + 54 + 6
+    assert len(devices) == 4 + 8 + 72 + 3 + 6 + 54 + 6
     assert Counter((device["name"][:2], device["model"]) for device in strings) == {
-        ("RR", "rhigh"): 8, ("RR", "rppd"): 72, ("RT", "rhigh"): 6, ("RT", "rppd"): 54}
+        ("RR", "rhigh"): 4, ("RR", "rppd"): 80, ("RT", "rhigh"): 3, ("RT", "rppd"): 60}
     sizes = {device["model"]: (device["w"], device["l"]) for device in devices}
-    assert sizes == {"rhigh": ("1e-6", "20e-6"), "rppd": ("2e-6", "10e-6")}
+    assert sizes == {"rhigh": ("3e-6", "12.3e-6"), "rppd": ("1.2e-6", "19.2e-6")}
     assert {device["body"] for device in devices} == {"VSS"}
     assert {instance.nets["B"] for instance in sheet.devices()} == {"VSS"}
     assert [device["terminals"] for device in dummies] == [("VSS", "VSS")] * 6
     assert {device["model"] for device in dummies} == {"rppd"}
-
-    models, nets, rest = walk(strings, "RP", "RN")
-    assert models == ["rhigh"] * 8 + ["rppd"] * 72
-    assert nets[8] == "r_mid"
-    models, nets, rest = walk(rest, "TP", "TN")
-    assert models == ["rhigh"] * 6 + ["rppd"] * 54
-    assert nets[6] == "t_mid"
-    assert rest == []
+    assert_networks(strings, standin_strings, sg13g2_models)
 
     # The kit's symbols have no body pin, so no label stands where a SKY130 body pin would be
     text = (tmp_path / "resarray_timing.sch").read_text()
@@ -317,34 +417,25 @@ def test_sg13g2_xschem_netlist(tmp_path):
 
     header, devices = parse_sg13g2_netlist(path.read_text())
     assert header == ["resarray_timing", "RP", "RN", "TP", "TN", "VSS"]
-    assert len(devices) == 146
+    assert len(devices) == 153
     assert {device["body"] for device in devices} == {"VSS"}
     assert {(device["model"], device["w"], device["l"], device["m"], device["b"]) for device in devices} == {
-        ("rhigh", "1e-6", "20e-6", "1", "0"), ("rppd", "2e-6", "10e-6", "1", "0")}
+        ("rhigh", "3e-6", "12.3e-6", "1", "0"), ("rppd", "1.2e-6", "19.2e-6", "1", "0")}
     dummies = [device for device in devices if device["name"].startswith("RD")]
     assert [device["terminals"] for device in dummies] == [("VSS", "VSS")] * 6
-    models, nets, rest = walk([device for device in devices if device not in dummies], "RP", "RN")
-    assert models == ["rhigh"] * 8 + ["rppd"] * 72
-    models, nets, rest = walk(rest, "TP", "TN")
-    assert models == ["rhigh"] * 6 + ["rppd"] * 54 and rest == []
+    assert_networks([device for device in devices if device not in dummies], standin_strings, sg13g2_models)
 
 
-def test_negative_units_lead_whatever_the_file_order(tmp_path):
-    # Positive units first in the file, and a third unit type of positive tc
+def test_segments_follow_the_file_not_the_coefficient_sign(tmp_path):
+    # Positive units first, and a third unit type of positive tc in parallel with the negative one
     units = [("rppd", "rppd", 2.0, 10.0, '"positive"'), ("rsil", "rsil", 1.0, 5.0, '"positive"'),
              ("rhigh", "rhigh", 1.0, 20.0, '"negative"')]
-    counts = {"r_rppd": 3, "r_rsil": 2, "r_rhigh": 1, "t_rppd": 1, "t_rsil": 1, "t_rhigh": 2}
+    strings = {"R": [[("rppd", 3)], [("rsil", 2), ("rhigh", 1)]], "T": [[("rppd", 1)], [("rsil", 1), ("rhigh", 2)]]}
     path = tmp_path / "resmix.toml"
-    path.write_text(sg13g2_text(units, counts, dummy="rsil"))
+    path.write_text(sg13g2_text(units, strings, dummy="rsil"))
     devices = sg13g2_devices(schematic.generate("sg13g2", "resarray_timing", path, tmp_path))
-    strings = [device for device in devices if not device["name"].startswith("RD")]
-
-    models, nets, rest = walk(strings, "RP", "RN")
-    assert models == ["rhigh"] + ["rppd"] * 3 + ["rsil"] * 2
-    assert nets[1] == "r_mid" and nets.count("r_mid") == 1
-    models, nets, rest = walk(rest, "TP", "TN")
-    assert models == ["rhigh"] * 2 + ["rppd", "rsil"]
-    assert nets[2] == "t_mid" and nets.count("t_mid") == 1
+    strings_found = [device for device in devices if not device["name"].startswith("RD")]
+    assert_networks(strings_found, strings, {"rppd": "rppd", "rsil": "rsil", "rhigh": "rhigh"})
     assert {device["model"] for device in devices if device["name"].startswith("RD")} == {"rsil"}
 
 
@@ -364,28 +455,7 @@ def test_tc_against_the_kit_raises(tmp_path):
     units = [("rhigh", "rhigh", 1.0, 20.0, '"positive"'), ("rppd", "rppd", 2.0, 10.0, '"negative"')]
     path = tmp_path / "resmix.toml"
     path.write_text(sg13g2_text(units))
-    with pytest.raises(ValueError, match="rppd has a positive tc"):
-        schematic.generate("sg13g2", "resarray_timing", path, tmp_path / "out")
-
-
-@pytest.mark.parametrize("key", ["r_rsil", "t_", "x_rhigh", "rhigh", "r_rhigh_2"])
-def test_count_naming_no_unit_raises(tmp_path, key):
-    counts = {"r_rhigh": 2, "r_rppd": 10, "t_rhigh": 9, "t_rppd": 1, key: 3}
-    path = tmp_path / "resmix.toml"
-    path.write_text(sg13g2_text(counts=counts))
-    output = tmp_path / "out"
-    with pytest.raises(ValueError, match=f"count.{key} names no unit"):
-        schematic.generate("sg13g2", "resarray_timing", path, output)
-    assert not output.exists()
-
-
-@pytest.mark.parametrize("key", ["r_rhigh", "t_rppd"])
-def test_missing_count_raises(tmp_path, key):
-    counts = {"r_rhigh": 2, "r_rppd": 10, "t_rhigh": 9, "t_rppd": 1}
-    del counts[key]
-    path = tmp_path / "resmix.toml"
-    path.write_text(sg13g2_text(counts=counts))
-    with pytest.raises(ValueError, match=f"count.{key} is missing"):
+    with pytest.raises(ValueError, match="unit.rhigh: rhigh has a negative tc"):
         schematic.generate("sg13g2", "resarray_timing", path, tmp_path / "out")
 
 

@@ -106,7 +106,7 @@ def read_network(path, given, tables):
         used = {}
         network[name] = []
         for segment, branches in enumerate(segments):
-            where = f"string.{name} segment {segment + 1}"
+            where = f"string.{name} segment {segment}"
             if not isinstance(branches, list) or not branches:
                 raise ValueError(f"{path}: {where} must list its branches, not {branches!r}")
             parsed = []

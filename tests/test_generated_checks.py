@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,14 +12,26 @@ from hadtick.kit import load
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 from xschem_netlist import netlist, root  # noqa: E402
 
-standins = {"sky130": root / "tests" / "cases" / "sky130_resmix_network.toml",
-            "sg13g2": root / "tests" / "cases" / "sg13g2_resmix_network.toml"}
+tables = {(name, source): folder / f"{name}_resmix{suffix}.toml"
+          for name in ("sky130", "sg13g2")
+          for source, folder, suffix in (("stand-in", root / "tests" / "cases", "_network"),
+                                         ("sizing", timing_array.sizing_folder, ""))}
 
-# One branch's units moved into the series branch of T, two of them so that the counts stay even
-moved = {"sky130": [('{unit = "high", count = 30}', '{unit = "high", count = 28}'),
-                    ('{unit = "high_series", count = 30}', '{unit = "high_series", count = 32}')],
-         "sg13g2": [('{unit = "rppd", count = 6}', '{unit = "rppd", count = 4}'),
-                    ('{unit = "rppd_series", count = 54}', '{unit = "rppd_series", count = 56}')]}
+
+def moved(text):
+    """The table with two units of T's last parallel branch moved into its series remainder, two so
+    that every count keeps its parity."""
+    segments = [[(branch["unit"], branch["count"]) for branch in branches]
+                for branches in tomllib.loads(text)["string"]["T"]]
+    parallel, series = segments[0], segments[-1]
+    assert len(parallel) > 1 and len(series) == 1
+    unit, count = parallel[-1]
+    parallel[-1] = (unit, count - 2)
+    series[0] = (series[0][0], series[0][1] + 2)
+    branches = ", ".join("[" + ", ".join(f'{{unit = "{unit}", count = {count}}}' for unit, count in segment) + "]"
+                         for segment in segments)
+    line = next(line for line in text.splitlines() if line.startswith("T = "))
+    return text.replace(line, f"T = [{branches}]")
 
 
 def checked(capsys, name, gds, schematic):
@@ -46,10 +59,10 @@ def test_generated_timing_array_passes_its_layout_check(name, tmp_path, capsys):
     assert f"{units} units" in printed
 
 
-@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
-def test_network_stand_in_passes_and_a_moved_branch_unit_fails(name, tmp_path, capsys):
-    params, path = built(name, standins[name], tmp_path)
-    sheets.generate(name, "resarray_timing", standins[name], tmp_path / "sheet")
+@pytest.mark.parametrize("name, source", sorted(tables))
+def test_network_passes_and_a_moved_branch_unit_fails(name, source, tmp_path, capsys):
+    params, path = built(name, tables[(name, source)], tmp_path)
+    sheets.generate(name, "resarray_timing", tables[(name, source)], tmp_path / "sheet")
     schematic = netlist(tmp_path / "sheet" / "resarray_timing.sch", tmp_path / "netlist", name)
     code, printed, figures = checked(capsys, name, path, schematic)
     assert code == 0
@@ -58,12 +71,8 @@ def test_network_stand_in_passes_and_a_moved_branch_unit_fails(name, tmp_path, c
     assert f"{sum(params.counts.values())} active in {branches} strings" in printed
 
     # The layout keeps its branches while the schematic moves two units of T from one to the other
-    text = standins[name].read_text()
-    for old, new in moved[name]:
-        assert old in text
-        text = text.replace(old, new)
     table = tmp_path / "moved.toml"
-    table.write_text(text)
+    table.write_text(moved(tables[(name, source)].read_text()))
     sheets.generate(name, "resarray_timing", table, tmp_path / "moved")
     schematic = netlist(tmp_path / "moved" / "resarray_timing.sch", tmp_path / "moved_netlist", name)
     code, printed, figures = checked(capsys, name, path, schematic)

@@ -214,6 +214,16 @@ def test_sky130_resistor_comes_in_fixed_widths():
         sky130.resistor_device("res_high_po", 0.5)
 
 
+def test_sky130_resistor_width_read_back_from_the_layout():
+    """The layout check reads 0.69 um as 0.6900000000000001 from the extracted netlist."""
+    assert sky130.resistor_device("res_high_po", 0.69 + 1e-16) == "sky130_fd_pr__res_high_po_0p69"
+    assert sky130.resistor_device("res_high_po", 0.6899995) == "sky130_fd_pr__res_high_po_0p69"
+    with pytest.raises(ValueError, match="comes in widths"):
+        sky130.resistor_device("res_high_po", 0.69 + 2e-6)
+    with pytest.raises(ValueError, match="comes in widths"):
+        sky130.resistor_device("res_high_po", 0.69 - 2e-6)
+
+
 @pytest.mark.parametrize("name, value, snapped", [("sg13g2", 0.1234, 0.125), ("sky130", 1.0026, 1.005)])
 def test_snap_onto_the_grid(name, value, snapped):
     assert load(name).snap(value) == snapped

@@ -173,9 +173,11 @@ def resistor_device(kind, width):
     """Model name of a fixed-width poly resistor, as Magic extracts it."""
     if kind not in resistors:
         raise ValueError(f"sky130 has no resistor {kind!r}")
-    if width not in resistors[kind]["widths"]:
+    # A width read back from the layout carries float noise, such as 0.6900000000000001
+    drawn = [value for value in resistors[kind]["widths"] if abs(value - width) < 1e-6]
+    if not drawn:
         raise ValueError(f"{kind} comes in widths {resistors[kind]['widths']} um, not {width}")
-    return f"sky130_fd_pr__{kind}_{width:.2f}".replace(".", "p")
+    return f"sky130_fd_pr__{kind}_{drawn[0]:.2f}".replace(".", "p")
 
 
 def snap(value):

@@ -291,3 +291,15 @@ def test_odd_extent_is_centred_to_half_a_step_and_stays_on_grid(tmp_path):
     box = layout.top_cell().dbbox()
     assert round(box.width() / 0.005) % 2 == 1
     assert abs(box.center().x) == pytest.approx(0.0025)
+
+
+def test_each_run_has_its_own_temporary_folder(tmp_path, monkeypatch):
+    """The kit's library writes and deletes /tmp/NAME_code_pre.py while it loads, and runs side by
+    side then lost the library now and then; each run must point TMPDIR into its own folder."""
+    fake_klayout(tmp_path, monkeypatch, 'printf "%s" "$TMPDIR" > tmpdir.txt; exit 1')
+    with pytest.raises(PCellError):
+        generate(kit, Device("rppd_w1", "rppd", {"w": 1.0}), tmp_path)
+    folder = tmp_path / "rppd_w1"
+    seen = (folder / "tmpdir.txt").read_text()
+    assert seen == str(folder / "tmp")
+    assert (folder / "tmp").is_dir()

@@ -321,7 +321,11 @@ def generate(kit, device, folder):
         raise PCellError(f"{device.name}: klayout is not on PATH, see {log}")
 
     (folder / "generate.py").write_text(script(kit, device, values))
-    environment = {**os.environ, **kit.environment}
+    # The kit's PCell library writes each preprocessed module to a fixed name in the temporary
+    # folder and deletes it after loading, so runs side by side need a folder each.
+    scratch = folder / "tmp"
+    scratch.mkdir()
+    environment = {**os.environ, **kit.environment, "TMPDIR": str(scratch)}
     with open(log, "w") as out:
         result = subprocess.run(["klayout", "-zz", "-r", "generate.py"], cwd=folder, env=environment,
                                 stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)

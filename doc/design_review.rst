@@ -133,11 +133,11 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - high
      - The resistor line is ±1.33 % from physics, the mix is solved again on the extracted
        oscillator, and the other lines hold only curvature and corner spread.
-     - Fixed for the array by the revised budget. resmix (``make sizing``) leaves 1.03 % at the
-       typical corner and 1.329 % over the typical, high and low resistor corners of
-       libs.tech/ngspice, and a third poly type does not lower it. ``make kitlib`` reads 1.31 % at
-       worst on the extracted array, and its rows resarray_t_drift and resarray_r_drift hold
-       ±1.33 %. The second mix on the extracted oscillator waits for the oscillator (osc_sky130).
+     - Covered for the array by the parallel network of finding 19, which replaced the ±1.33 %
+       line with ±0.9 %. resmix (``make sizing``) leaves 1.329 % for the series mix and 0.840 %
+       for the network over the typical, high and low resistor corners of libs.tech/ngspice, and
+       ``make kitlib`` reads 0.839 % at worst on the extracted network against ±0.9 %. The second
+       mix on the extracted oscillator waits for the oscillator (osc_sky130).
    * - 11
      - The layout rows passed when a declared array or pair was not found, or when dummy errors
        in two arrays cancelled.
@@ -157,8 +157,9 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - high
      - Rows on T and R at tt and 27 C within ±2 % of the sizing, and a calculation of both from
        the model's formulas.
-     - Rows resarray_t_ohm and resarray_r_ohm of prims_sky130 (245.2 and 326.7 kohm on the
-       extracted array), the fault resarray_long_units, which fails resarray_t_ohm, and
+     - Rows resarray_t_ohm and resarray_r_ohm of prims_sky130 (243.9 and 325.0 kohm on the
+       extracted network), the fault resarray_long_units, which fails resarray_t_ohm at 314.2
+       kohm, and
        ``tests/test_mismatch.py``, which holds the formulas within 1 % of the sizing table and
        30 % and 3 % long units outside the row.
    * - 13
@@ -168,15 +169,15 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - The fault resarray_quarter_moved is planted at the array on the own drift check, and
        again on the oscillator's drift row later.
      - The fault resarray_quarter_moved of prims_sky130 runs ``make kitlib`` on the patched
-       array and must see resarray_t_drift fail at all six points. The oscillator's drift row
-       is not built yet (osc_sky130).
+       network and sees resarray_t_drift fail at 9 of its 12 points (every corner at -40, 60 and
+       125 C). The oscillator's drift row is not built yet (osc_sky130).
    * - 14
      - The array's binding drift limit was the printed residual plus 0.1 %, so a worse mix
        wrote a looser limit, and the unmet plan line was a stretch row outside signoff/pending.
      - medium
      - The limit comes from the budget (±1.33 %), and any budget line not met is a binding row
        with a pending reason.
-     - The drift rows of prims_sky130 take ±1.33 % and prims_sky130 has no stretch row, which
+     - The drift rows of prims_sky130 take the plan's ±0.9 % and prims_sky130 has no stretch row, which
        ``tests/test_resarray.py`` asserts. resmix writes no limit. ``make kitlib`` reports a miss
        on a row pending for another reason than 'tool:' as open and fails on any other
        (``tests/test_kitlib.py``).
@@ -224,8 +225,14 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - high
      - R and T become the same series-parallel network, the resistor line is ±0.9 %, h keeps
        its own line, and the comparator's delay line is 2 ns.
-     - Not yet covered. The network is not built, and the landed array is still two series
-       strings whose drift rows take ±1.33 %.
+     - Partly covered. On both kits the array is the network, a branch of the negative poly in
+       parallel with one of the positive poly plus a series remainder, with R at 4/3 of every
+       count. resmix (``python3 -m hadtick.sizing.resmix --kit sky130 --write``) prints
+       the residual of T per corner for the series mix and the network side by side, 1.0274,
+       1.3288 and 1.3262 % against 0.8390, 0.8400 and 0.8396 % at tt, hh and ll. ``make kitlib``
+       judges the extracted network by resarray_t_drift and resarray_r_drift at ±0.9 % and
+       passes (T -0.009 to +0.839 % over tt, ss and ff), and resarray_h_drift holds h within
+       ±0.1 %. The comparator's 2 ns delay line waits for the comparator (comparator_sky130).
    * - 20
      - An audit planted nine faults in clean clones of the landed SKY130 primitives, and four
        signed off like the clean cells: two mirror units of A and B swapped, the mirror's
@@ -254,7 +261,7 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
        over temperature within the ±0.02 % switch line (0.052 mV), and h within ±0.1 %.
      - The rows mirror_ab_match (-0.0018 to -0.0011 %), mirror_ta_drift and mirror_tb_drift
        (-0.0086 to +0.0081 %), switch_v0_change (about 1e-9 mV) with switch_v0_change_mismatch
-       (-0.027 to +0.025 mV over 40 samples) and resarray_h_drift (-0.0029 to +0.0015 %) of
+       (-0.027 to +0.025 mV over 40 samples) and resarray_h_drift (-0.0022 to +0.0014 % on the network) of
        prims_sky130, all on extracted cells. The fault twin_long draws the twin 0.21 um long in
        layout and schematic and fails switch_v0_change at all six points (-0.143 to +0.091 mV).
        ``tests/test_benches.py`` compares the new bench figures with separate runs.
@@ -264,34 +271,51 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - high
      - SG13G2 uses the same network (rhigh in parallel with rppd, plus a series rppd, 0.23 %
        over the corners), and its resistor line is ±0.25 %.
-     - Partly covered. The rows resarray_t_drift (±0.25 %) and resarray_h_drift (±0.1 %) of
-       prims_sg13g2 run on the extracted SG13G2 array, where the kit's models carry the
-       coefficients. The series mix reads -0.075 to +0.532 % for T over tt, ss and ff, so that row
-       stays open with its figure until the network is built, and h reads within 0.0003 %.
+     - Covered. resmix (``python3 -m hadtick.sizing.resmix --kit sg13g2 --write``) leaves the
+       series mix at 0.5204 % and the network at 0.2242 % over the three resistor corners. The
+       rows resarray_t_drift (±0.25 %) and resarray_h_drift (±0.1 %) of prims_sg13g2 bind on the
+       extracted network, where the kit's models carry the coefficients, and are met (T +0.003 to
+       +0.238 % over tt, ss and ff, h -0.0003 to +0.0002 %). ``signoff run
+       signoff/prims_sg13g2.toml`` ends in SIGNOFF PASS.
    * - 23
      - With the network the SKY130 lines summed to 1.57 % when h's line was counted, and the
        follower comparator read 2.1 ns against 2 ns with an ideal bias.
      - high
      - R cancels from the period, so h's line is a tracking check outside the sum, and a
        whole-unit network at 0.82 to 0.84 % sets the resistor line at ±0.9 %.
-     - Partly covered. The row resarray_h_drift holds h within its ±0.1 % line. The network and
-       ``make kitlib`` at ±0.9 % wait for the network, and the delay figures for the comparator.
+     - Partly covered. The row resarray_h_drift holds h within its own ±0.1 % line, and
+       ``make kitlib`` judges T and R on the extracted network at ±0.9 % and passes, with
+       0.839 % at worst. The follower comparator's delay figures wait for the comparator
+       (comparator_sky130).
    * - 24
      - Pelgrom on the network's total area understates its mismatch by about 1.6 times, because
        the small res_xhigh_po branch carries 27 % of the sensitivity.
      - high
      - The sizing code computes sigma from each branch's sensitivity and sizes each branch's
        area to it, and the 40-sample run confirms it.
-     - Not yet covered. The network is not built, and the landed series strings keep the
-       estimate from their total area (0.0685 % against 0.0667 % over 40 samples).
+     - Covered. resmix computes T's sigma from each branch's sensitivity (res_xhigh_po 0.2689,
+       parallel res_high_po 0.1353, series res_high_po 0.5958) and picks each branch's width
+       against the sigma and area bounds. It estimates 0.0712 % for T, 0.94 times the 0.0761 % of
+       the same units read as one series string, and prints the least-area split (1673 um² of T
+       bodies against 1839 um² at the generator's widths). hadtick.sizing.network_samples reads
+       T 0.0625 %, R 0.0627 % and h 0.0807 % over 40 seeds against estimates of 0.0712, 0.0617
+       and 0.0943 %, and ``tests/test_network_samples.py`` holds each ratio between 0.7 and 1.4
+       on both kits. The row resarray_t_sigma of prims_sky130 reads 0.0741 % over 40 samples on
+       the extracted array (row 0.1 %). ``tests/test_mismatch.py`` keeps the review's case with
+       every unit 1.41 um wide, where the network's sigma exceeds the series reading.
    * - 25
      - The planted quarter-moved fault was not defined for a network. Moving one unit of the
        res_xhigh_po branch drifts only 1.1 to 1.2 %, and moving the series part triples T.
      - medium
      - The patch moves a quarter of each string's units from res_high_po to res_xhigh_po in the
        parallel branch.
-     - Not yet covered. The fault resarray_quarter_moved still acts on the series strings, and
-       is redefined when the network lands.
+     - Covered. resarray_quarter_moved of prims_sky130 moves 15 of T's 57 units and 20 of R's
+       76 from the parallel res_high_po branch to res_xhigh_po, and ``make kitlib`` on the
+       patched array finds 9 of 12 points outside ±0.9 % (T -1.55 to -1.83 % at -40 C and +3.95
+       to +4.41 % at 125 C, T 233.0 kohm). On SG13G2 it moves 6 of T's 12 parallel rppd units and
+       8 of R's 16 to rhigh, and T drifts -0.536 to +1.305 % with 10 of 12 points outside. The
+       new fault resarray_branch_moved draws T's branches in series in the layout only and fails
+       the centroid row on both kits (5 centroid faults on SG13G2).
    * - 26
      - A third comparator sketch (followers, two nMOS gain stages with cross-coupled loads, a
        balance-referred trip) leaves 0.27 ns of non-absorbable delay at 6.4 uA, but its offset

@@ -6,10 +6,12 @@ Timing resistor array on SKY130
 
 The half period is T/2 = h·R·C/k + td. The V-to-I converter forces Vref across R, and a copy of
 that current through the threshold resistor h·R sets Vth - V0 = h·Vref, so Vref and R cancel and
-the period follows the threshold string (we call it T) alone. R and T are series strings in one
-array, and both are mixes of res_xhigh_po, whose resistance falls with temperature, and
-res_high_po, whose resistance rises. T holds exactly 3/4 of the units of R of each type, so h is
-a ratio of unit counts and carries no temperature coefficient.
+the period follows the threshold resistor (we call it T) alone. R and T are the same
+series-parallel network in one array, T = (X ∥ P) + S. X is a branch of res_xhigh_po, whose
+resistance falls with temperature, P is a branch of res_high_po, whose resistance rises, in
+parallel with it, and S is a res_high_po remainder in series with the pair. T holds exactly 3/4 of
+the units of R in every branch, so h is a ratio of unit counts and carries no temperature
+coefficient.
 
 We design to the coefficients the kit states, which the libs.tech/ngspice library applies.
 libs.tech/combined, the library signoff simulates, leaves res_xhigh_po flat, because ngspice
@@ -81,45 +83,122 @@ resistor corners move the units. In libs.tech/ngspice the high and low sections 
 res_xhigh_po by only about ±1.2 % but res_high_po by about ±14.7 %, while libs.tech/combined
 moves both by about ±15 %. rtc flags every unit and corner where the libraries differ.
 
-The mix
-~~~~~~~
+The series mix
+~~~~~~~~~~~~~~
 
-``make sizing`` (hadtick.sizing.resmix) searches the counts in steps of 3 in T (up to 60 units)
-and a drawn length for each unit type on a 0.01 um grid, because Magic's generator centres the
-body. Each candidate puts T at 242.5 kohm in libs.tech/combined at 27 C (500 ns less a 15 ns td,
-over 2 pF). It is judged by the worst drift of T over -40, 0, 60 and 125 C against the same
-corner's 27 C, at the typical, high and low resistor corners of libs.tech/ngspice. The units are
-res_xhigh_po 5.73 um wide and res_high_po 1.41 um wide (the width is set by mismatch, below). The
-run of ``python3 -m hadtick.sizing.resmix --kit sky130 --write`` chose:
+The array first held two series strings, and resmix still solves that mix as the reference the
+network is judged against. ``make sizing`` (hadtick.sizing.resmix) searches the counts in steps
+of 3 in T (up to 60 units) and a drawn length for each unit type on a 0.01 um grid, because
+Magic's generator centres the body. Each candidate puts T at 242.5 kohm in libs.tech/combined at
+27 C (500 ns less a 15 ns td, over 2 pF). It is judged by the worst drift of T over -40, 0, 60
+and 125 C against the same corner's 27 C, at the typical, high and low resistor corners of
+libs.tech/ngspice (tt, hh and ll). With res_xhigh_po 5.73 um and res_high_po 1.41 um wide, the
+run of ``python3 -m hadtick.sizing.resmix --kit sky130 --write`` takes 6 res_xhigh_po of 5.73 x
+30.05 um and 54 res_high_po of 1.41 x 13.17 um in T (8 and 72 in R), 140 units with 4750 um² of
+body.
 
-.. list-table::
+That mix leaves 1.0274 % at tt and 1.3288 % over the corners (hh, 125 C). Both types curve
+upward, so the best balance leaves a parabola of about 1.0 % at both ends even at one corner, and
+the corners' unequal shift of the two types tilts it by another +0.3014 points. A third poly type
+does not help: with res_generic_po added, the continuous minimax over all three corners stays at
+1.3274 %, because it curves upward too. No series mix of these polys reaches the plan's line of
+±0.9 % for T = h·R and C after the mix, and resmix prints the series mix as not met.
+
+A parallel branch
+~~~~~~~~~~~~~~~~~
+
+In a series string the resistances add, so the string's TC1 and TC2 are its units' coefficients
+weighted by their shares of the resistance. Every TC2 here is positive, and the mix can only
+choose the slope. In a parallel pair the conductances add instead. Expanding 1/R to second order
+in the temperature step, the pair's TC1 is its branches' TC1 weighted by their shares of the
+conductance, and its TC2 is their TC2 weighted the same way, less the weighted variance of their
+TC1. res_xhigh_po and res_high_po lie far apart in TC1 (-1.468e-3 and +4.898e-4 in the table
+above), so the pair's TC2 lies well below its branches' TC2 weighted by conductance. The pair's
+slope is negative, and the series remainder S of res_high_po brings the slope of T back to
+zero. Balanced to zero slope, T then curves less than a series mix balanced the same way.
+
+Solving the network
+~~~~~~~~~~~~~~~~~~~
+
+The same resmix run solves the network on the series mix's target, drift row and corners, in
+three steps:
+
+1. Shares. For every combination of unit widths, one each for X, P and S from the five widths the
+   generator draws (125 combinations), the resistances of the three branches as shares of T at tt
+   and 27 C minimise the worst drift, with every unit 20 um long.
+2. Widths. Each combination's sigma comes from each branch's sensitivity (see the mismatch section
+   below), and its body area of T and R from the shares. A combination qualifies when the sigma of
+   T, R and h is at most 0.1 %, that of T at most 0.08 % (the row signoff samples), and the body
+   area is within the series array's 4750 um². The least drift is taken, and within 0.01 % of it
+   the least area.
+3. Counts and lengths. T's counts go in steps of 3 up to the series array's 60 units, and each set
+   must lay out point-symmetric with the other five groups in 3 rows. The lengths of X and P lie on
+   the 0.01 um grid from the kit's least length to 60 um, and the target sets the length of S. The
+   pick is the least worst drift, within 0.01 % of it the least footprint (the units' widths and
+   1 um gaps times the longest unit), then the most equal lengths. The sigma and area bounds hold
+   again, and the footprint must stay within the series array's 11956 um².
+
+Only one width combination qualifies: 2.85 um for X, 0.69 um for P and 1.41 um for S, which leaves
+0.8419 % with 20 um units. The five combinations with the least drift take 0.35 um res_xhigh_po
+and reach 0.7766 to 0.7954 %, but they give T a sigma of 0.1910 to 0.2564 %. Of the count sets,
+75 qualify, and the run chose:
+
+.. list-table:: Timing network on SKY130 (``python3 -m hadtick.sizing.resmix --kit sky130 --write``)
    :header-rows: 1
 
    * - String
-     - res_xhigh_po (5.73 x 30.05 um)
-     - res_high_po (1.41 x 13.17 um)
-     - R at 27 C, combined
-     - R at 27 C, model formulas
-     - R at 27 C, ngspice
+     - X, res_xhigh_po 2.85 x 22.83 um
+     - P, res_high_po 0.69 x 24.77 um
+     - S, res_high_po 1.41 x 24.92 um
+     - At 27 C, combined tt
+     - Model formulas
+     - ngspice tt
    * - T (h·R)
-     - 6
-     - 54
-     - 242.5 kohm
-     - 242.8 kohm
-     - 241.3 kohm
+     - 9
+     - 24
+     - 24
+     - 242,478 ohm
+     - 242,740 ohm
+     - 241,930 ohm
    * - R
-     - 8
-     - 72
-     - 323.4 kohm
-     - 323.7 kohm
-     - 321.7 kohm
+     - 12
+     - 32
+     - 32
+     - 323,304 ohm
+     - 323,654 ohm
+     - 322,573 ohm
 
-Six tied res_high_po dummies close the three rows, so the array holds 146 units. The formula
-column evaluates the combined library's subcircuit equations (sheet value, head resistance and
-the width correction) at the typical corner without the temperature and voltage terms, and
-``tests/test_mismatch.py`` holds it within 1 % of the simulated strings.
+The network has 133 units against the series mix's 140, and six tied dummies of S's size close
+the three rows. The formula column evaluates the combined library's subcircuit equations (sheet
+value, head resistance and the width correction) at tt without the temperature and voltage terms,
+with the parallel branches combined, and ``tests/test_mismatch.py`` holds it within 1 % of the
+simulated network.
 
-.. list-table:: Drift of T against 27 C, libs.tech/ngspice, from the same resmix run
+.. list-table:: Residual of T against 27 C in libs.tech/ngspice, the worst of -40, 0, 60 and 125 C (same resmix run)
+   :header-rows: 1
+
+   * - Corner
+     - Series mix
+     - At
+     - Network
+     - At
+   * - tt
+     - 1.0274 %
+     - 125 C
+     - 0.8390 %
+     - -40 C
+   * - hh
+     - 1.3288 %
+     - 125 C
+     - 0.8400 %
+     - -40 C
+   * - ll
+     - 1.3262 %
+     - -40 C
+     - 0.8396 %
+     - 125 C
+
+.. list-table:: Drift of the network's T against 27 C, libs.tech/ngspice (same resmix run)
    :header-rows: 1
 
    * - Corner
@@ -127,37 +206,28 @@ the width correction) at the typical corner without the temperature and voltage 
      - 0 C
      - 60 C
      - 125 C
-   * - typical
-     - +0.99 %
-     - +0.23 %
-     - +0.02 %
-     - +1.03 %
-   * - high R
-     - +0.72 %
-     - +0.13 %
-     - +0.13 %
-     - +1.33 %
-   * - low R
-     - +1.33 %
-     - +0.36 %
-     - -0.12 %
-     - +0.65 %
+   * - tt
+     - +0.8390 %
+     - +0.2083 %
+     - -0.0078 %
+     - +0.8114 %
+   * - hh
+     - +0.8400 %
+     - +0.2063 %
+     - -0.0014 %
+     - +0.8398 %
+   * - ll
+     - +0.7922 %
+     - +0.1925 %
+     - +0.0064 %
+     - +0.8396 %
 
-The worst is 1.329 % at the high corner and 125 C, and 1.03 % at the typical corner alone, against
-the plan's budget line of ±1.33 % for R, h and C after the mix. Both types curve upward, so the
-best balance leaves a parabola of about 1.0 % at both ends even at one corner, and the corners'
-unequal shift of the two types moves its slope by about ±0.3 points. A third poly type does not
-help: with res_generic_po added, the continuous minimax over all three corners stays at 1.327 %,
-because it curves upward too. Shorter units help a little in this model, because the contact ends
-of res_high_po carry no temperature coefficient in libs.tech/ngspice. We do not lean on that
+R drifts by the same figures, and h reads 0.0000 % at every point. The worst is 0.8400 % at hh
+and -40 C, within the ±0.9 % line, and the corners add little to it, since tt alone leaves
+0.8390 %. At the chosen lengths the continuous optimum is 0.8399 %, so the whole counts and the
+length grid cost 0.0001 points. Shorter units help a little in this model, because the contact
+ends of res_high_po carry no temperature coefficient in libs.tech/ngspice. We do not lean on that
 further than the 60-unit bound, since libs.tech/combined gives the ends one.
-
-The wider res_xhigh_po costs drift and area. The continuous optimum moves from 1.313 % at 2.85 um
-to 1.327 % at 5.73 um, and the chosen mix leaves 0.001 points under the line. Its 30 um units set
-the height of every row, and the array grew from 16,960 to 26,266 um² (24,543 um² since the
-channel router takes its pitches from the kit's rules). Twelve 15 um units in
-place of six 30 um ones would keep the rows low (21,967 um² when drawn) and leave 1.327 %, but
-they make 66 units in T, past the 60-unit bound.
 
 Mismatch
 ~~~~~~~~
@@ -166,100 +236,194 @@ The period follows T alone, so its units carry the array's share of the mismatch
 A 40-sample sigma has about 11 % standard error, so the sizing aims at 0.08 % for the estimate.
 The kit gives res_xhigh_po 4.64 % um and res_high_po 2.06 % um over the square root of the body's
 area, and each head 6.3 % um over the square root of its width (both heads of a res_xhigh_po unit
-take one draw). hadtick.sizing.mismatch adds these over the units, with the head and body of each
-unit from the model formulas. For a fixed resistance the body's area grows with the square of its
-width, so width is the lever, and the count of units changes nothing.
+take one draw). hadtick.sizing.mismatch adds these over each branch's units, with the head and
+body of each unit from the model formulas. For a fixed resistance the body's area grows with the
+square of its width, so width is the lever, and the count of units changes nothing.
 
-.. list-table:: Estimate of T's sigma over its value
+In a network each branch reaches T through its sensitivity, d ln T / d ln R_branch. For S it is
+S's share of T, as in a series string. For X and P it is the branch's share of the pair's
+conductance times the pair's share of T, and the three sensitivities add to one. T's variance is
+the sum over the branches of the sensitivity squared times the branch's own variance. The resmix
+run gives:
+
+.. list-table:: Mismatch of the network from each branch's sensitivity (same resmix run)
    :header-rows: 1
 
-   * - res_xhigh_po
-     - res_xhigh_po bodies
-     - res_high_po bodies
-     - res_high_po heads
-     - T
-   * - 2.85 x 14.89 um (landed first)
-     - 0.076 %
-     - 0.045 %
-     - 0.036 %
-     - 0.095 %
-   * - 5.73 x 30.05 um (now)
-     - 0.038 %
-     - 0.045 %
-     - 0.036 %
-     - 0.069 %
+   * - Branch
+     - Units in T
+     - Sensitivity
+     - Part of T's sigma
+     - Part of R's sigma
+     - Body area in T
+     - Least-area split
+   * - X, res_xhigh_po 2.85 um
+     - 9
+     - 0.2689
+     - 0.0513 %
+     - 0.0444 %
+     - 586 um²
+     - 713 um²
+   * - P, res_high_po 0.69 um
+     - 24
+     - 0.1353
+     - 0.0150 %
+     - 0.0130 %
+     - 410 um²
+     - 175 um²
+   * - S, res_high_po 1.41 um
+     - 24
+     - 0.5958
+     - 0.0471 %
+     - 0.0408 %
+     - 843 um²
+     - 785 um²
 
-Widening res_high_po to 2.85 um instead was tried with resmix: its mix (3 res_xhigh_po 2.85 x
-31.49 um and 48 res_high_po 2.85 x 30.70 um in T) drifts 1.44 % and leaves an estimate of 0.083 %. The
-row resarray_t_sigma of prims_sky130 reads 0.0667 % over 40 fixed-seed samples on the extracted
-array (``signoff run signoff/prims_sky130.toml``), against the estimate of 0.0685 % and the row's
-limit of 0.1 %.
+The estimate is 0.0712 % for T, 0.0617 % for R and 0.0943 % for h (T and R drawn apart). T and R
+lie under the 0.08 % aim. h lies under its 0.1 % line, and signoff samples only T on this kit. The
+series mix had 0.0685, 0.0593 and 0.0906 %.
+
+Read as one series string, the same T units give 0.0761 %, so on this design the sensitivities put
+T's sigma at 0.94 times the estimate from the total area. A series reading weighs each branch by
+its resistance, and P has the largest resistance of the three but only 0.1353 of the sensitivity.
+For the plan's study, with every unit 1.41 um wide, the design review (finding 24) put the
+network's mismatch at about 1.6 times the total-area figure, because the few res_xhigh_po units
+carried some 27 % of the sensitivity on a small area. ``tests/test_mismatch.py`` keeps that case,
+in which the network's sigma exceeds the series reading. Here the width step gives X 2.85 um
+units, and X, whose few units weigh most, holds 586 um² of T's 1839 um² of bodies. The least-area
+split, with each branch's area in proportion to its sensitivity times its Pelgrom coefficient,
+reaches the same sigma of T with 1673 um² of bodies against 1839 um² at the generator's widths.
+
+hadtick.sizing.network_samples draws 40 fixed seeds of the kit's tt_mm section on the network's
+units and compares the spread with the estimate:
+
+.. list-table:: Estimate against 40 seeds (hadtick.sizing.network_samples, ``tests/test_network_samples.py``)
+   :header-rows: 1
+
+   * - Figure
+     - Estimate
+     - 40 seeds
+     - Ratio
+   * - T
+     - 0.0712 %
+     - 0.0625 %
+     - 0.88
+   * - R
+     - 0.0617 %
+     - 0.0627 %
+     - 1.02
+   * - h
+     - 0.0943 %
+     - 0.0807 %
+     - 0.86
+
+The test holds each ratio between 0.7 and 1.4, which a 40-sample sigma (about 11 % standard
+error) meets and an estimate off by a factor of 1.6 does not. The row resarray_t_sigma of
+prims_sky130 reads 0.0741 % over 40 fixed-seed samples on the extracted array
+(``signoff run signoff/prims_sky130.toml``), against the estimate of 0.0712 % and the row's limit
+of 0.1 %.
+
+The drawn array
+~~~~~~~~~~~~~~~
+
+``make layout`` draws the 133 units in three point-symmetric rows, with a tied S dummy at each
+row's ends. Every group keeps its common-centroid order. S's 24.92 um units set the height of the
+rows, against 30.05 um for the series mix's res_xhigh_po, and the units' footprint is 7736 um²
+against the series array's 11956 um². The bodies of T and R cover 4291 um² (T 1839 um²), against
+4750 um² (T 2036 um²) for the series mix.
+
+The drawn array is 20,443 um², against 24,543 um² for the series strings
+(``signoff run signoff/prims_sky130.toml``). With the capacitor array the two take 0.0289 mm², and
+with the mirror tree and the comparator pair 0.0426 mm².
+
+The layout check reads the network back from the GDS: which units sit in which branch, the
+centroid of each group, and the dummies by size and type. The signoff run reads 1 array, 0
+centroid faults and 0 dummy mismatch, and DRC, LVS and PEX are clean.
 
 Check on the extracted array
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make kitlib`` runs the resarray_tc bench on the extracted array in libs.tech/ngspice and judges
-it by the rows of prims_sky130, whose drift limits are the budget line of ±1.33 %. One run gave:
+it by the rows of prims_sky130, whose drift limits are the plan's line of ±0.9 % for T and R and
+±0.1 % for h. One run ended in KITLIB PASS (38 of 38) and gave:
 
-.. list-table::
+.. list-table:: Drift of T against 27 C on the extracted array, libs.tech/ngspice (``make kitlib``)
    :header-rows: 1
 
    * - Corner
-     - T at -40 C
-     - T at 125 C
-     - R at -40 C
-     - R at 125 C
-     - h at -40 C
-     - h at 125 C
+     - -40 C
+     - 0 C
+     - 60 C
+     - 125 C
    * - tt
-     - +0.98 %
-     - +1.02 %
-     - +0.98 %
-     - +1.02 %
-     - -0.0008 %
-     - -0.0008 %
+     - +0.839 %
+     - +0.209 %
+     - -0.009 %
+     - +0.803 %
    * - ss, R and C high
-     - +0.71 %
-     - +1.31 %
-     - +0.71 %
-     - +1.32 %
-     - -0.0003 %
-     - -0.0009 %
+     - +0.839 %
+     - +0.206 %
+     - -0.003 %
+     - +0.833 %
    * - ff, R and C low
-     - +1.31 %
-     - +0.64 %
-     - +1.31 %
-     - +0.64 %
-     - -0.0007 %
-     - -0.0004 %
+     - +0.794 %
+     - +0.194 %
+     - +0.004 %
+     - +0.827 %
 
-These lie within 0.02 points of the resmix figures from single units, and ``tests/test_kitlib.py``
-holds the worst point of the whole array within 0.05 points of the residual resmix printed. The
-extracted netlist adds wiring to both strings (T reads 245.2 kohm and R 326.7 kohm at tt and 27 C
-in signoff's library, against 242.5 and 323.4 kohm on the schematic), and its wiring resistors
-carry no temperature coefficient. That dilutes the drift by about 0.015 points, and the metal's
-own drift on those 1.1 % is in no figure here. The wiring also moves T 1.1 % above its target,
-which the nominal frequency row will see until the mix is solved again on the extracted
-oscillator. In signoff's library the same bench reads -1.9 % at -40 C and +4.2 % at 125 C, which
-is res_high_po alone. Those rows stand in signoff/pending with a 'tool:' reason.
+R reads the same within 0.001 at every point, and h -0.0006 to +0.0002 %. These follow the
+network's curve from resmix, and ``tests/test_kitlib.py`` holds the worst point of the whole array
+within 0.05 points of the residual resmix printed. In libs.tech/ngspice the extracted T reads
+243.3 kohm and R 324.3 kohm. In signoff's library they read 243,885 and 325,003 ohm at tt and
+27 C, against the sizing's 242,478 and 323,304 ohm, and the difference is the wiring. Its
+resistors carry no temperature coefficient, so they dilute the drift a little, and the metal's own
+drift is in no figure here. The frequency follows the higher T until the mix is solved again on
+the extracted oscillator. In signoff's library the same bench reads -2.01 to +4.26 % for T,
+because res_xhigh_po is flat there. The T and R drift rows stand in signoff/pending with a 'tool:'
+reason, and they are the only rows that keep prims_sky130 at SIGNOFF OPEN. On the extracted array
+in signoff's library h reads -0.0022 to +0.0014 % over its 12 points.
 
 Rows on the array's value
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 resarray_t_ohm and resarray_r_ohm hold T and R at the typical corner and 27 C within ±2 % of the
 sizing target (242.5 kohm and 323.3 kohm), the share the nominal frequency row allows. The planted
-fault resarray_long_units draws both unit lengths 30 % long, which puts T near 311 kohm, and the
-row fails. The fault resarray_quarter_moved moves a quarter of each string to res_xhigh_po, and
-the T drift in ``make kitlib`` then fails at all six points.
+faults of prims_sky130 read:
 
-Timing resistor mix on SG13G2
------------------------------
+.. list-table:: Faults on the timing array (``signoff run signoff/prims_sky130.toml``)
+   :header-rows: 1
 
-SG13G2 builds T and R from the same two kinds of unit as SKY130, one whose resistance falls with
-temperature and one whose resistance rises, and again T holds 3/4 of the units of R of each type.
-The kit has one ngspice library, in which every poly resistor is an r3_cmc model with its
-coefficients about 27 C, and three resistor corners in cornerRES.lib (res_typ, res_bcs with the
-sheet values low and res_wcs with them high). The same library sets the value and judges the drift.
+   * - Fault
+     - Change
+     - Result
+   * - resarray_swapped
+     - one unit changes places with one of the other string
+     - the centroid row fails with 4
+   * - dummy_dropped
+     - the top row loses a dummy
+     - the dummies row fails with 1
+   * - resarray_long_units
+     - all three unit lengths drawn 30 % long
+     - T reads 314,174 ohm, resarray_t_ohm fails
+   * - resarray_quarter_moved
+     - 15 of T's 57 units and 20 of R's 76 leave P for X
+     - ``make kitlib`` finds 9 of 12 points outside, T -1.55 to -1.83 % at -40 C and +3.95 to
+       +4.41 % at 125 C, and T 233.0 kohm
+   * - resarray_branch_moved
+     - the layout draws T's branches in series while the schematic keeps the network
+     - the centroid row fails
+
+The quarter-moved fault takes its units from the parallel branch, and its T lies past ±1.5 % at
+-40 and 125 C at every corner.
+
+Timing resistor network on SG13G2
+---------------------------------
+
+SG13G2 builds T and R as the same network as SKY130, T = (X ∥ P) + S. X is a branch of rhigh,
+whose resistance falls with temperature, and P and S are rppd, whose resistance rises. Again T
+holds 3/4 of the units of R in every branch. The kit has one ngspice library, in which every poly
+resistor is an r3_cmc model with its coefficients about 27 C, and three resistor corners in
+cornerRES.lib (res_typ, res_bcs with the sheet values low and res_wcs with them high). The same
+library sets the value and judges the drift.
 
 Coefficients
 ~~~~~~~~~~~~
@@ -351,32 +515,78 @@ negative side. The same run reads TC1 = -7.0e-5 for a 1 x 1 um rppd at res_typ, 
 The mix
 ~~~~~~~
 
-``python3 -m hadtick.sizing.resmix --kit sg13g2 --write`` searches the counts and lengths as on
+``python3 -m hadtick.sizing.resmix --kit sg13g2 --write`` first solves the series mix as on
 SKY130 (T counts in steps of 3 up to 60 units, lengths on a 0.01 um grid up to 60 um, rhigh at
 least 0.96 um long). Each candidate puts T at 242.5 kohm at res_typ and 27 C and is judged by its
-worst drift over -40, 0, 60 and 125 C against the same corner's 27 C, at all three corners. It
-chose:
+worst drift over -40, 0, 60 and 125 C against the same corner's 27 C, at all three corners. The
+series mix takes 3 rhigh of 3 x 12.30 um and 54 rppd of 1.2 x 19.16 um in T (4 and 72 in R), 133
+units with 3155 um² of body, and leaves 0.3743 % at res_typ, 0.5204 % at res_bcs and 0.5195 % at
+res_wcs.
 
-.. list-table::
+Both types curve upward, so a series mix keeps a parabola that it can only tilt. Sized for
+res_typ alone the same run leaves 0.3371 % there but 0.5619 % at res_bcs and 125 C, and the
+continuous optimum over the three corners is 0.5200 %. rhigh moves ±25 % between the corners and
+rppd about ±10 %, which shifts the shares and tilts the parabola either way. A third type does not
+help, because rsil curves upward too. With rsil in place of rppd the optimum is 2.1446 %, and with
+all three types it stays at 0.5200 %. The series mix therefore misses the plan's SG13G2 line of
+±0.25 % for T and C after the mix.
+
+The network is solved in the three steps of the SKY130 section. The kit's widths are free, so
+resmix tries rhigh at 1.0, 1.5, 2.0, 2.5, 3.0 and 4.0 um and both rppd branches at 0.8, 1.0, 1.2,
+1.6 and 2.0 um (150 combinations). Signoff samples both T and h on this kit, so the sigma of both
+must be at most 0.08 %, and the body area must stay within the series array's 3155 um². Two
+combinations qualify, and the run takes 2.5 um for X, 0.8 um for P and 1.0 um for S, which leaves
+0.2222 % with 20 um units. Four count sets qualify within the series array's footprint of
+5848 um², and the run chose:
+
+.. list-table:: Timing network on SG13G2 (``python3 -m hadtick.sizing.resmix --kit sg13g2 --write``)
    :header-rows: 1
 
    * - String
-     - rhigh (3 x 12.30 um)
-     - rppd (1.2 x 19.16 um)
-     - R at 27 C, res_typ
+     - X, rhigh 2.5 x 17.11 um
+     - P, rppd 0.8 x 16.76 um
+     - S, rppd 1.0 x 19.35 um
+     - At 27 C, res_typ
    * - T (h·R)
-     - 3
-     - 54
-     - 242.45 kohm
+     - 6
+     - 12
+     - 42
+     - 242,507.8 ohm
    * - R
-     - 4
-     - 72
-     - 323.27 kohm
+     - 8
+     - 16
+     - 56
+     - 323,343.7 ohm
 
-The model formulas in hadtick.sizing.mismatch give the same two values to 0.1 ohm. rhigh holds
-0.0715 of T at res_typ.
+The model formulas in hadtick.sizing.mismatch, with the parallel branches combined, give the same
+two values. The network has 140 units against the series mix's 133, and their footprint is
+5716 um².
 
-.. list-table:: Drift of T against 27 C, from the same resmix run
+.. list-table:: Residual of T against 27 C, the worst of -40, 0, 60 and 125 C (same resmix run)
+   :header-rows: 1
+
+   * - Corner
+     - Series mix
+     - At
+     - Network
+     - At
+   * - res_typ
+     - 0.3743 %
+     - -40 C
+     - 0.2131 %
+     - -40 C
+   * - res_bcs
+     - 0.5204 %
+     - 125 C
+     - 0.2242 %
+     - -40 C
+   * - res_wcs
+     - 0.5195 %
+     - -40 C
+     - 0.2189 %
+     - 125 C
+
+.. list-table:: Drift of the network's T against 27 C (same resmix run)
    :header-rows: 1
 
    * - Corner
@@ -384,40 +594,30 @@ The model formulas in hadtick.sizing.mismatch give the same two values to 0.1 oh
      - 0 C
      - 60 C
      - 125 C
-     - Residual
    * - res_typ
-     - +0.374 %
-     - +0.095 %
-     - -0.014 %
-     - +0.288 %
-     - 0.374 %
+     - +0.2131 %
+     - +0.0520 %
+     - -0.0003 %
+     - +0.2105 %
    * - res_bcs
-     - +0.194 %
-     - +0.024 %
-     - +0.069 %
-     - +0.520 %
-     - 0.520 %
+     - +0.2242 %
+     - +0.0546 %
+     - +0.0001 %
+     - +0.2240 %
    * - res_wcs
-     - +0.520 %
-     - +0.152 %
-     - -0.080 %
-     - +0.101 %
-     - 0.520 %
+     - +0.1935 %
+     - +0.0453 %
+     - +0.0054 %
+     - +0.2189 %
 
-Both types curve upward, so a series mix keeps a parabola that it can only tilt. Sized for
-res_typ alone the same run leaves 0.337 % there but 0.562 % at res_bcs and 125 C, and the
-continuous optimum over the three corners is 0.520 %. rhigh moves ±25 % between the corners and
-rppd about ±10 %, which shifts the shares and tilts the parabola either way. A third type does not
-help, because rsil curves upward too. With rsil in place of rppd the optimum is 2.14 %, and with
-all three types it stays at 0.520 %. The series mix therefore misses the plan's SG13G2 line of
-±0.25 % for T after the mix, and resmix prints it as not met. The plan's network of rhigh in
-parallel with rppd plus a series rppd is not solved by resmix yet. h does not move at four
-decimal places, because both strings use the same units.
+The worst is 0.2242 % at res_bcs and -40 C, within the ±0.25 % line. At the chosen lengths the
+continuous optimum is 0.2228 %, so the whole counts and the length grid cost 0.0014 points. R
+drifts by the same figures, and h reads 0.0000 % at every point, because every branch of R holds
+4/3 of the units of T's.
 
 ``python3 -m hadtick.sizing.period --kit sg13g2`` takes C = 2 pF from the plan, since no SG13G2
-capacitor array is sized yet. The ramp is 484.90 ns against the 485 ns that remain of 500 ns after
-the 15 ns td budget, so T/2 is 499.90 ns (1.00020 MHz). Vref = 0.3 V across R gives
-k·I = 0.928 uA, where the plan's SG13G2 column has 0.9 uA.
+capacitor array is sized yet. The ramp is 485.02 ns against the 485 ns that remain of 500 ns after
+the 15 ns td budget, so T/2 is 500.02 ns.
 
 Mismatch
 ~~~~~~~~
@@ -425,38 +625,82 @@ Mismatch
 The kit's r3_cmc cards draw the sheet value with smm_rsh / sqrt(L·W) % (5 % um for rhigh, 1.5 % um
 for rppd), and the width and length with 0.01 um^1.5 over the square root of the other dimension.
 The contacts have no mismatch term. hadtick.sizing.mismatch reads these from
-resistors_mod_mismatch.lib and adds them over the units. Note that the kit's mismatch sections
-draw each unit's number of sigmas with a mean of 1, so an ngspice run on them shifts every unit
-as well as spreading it. The widths are picked for the estimate of h, which adds those of T and R,
-to fall under the 0.08 % aim. rhigh's sheet term weighs most per square, and rppd's width term
-(0.01 um^1.5 over its width) is still some 37 % of its sheet term's variance at 1.2 um. The same
-resmix run estimates:
+resistors_mod_mismatch.lib and adds them over each branch's units, weighted by the branch's
+sensitivity as on SKY130. Note that the kit's mismatch sections draw each unit's number of sigmas
+with a mean of 1, so an ngspice run on them shifts every unit as well as spreading it. Here S holds
+most of T and carries 0.8731 of the sensitivity, so its width sets most of the sigma. The same
+resmix run gives:
 
-.. list-table::
+.. list-table:: Mismatch of the network from each branch's sensitivity (same resmix run)
    :header-rows: 1
 
-   * - String
-     - Sigma over its value
-   * - T
-     - 0.057 %
-   * - R
-     - 0.050 %
-   * - h (T and R drawn apart)
-     - 0.076 %
+   * - Branch
+     - Units in T
+     - Sensitivity
+     - Part of T's sigma
+     - Part of R's sigma
+     - Body area in T
+     - Least-area split
+   * - X, rhigh 2.5 um
+     - 6
+     - 0.0672
+     - 0.0212 %
+     - 0.0184 %
+     - 257 um²
+     - 195 um²
+   * - P, rppd 0.8 um
+     - 12
+     - 0.0597
+     - 0.0087 %
+     - 0.0075 %
+     - 161 um²
+     - 63 um²
+   * - S, rppd 1.0 um
+     - 42
+     - 0.8731
+     - 0.0546 %
+     - 0.0473 %
+     - 813 um²
+     - 891 um²
 
-All three lie under the 0.08 % aim and the plan's 0.1 % line. With rhigh 2 um and rppd 0.8 um
-wide, h reads 0.119 %, which ``tests/test_mismatch.py`` holds past the line. The 133 units have
-3,155 um² of body. One klayout run of the kit's PCells drew rhigh 3 x 12.3 um in a 3.40 x 13.52 um
-box and rppd 1.2 x 19.16 um in 1.60 x 20.38 um, so the units cover about 4,430 um² before spacing,
-dummies and wiring.
+The estimate is 0.0592 % for T, 0.0513 % for R and 0.0783 % for h (T and R drawn apart), all under
+the 0.08 % aim. The series mix had 0.0572, 0.0495 and 0.0756 %. Read as one series string, the
+same T units give 0.0731 %, so the sensitivities put T's sigma at 0.81 times that. The least-area
+split reaches T's sigma with 1148 um² of T bodies against 1230 um² at the chosen widths, and the
+bodies of T and R cover 2871 um² against the series mix's 3155 um².
+
+.. list-table:: Estimate against 40 seeds (hadtick.sizing.network_samples, ``tests/test_network_samples.py``)
+   :header-rows: 1
+
+   * - Figure
+     - Estimate
+     - 40 seeds
+     - Ratio
+   * - T
+     - 0.0592 %
+     - 0.0613 %
+     - 1.04
+   * - R
+     - 0.0513 %
+     - 0.0559 %
+     - 1.09
+   * - h
+     - 0.0783 %
+     - 0.0695 %
+     - 0.89
+
+The mean of T over the 40 seeds is 243,016 ohm against 242,508 ohm (+0.21 %), which is the shift
+that the mismatch sections' mean of 1 gives. The shift leaves the spread alone, and the test
+judges only the spread.
 
 The drawn array
 ~~~~~~~~~~~~~~~
 
-``make layout KIT=sg13g2`` draws the array with the same primitive as on SKY130. The units come
-from the SG13_dev PCells, three rows of 44 to 45 units with an rppd dummy at each end, inside a
-ptap ring on VSS, and the whole cell is 13,344 um². The run of ``signoff run
-signoff/prims_sg13g2.toml`` on the extracted cell reads:
+``make layout KIT=sg13g2`` draws the network with the same primitive as on SKY130. The units come
+from the SG13_dev PCells, in three rows with an rppd dummy of S's size at each row's ends, inside a
+ptap ring on VSS. The cell is 15,423 um², against 13,344 um² for the series strings, because the
+network has more units and its branch nodes add channel tracks (up to 12). The run of
+``signoff run signoff/prims_sg13g2.toml`` on the extracted cell ends in SIGNOFF PASS and reads:
 
 .. list-table::
    :header-rows: 1
@@ -465,30 +709,35 @@ signoff/prims_sg13g2.toml`` on the extracted cell reads:
      - Value
      - Row
    * - T at tt and 27 C
-     - 245.2 kohm
+     - 244,804 ohm
      - ±2 % of 242.5 kohm
    * - T against 27 C, tt at -40, 0, 60 and 125 C
-     - +0.359, +0.089, -0.009, +0.301 %
-     - ±0.25 %, open
+     - +0.204, +0.049, +0.003, +0.221 %
+     - ±0.25 %
    * - the same at ss (res_wcs)
-     - +0.504, +0.146, -0.075, +0.114 %
-     - ±0.25 %, open
+     - +0.187, +0.043, +0.008, +0.226 %
+     - ±0.25 %
    * - the same at ff (res_bcs)
-     - +0.179, +0.019, +0.074, +0.532 %
-     - ±0.25 %, open
+     - +0.212, +0.050, +0.005, +0.238 %
+     - ±0.25 %
    * - h against 27 C, every point
      - -0.0003 to +0.0002 %
      - ±0.1 %
    * - sigma over mean of T and h, 40 samples at tt
-     - 0.063 % and 0.072 %
+     - 0.0687 % and 0.0769 %
      - 0.1 % each
 
-The extracted T is 1.2 % above the sizing's 242.4 kohm. The same bench on the schematic
-(``signoff sim signoff/prims_sg13g2.toml resarray_tc --corner tt --schematic --at temp=27``) reads
-242.45 kohm, so the 1.2 % is the wiring and its vias. The drift follows the
-sizing's residual curve, so the series mix alone leaves the T row open until the parallel network
-is built. The kit's KLayout LVS (``make lvs-klayout KIT=sg13g2``) matches the array against its
-xschem netlist as well.
+The extracted T lies above the sizing's 242,507.8 ohm by the array's wiring and vias, and the
+drift follows the network's residual curve. The layout check reads 1 array, 0 centroid faults and
+0 dummy mismatch, and DRC, LVS and PEX are clean. The kit's KLayout LVS
+(``make lvs-klayout KIT=sg13g2``) matches the array against its xschem netlist as well.
+
+The faults resarray_swapped and dummy_dropped fail the centroid row with 4 and the dummies row
+with 1, and resarray_branch_moved, which draws T's branches in series in the layout only, fails
+the centroid row with 5. The parallel rppd branch holds only 12 of T's 60 units, and moving 9
+would leave two odd groups, which the point-symmetric rows refuse, so resarray_quarter_moved moves
+half of it to rhigh (6 of T's 12 and 8 of R's 16). T then drifts -0.536 to +1.305 %, with 10 of 12
+points outside the ±0.25 % row.
 
 Timing capacitor array on SKY130
 --------------------------------
@@ -535,10 +784,12 @@ shielded in silicon. The units are sized so that silicon has 2.000 pF, which mak
 figure 2.010 pF. This is an estimate from one unit and the stub's area, and no run measures it.
 
 The period module reads these sizes. With the wiring as silicon has it (60.34 - 12 fF), C is
-1.9984 pF, and T/2 = h·R·C/k + td = 242,542 ohm · 1.9984 pF + 15 ns = 499.71 ns, which is
-1.00059 MHz at the typical corner (``make sizing``). ``tests/test_period.py`` compares the module
-with the hand calculation. On the extracted resistor array T reads 245.2 kohm, which alone puts the
-frequency 1.1 % lower, until the mix is solved again on the extracted oscillator.
+1.9984 pF, and with the network's T of 242,478 ohm the ramp h·R·C/k is 484.58 ns. T/2 is then
+484.58 + 15 ns = 499.58 ns, which is 1.00084 MHz (+0.084 %) at the typical corner
+(``python3 -m hadtick.sizing.period --kit sky130``, part of ``make sizing``).
+``tests/test_period.py`` compares the module with the hand calculation. On the extracted resistor
+array T reads 243,885 ohm, and the frequency follows it until the mix is solved again on the
+extracted oscillator.
 
 Reset switch and its twin on SKY130
 -----------------------------------

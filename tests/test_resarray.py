@@ -108,7 +108,7 @@ def test_drift_rows_hold_the_budget_line():
     limits = Path(__file__).parent.parent / "signoff" / "prims_sky130.limits.toml"
     rows = {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
     lines = {"resarray_t_drift": resmix.budget_line_pct, "resarray_r_drift": resmix.budget_line_pct,
-             "resarray_h_drift": resmix.h_line_pct}
+             "resarray_h_drift": resmix.h_line_pct, "caparray_c_drift": resmix.budget_line_pct}
     for name, line in lines.items():
         assert (rows[name]["min"], rows[name]["max"]) == (-line, line)
         assert not rows[name].get("stretch", False)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtick import kit as kits
-from hadtick.block import diffpair_cmp as diffpair, mirror_tree as mirror, switch_cells as switch
+from hadtick.block import diffpair_cmp as diffpair, mirror_tree as mirror, switch_cells as switch, timing_array
 
 root = Path(__file__).resolve().parent.parent
 cells = ("resarray_timing", "caparray_timing", *switch.cells, diffpair.cell_name, *mirror.cells)
@@ -24,7 +24,6 @@ libraries = {
 }
 
 coefficient_signs = ("negative", "positive")
-string_names = ("R", "T")
 
 # Drawing grid in xschem units
 unit_pitch = 80
@@ -91,41 +90,10 @@ def generated_note(kit_name, cell, sizing=None):
 
 def read_network(path, given, tables):
     """Each string's segments as lists of (unit type, count) branches, with every field checked."""
-    if not isinstance(given, dict):
-        raise ValueError(f"{path}: string must be a table of R and T")
-    for name in given:
-        if name not in string_names:
-            raise ValueError(f"{path}: string.{name} names no string; the strings are {', '.join(string_names)}")
-    network = {}
-    for name in string_names:
-        if name not in given:
-            raise ValueError(f"{path}: string.{name} is missing")
-        segments = given[name]
-        if not isinstance(segments, list) or not segments:
-            raise ValueError(f"{path}: string.{name} must list its segments, not {segments!r}")
-        used = {}
-        network[name] = []
-        for segment, branches in enumerate(segments):
-            where = f"string.{name} segment {segment}"
-            if not isinstance(branches, list) or not branches:
-                raise ValueError(f"{path}: {where} must list its branches, not {branches!r}")
-            parsed = []
-            for branch in branches:
-                if not isinstance(branch, dict) or set(branch) != {"unit", "count"}:
-                    raise ValueError(f"{path}: {where} has a branch {branch!r}, not a table of unit and count")
-                unit, count = branch["unit"], branch["count"]
-                if not isinstance(unit, str) or unit not in tables:
-                    raise ValueError(f"{path}: {where} names no unit type with {unit!r}; "
-                                     f"the units are {', '.join(tables)}")
-                if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-                    raise ValueError(f"{path}: {where}: the {unit} count must be a whole number of at least 1, "
-                                     f"not {count!r}")
-                if unit in used:
-                    raise ValueError(f"{path}: string.{name} has {unit} in two branches")
-                used[unit] = segment
-                parsed.append((unit, count))
-            network[name].append(parsed)
-    return network
+    try:
+        return timing_array.read_network({"string": given}, tables)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
 
 
 def read_sizing(path):

@@ -41,11 +41,11 @@ def test_deck_follows_the_table():
     ('kit = "sky130"\n[unit]\n', "no"),
     ('kit = "sky130"\n[unit\n', "sky130_resmix.toml"),
     ('kit = "sky130"\n[unit.high]\nkind = "res_high_po"\ndevice = "d"\nw = 1.41\nl = 20.0\n'
-     '[string]\nT = [[{unit = "high", count = 3}]]\nR = [[{unit = "xhigh", count = 4}]]\n', "no unit 'xhigh'"),
+     '[string]\nT = [[{unit = "high", count = 3}]]\nR = [[{unit = "xhigh", count = 4}]]\n', "unit 'xhigh', which is not a unit type"),
     ('kit = "sky130"\n[unit.high]\nkind = "res_high_po"\ndevice = "d"\nw = 1.41\nl = 20.0\n'
-     '[string]\nT = [[{unit = "high", count = 0}]]\nR = [[{unit = "high", count = 4}]]\n', "0 units"),
+     '[string]\nT = [[{unit = "high", count = 0}]]\nR = [[{unit = "high", count = 4}]]\n', "not 0"),
     ('kit = "sky130"\n[unit.high]\nkind = "res_high_po"\ndevice = "d"\nw = 1.41\nl = 20.0\n'
-     '[string]\nT = [[]]\nR = [[{unit = "high", count = 4}]]\n', "empty segment"),
+     '[string]\nT = [[]]\nR = [[{unit = "high", count = 4}]]\n', "segment 0 must list its branches"),
 ])
 def test_garbled_table_fails(tmp_path, text, message):
     path = tmp_path / "sky130_resmix.toml"

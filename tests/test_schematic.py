@@ -198,7 +198,7 @@ def test_bad_counts_raise(tmp_path, string, segment, branch, count):
     strings[string][segment][branch] = (unit, count)
     path = write_sizing(tmp_path, strings=strings)
     output = tmp_path / "out"
-    with pytest.raises(ValueError, match=f"string.{string} segment {segment}: the {unit} count"):
+    with pytest.raises(ValueError, match=f"string {string}: segment {segment} needs at least one {unit} unit"):
         schematic.generate("sky130", "resarray_timing", path, output)
     assert not output.exists()
 
@@ -215,11 +215,11 @@ def test_one_unit_is_enough(tmp_path):
 
 
 @pytest.mark.parametrize("strings, message", [
-    ({**default_strings, "S": [[("xhigh", 2)]]}, "string.S names no string"),
-    ({"R": default_strings["R"]}, "string.T is missing"),
-    ({**default_strings, "R": []}, "string.R must list its segments"),
+    ({**default_strings, "S": [[("xhigh", 2)]]}, "strings S are not drawn"),
+    ({"R": default_strings["R"]}, "string T is missing"),
+    ({**default_strings, "R": []}, "string R must list its segments"),
     ({**default_strings, "R": [[("xhigh", 2), ("high", 10)], []]}, "segment 1 must list its branches"),
-    ({**default_strings, "R": [[("xhigh", 2), ("poly", 10)]]}, "no unit type with 'poly'"),
+    ({**default_strings, "R": [[("xhigh", 2), ("poly", 10)]]}, "unit 'poly', which is not a unit type"),
     ({**default_strings, "R": [[("xhigh", 2), ("high", 10)], [("high", 3)]]}, "high in two branches"),
     ({**default_strings, "T": [[("xhigh", 2), ("xhigh", 10)]]}, "xhigh in two branches"),
 ])

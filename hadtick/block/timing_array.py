@@ -69,6 +69,7 @@ def scaled(network, h):
 
 
 def read_network(table, units):
+    """Each string's segments as lists of (unit type, count) branches, every field checked."""
     given = table["string"]
     if not isinstance(given, dict):
         raise ValueError("string must be a table of R and T")
@@ -77,10 +78,13 @@ def read_network(table, units):
         raise ValueError(f"strings {', '.join(stray)} are not drawn; the array holds {', '.join(strings)}")
     network = {}
     for name in strings:
+        if name not in given:
+            raise ValueError(f"string {name} is missing")
         segments = given[name]
         if not isinstance(segments, list) or not segments:
             raise ValueError(f"string {name} must list its segments")
         network[name] = []
+        used = set()
         for segment, branches in enumerate(segments):
             if not isinstance(branches, list) or not branches:
                 raise ValueError(f"string {name}: segment {segment} must list its branches")
@@ -89,12 +93,15 @@ def read_network(table, units):
                 if not isinstance(branch, dict) or set(branch) != {"unit", "count"}:
                     raise ValueError(f"string {name}: segment {segment} has a branch {branch!r}, "
                                      "not a table of unit and count")
-                if branch["unit"] not in units:
-                    raise ValueError(f"string {name} uses unit {branch['unit']!r}, which is not a unit type")
-                count = branch["count"]
+                unit, count = branch["unit"], branch["count"]
+                if not isinstance(unit, str) or unit not in units:
+                    raise ValueError(f"string {name} uses unit {unit!r}, which is not a unit type")
                 if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-                    raise ValueError(f"string {name} needs at least one {branch['unit']} unit, not {count!r}")
-                parsed.append((branch["unit"], count))
+                    raise ValueError(f"string {name}: segment {segment} needs at least one {unit} unit, not {count!r}")
+                if unit in used:
+                    raise ValueError(f"string {name} has {unit} in two branches")
+                used.add(unit)
+                parsed.append((unit, count))
             network[name].append(parsed)
     return network
 

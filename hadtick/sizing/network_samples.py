@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hadtick import kit as kits
+from hadtick.block import timing_array
 from hadtick.sizing import mismatch, models, network, rtc
 
 folder = Path(__file__).resolve().parent
@@ -40,21 +41,11 @@ def read_table(path):
     try:
         units = {name: (unit["kind"], unit["device"], float(unit["w"]), float(unit["l"]))
                  for name, unit in table["unit"].items()}
-        strings = {}
-        for string in network.strings:
-            strings[string] = [[(branch["unit"], branch["count"]) for branch in segment]
-                               for segment in table["string"][string]]
+        strings = timing_array.read_network(table, units)
     except (KeyError, TypeError) as error:
         raise ValueError(f"{path}: no {error}") from None
-    for string, segments in strings.items():
-        if not segments or any(not segment for segment in segments):
-            raise ValueError(f"{path}: string {string} has an empty segment")
-        for segment in segments:
-            for name, count in segment:
-                if name not in units:
-                    raise ValueError(f"{path}: string {string} names no unit {name!r}")
-                if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-                    raise ValueError(f"{path}: string {string} has {count!r} units of {name}")
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
     return table.get("kit"), units, strings
 
 

@@ -141,17 +141,23 @@ def centre_of(units):
             sum(unit.centre[1] for unit in active) / len(active))
 
 
+def string_groups(active, string_of):
+    """Active units by (string, size). The strings end at branch nets, so every branch of a
+    network is a group of its own even where two branches share a unit size."""
+    groups = defaultdict(list)
+    for unit in active:
+        groups[(string_of[id(unit)], unit.size)].append(unit)
+    return groups
+
+
 def off_centre(units, string_of, tolerance):
     """Groups of one size in one string whose mean position misses the array centre, with that miss."""
     active = [unit for unit in units if not unit.shorted]
     if not active:
         return []
     centre_x, centre_y = centre_of(active)
-    groups = defaultdict(list)
-    for unit in active:
-        groups[(string_of[id(unit)], unit.size)].append(unit)
     found = []
-    for (position, size), members in sorted(groups.items()):
+    for (position, size), members in sorted(string_groups(active, string_of).items()):
         dx = sum(unit.centre[0] for unit in members) / len(members) - centre_x
         dy = sum(unit.centre[1] for unit in members) / len(members) - centre_y
         if math.hypot(dx, dy) > tolerance + 1e-9:
@@ -165,12 +171,7 @@ def out_of_order(units, string_of, tolerance):
     if not active:
         return []
     centre_x, centre_y = centre_of(active)
-
-    # A group is one size in one string, and the strings end at branch nets, so every branch
-    # of a network is a group of its own even where two branches share a unit size
-    groups = defaultdict(list)
-    for unit in active:
-        groups[unit.size + (string_of[id(unit)],)].append(unit)
+    groups = string_groups(active, string_of)
 
     faults = []
     for members in groups.values():

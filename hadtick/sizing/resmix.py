@@ -621,6 +621,16 @@ def unit_area(plan, mix):
     return {role: counts[role] * plan.shapes[role].width * lengths[role] for role in roles}
 
 
+def drift_rows(say, names, figures, corner_width, ratio_label):
+    """T, R and their ratio against 27 C at each corner and drift row temperature, then a blank line."""
+    say(f"{'corner':<{corner_width}} {'temp (C)':>8} {'T %':>9} {'R %':>9} {ratio_label:>9}")
+    for corner in names:
+        for temp in drift_temperatures:
+            say(f"{corner:<{corner_width}} {temp:>8g} {figures['t_drifts'][corner][temp]:>+9.4f}"
+                f" {figures['r_drifts'][corner][temp]:>+9.4f} {tidy(figures['h_drifts'][corner][temp]):>+9.4f}")
+    say("")
+
+
 def report(kit, plan, design, sizing, miss, mix, ranking, unconstrained, typical_alone, limit=max_units, grid=0.01):
     out = []
     say = out.append
@@ -695,12 +705,7 @@ def report(kit, plan, design, sizing, miss, mix, ranking, unconstrained, typical
 
     corner_width = max(6, max(len(corner) for corner in names))
     say("Drift at the drift row's temperatures against the same corner's 27 C")
-    say(f"{'corner':<{corner_width}} {'temp (C)':>8} {'T %':>9} {'R %':>9} {'T/R %':>9}")
-    for corner in names:
-        for temp in drift_temperatures:
-            say(f"{corner:<{corner_width}} {temp:>8g} {figures['t_drifts'][corner][temp]:>+9.4f}"
-                f" {figures['r_drifts'][corner][temp]:>+9.4f} {tidy(figures['h_drifts'][corner][temp]):>+9.4f}")
-    say("")
+    drift_rows(say, names, figures, corner_width, "T/R %")
 
     say("Residual of T per corner, the worst of its drift row")
     for corner in names:
@@ -1006,12 +1011,7 @@ def network_report(kit, plan, design, sizing, mix, solved, coefficients):
     say("")
 
     say("Drift of the network at the drift row's temperatures against the same corner's 27 C")
-    say(f"{'corner':<{corner_width}} {'temp (C)':>8} {'T %':>9} {'R %':>9} {'h %':>9}")
-    for corner in names:
-        for temp in drift_temperatures:
-            say(f"{corner:<{corner_width}} {temp:>8g} {figures['t_drifts'][corner][temp]:>+9.4f}"
-                f" {figures['r_drifts'][corner][temp]:>+9.4f} {tidy(figures['h_drifts'][corner][temp]):>+9.4f}")
-    say("")
+    drift_rows(say, names, figures, corner_width, "h %")
 
     h_worst = tidy(largest(figures["h_drifts"]))
     r_worst = largest(figures["r_drifts"])

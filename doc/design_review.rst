@@ -2,7 +2,7 @@ Design review
 =============
 
 A review of the plan before any design work found nine faults, and later readings of the plan and
-of the landed cells added seventeen more. These tables keep every finding with the test or run that
+of the landed cells added eighteen more. These tables keep every finding with the test or run that
 now covers it. A finding whose part is not built yet says so and names the part. It is covered
 when that part lands.
 
@@ -116,7 +116,8 @@ Findings 10 and 11 came from a second reading of the plan, and 12 to 15 from a r
 landed array in clean clones. Finding 16 came from two comparator studies, and 17 and 18 from
 the first runs of the capacitor array and the switch twin. Findings 19 and 22 to 25 came from a
 study of resistor networks and one reviewer's reading of it, 20 and 21 from an audit that
-planted faults in clean clones of the landed primitives, and 26 from a third comparator sketch.
+planted faults in clean clones of the landed primitives, 26 from a third comparator sketch, and
+27 from a simulation of the extracted SKY130 primitives put together as one integrator.
 
 .. list-table::
    :header-rows: 1
@@ -324,3 +325,9 @@ planted faults in clean clones of the landed primitives, and 26 from a third com
      - The comparator starts from that topology and brings the offset down by offset storage in
        the idle part of each half period, then a trim per mismatch sample, then area.
      - Not yet covered. The comparator (comparator_sky130) is not built.
+   * - 27
+     - With its gates on the ramp and the threshold, the built pair diffpair_cmp misses the
+       h·R·C formula and drift rows.
+     - high
+     - The comparator isolates both nodes from the pair (finding 16).
+     - Not yet covered. The comparator is not built.

@@ -13,10 +13,14 @@ parallel with it, and S is a res_high_po remainder in series with the pair. T ho
 the units of R in every branch, so h is a ratio of unit counts and carries no temperature
 coefficient.
 
-We design to the coefficients the kit states, which the libs.tech/ngspice library applies.
-libs.tech/combined, the library signoff simulates, leaves res_xhigh_po flat, because ngspice
-drops a .model's tc1 and tc2 on a resistor whose value is an expression of node voltages. The
-nominal value is sized in libs.tech/combined, which judges the oscillator's f_nominal row.
+We design to the coefficients that libs.tech/ngspice states and applies. libs.tech/combined, the
+library signoff simulates, leaves res_xhigh_po flat, because ngspice drops a .model's tc1 and tc2
+on a resistor whose value is an expression of node voltages. Note that the .model line for the
+body in libs.tech/combined's own sky130_fd_pr__res_xhigh_po (resbody) states a different
+coefficient, tc1 = -1.47e-3 - 5e-7·rsheet, which is -2.47e-3/K at the nominal 2000 ohm/sq, and
+ngspice drops that too. The drift figures of these notes hold on libs.tech/ngspice's -1.47e-3
+alone. The nominal value is sized in libs.tech/combined, which judges the oscillator's f_nominal
+row.
 
 Coefficients
 ~~~~~~~~~~~~
@@ -77,7 +81,7 @@ libraries and fits TC1 and TC2 about 25 C, the kit's tnom. Its table at the typi
      - -6.5e-7
      - -2.0e-8
 
-The fitted coefficients of res_xhigh_po match the model file's stated tc1 = -1.47e-3 and
+The fitted coefficients of res_xhigh_po match libs.tech/ngspice's stated tc1 = -1.47e-3 and
 tc2 = +2.7e-6, which ``tests/test_rtc.py`` checks. The libraries also disagree on how the
 resistor corners move the units. In libs.tech/ngspice the high and low sections move
 res_xhigh_po by only about ±1.2 % but res_high_po by about ±14.7 %, while libs.tech/combined
@@ -857,11 +861,13 @@ plan's 0.1 % line for C.
 Comparator input pair on SKY130
 -------------------------------
 
-The comparator's first stage is a pMOS pair whose gates see the ramp and the threshold, both
-between V0 (about 1 mV) and Vth (about 0.27 V). The inputs are swapped every half period, so the
-pair's offset moves the duty cycle and leaves the period alone, and the plan budgets the 3 sigma
-offset at 2 % of Vth - V0, which is 5.2 mV. The pair must also leave its tail current source room
-to stay saturated at ss, -40 C and 1.62 V.
+The comparator's first stage is a pMOS pair. Its gates must not sit on the ramp or the threshold
+node, because wired so, the ramp misses the specification's rows for the h·R·C formula and for
+frequency drift. The comparator must isolate both nodes from the pair (design review, finding
+16). The ramp runs from V0 (about 1 mV) to Vth (about 0.27 V). The inputs are swapped every half
+period, so the pair's offset moves the duty cycle and leaves the period alone, and the plan
+budgets the 3 sigma offset at 2 % of Vth - V0, which is 5.2 mV. The pair must also leave its
+tail current source room to stay saturated at ss, -40 C and 1.62 V.
 
 Each side is four sky130_fd_pr__pfet_01v8_lvt units of 8/5 um in one row, A B B A A B B A, with
 a tied dummy at each end, inside an ntap guard ring on the body B. The comparator ties B to the

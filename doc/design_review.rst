@@ -330,4 +330,4 @@ planted faults in clean clones of the landed primitives, 26 from a third compara
        h·R·C formula and drift rows.
      - high
      - The comparator isolates both nodes from the pair (finding 16).
-     - Not yet covered. The comparator is not built.
+     - Not yet covered. The comparator (comparator_sky130) is not built.
